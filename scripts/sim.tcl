@@ -1,0 +1,178 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# sim.tcl    run one testbench at one corner
+# ----------------------------------------------------------------------------
+#
+# usage: tclsh scripts/sim.tcl DECK CORNER ?VDD? ?TEMP? ?VDDH? ?SEED?
+#        tclsh scripts/sim.tcl --check CORNER ?VDD? ?TEMP? ?VDDH?
+#
+# CORNER is a process (tt ss ff sf fs) or a corner name of the locked limits.
+# A blank VDD, TEMP or VDDH takes the corner's value.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc fail {message} {
+    puts stderr "sim: $message"
+    exit 2
+}
+
+# ----------------------------------------------------------------------------
+# Corners of the locked limits
+# ----------------------------------------------------------------------------
+
+proc read_corners {path} {
+    set corners {}
+    set current ""
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq "\[\[corner\]\]"} {
+            set current [dict create res typ cap typ vddh 3.3]
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            set current ""
+            continue
+        }
+        if {$current eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {$key eq "params" && [regexp {vddh\s*=\s*([0-9.]+)} $value -> vddh]} {
+            dict set current vddh $vddh
+        } else {
+            dict set current $key [string trim $value {"}]
+        }
+        if {$key eq "name"} {
+            dict set corners [string trim $value {"}] $current
+        } elseif {[dict exists $current name]} {
+            dict set corners [dict get $current name] $current
+        }
+    }
+    close $handle
+    return $corners
+}
+
+set limits [file join $root signoff outcal.limits.toml]
+if {![file exists $limits]} { fail "missing $limits" }
+set corners [read_corners $limits]
+
+# Process-only corners take the supply and temperature range of the specification
+set processes {
+    tt {vdd 1.20 temp 27  res typ cap typ vddh 3.3}
+    ss {vdd 1.08 temp 27  res wcs cap wcs vddh 3.0}
+    ff {vdd 1.32 temp 27  res bcs cap bcs vddh 3.6}
+    sf {vdd 1.20 temp 27  res typ cap typ vddh 3.3}
+    fs {vdd 1.20 temp 27  res typ cap typ vddh 3.3}
+}
+set range(vdd)  {1.08 1.32}
+set range(temp) {-40 125}
+set range(vddh) {2.7 3.6}
+
+lassign $argv deck corner vdd temp vddh seed
+if {$deck eq "" || $corner eq ""} { fail "usage: sim.tcl DECK CORNER ?VDD? ?TEMP? ?VDDH? ?SEED?" }
+
+if {[dict exists $corners $corner]} {
+    set point [dict get $corners $corner]
+} elseif {[dict exists $processes $corner]} {
+    set point [dict merge [dict get $processes $corner] [dict create process $corner]]
+} else {
+    fail "corner '$corner' is neither a process of the kit ([join [dict keys $processes]]) nor a corner of the specification ([join [dict keys $corners]])"
+}
+foreach {name value} [list vdd $vdd temp $temp vddh $vddh] {
+    if {$value eq ""} continue
+    if {![string is double -strict $value]} { fail "$name = '$value' is no number" }
+    lassign $range($name) low high
+    if {$value < $low || $value > $high} { fail "$name = $value lies outside the specification's range $low to $high" }
+    dict set point $name $value
+}
+if {$deck eq "--check"} exit
+if {![file exists $deck]} { fail "no deck $deck" }
+
+# ----------------------------------------------------------------------------
+# Run folder and deck
+# ----------------------------------------------------------------------------
+
+set bench [file rootname [file tail $deck]]
+set tag   [join [list $corner [dict get $point vdd] [dict get $point temp] [dict get $point vddh]] _]
+if {$seed ne ""} { append tag _seed$seed }
+set folder [file join $root build sim $bench $tag]
+file mkdir $folder
+
+set pdk   $::env(PDK_ROOT)/ihp-sg13g2
+set spice [open [file join $folder .spiceinit] w]
+puts $spice "set num_threads=1"
+puts $spice "set ng_nomodcheck"
+puts $spice "set numdgt=10"
+foreach model [lsort [glob $pdk/libs.tech/ngspice/osdi/*.osdi]] { puts $spice "osdi $model" }
+close $spice
+
+set models $pdk/libs.tech/ngspice/models
+set mismatch [expr {$seed eq "" ? "" : "_mismatch"}]
+set process [dict get $point process]
+set diode [expr {$process in {ss ff} ? $process : "tt"}]
+set res [dict get $point res]
+set cap [dict get $point cap]
+
+# Project includes are read in, with $ROOT set, as sign-off reads them
+proc expand {path root {depth 0}} {
+    if {$depth > 8} { fail "includes nest deeper than 8 at $path" }
+    set handle [open $path]
+    set text [string map [list {$ROOT} $root] [read $handle]]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)["']?\s*$} $line -> name]} {
+            if {[file pathtype $name] eq "relative"} { set name [file join [file dirname $path] $name] }
+            set name [file normalize $name]
+            if {![string match */libs.tech/* $name] && ![string match */libs.ref/* $name]} {
+                if {![file exists $name]} { fail "$path includes $name, which does not exist" }
+                lappend lines "* from $name" {*}[expand $name $root [expr {$depth + 1}]]
+                continue
+            }
+            set line ".include \"$name\""
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+set lines [expand [file normalize $deck] $root]
+
+set run [open [file join $folder run.sp] w]
+puts $run "* $bench at $tag"
+puts $run ".lib $models/cornerMOSlv.lib mos_$process$mismatch"
+puts $run ".lib $models/cornerMOShv.lib mos_$process$mismatch"
+puts $run ".lib $models/cornerRES.lib res_$res$mismatch"
+puts $run ".lib $models/cornerCAP.lib cap_$cap$mismatch"
+puts $run ".lib $models/cornerHBT.lib hbt_typ"
+puts $run ".lib $models/cornerDIO.lib dio_$diode"
+puts $run ".option seed=[expr {$seed eq "" ? 1 : $seed}]"
+puts $run ".temp [dict get $point temp]"
+puts $run [join [lrange $lines 1 end] \n]
+puts $run ".param vdd=[dict get $point vdd] vddh=[dict get $point vddh]"
+puts $run ".end"
+close $run
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+cd $folder
+set ::env(SPICE_USERINIT_DIR) $folder
+set ::env(PDK) ihp-sg13g2
+set started [clock milliseconds]
+set status [catch {exec ngspice -b run.sp >& run.log} message]
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+set handle [open run.log]
+set log [read $handle]
+close $handle
+set errors [regexp -all -inline -line {^.*(?:Error|error:|Timestep too small|aborted|failed!).*$} $log]
+foreach line [split $log \n] {
+    if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> name value] && ![regexp {^(Note|Warning)} $line]} {
+        if {[string is double -strict $value] || $value eq "failed"} { puts [format "%-16s = %s" $name $value] }
+    }
+}
+puts [format "%-16s = %.1f" wall_s $seconds]
+puts "log: [file join $folder run.log]"
+if {$status || [llength $errors]} {
+    foreach line [lrange $errors 0 4] { puts stderr "sim: $line" }
+    exit 1
+}

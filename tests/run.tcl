@@ -1,0 +1,285 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# run.tcl    tests of the measurements, runner and netlists
+# ----------------------------------------------------------------------------
+#
+# usage: tclsh tests/run.tcl
+#
+# Prints one line a test and closes with "N passed, N failed". A test named
+# in tests/known_misses is run and printed but does not set the exit code.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file delete -force $work
+file mkdir $work
+
+set passed 0
+set failed 0
+set missed {}
+
+set known {}
+if {[file exists [file join $root tests known_misses]]} {
+    set handle [open [file join $root tests known_misses]]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*([\w.-]+)} $line -> name]} { lappend known $name }
+    }
+    close $handle
+}
+
+proc report {name problems} {
+    global passed failed missed known
+    if {![llength $problems]} {
+        incr passed
+        puts "ok     $name"
+        return
+    }
+    if {$name in $known} {
+        lappend missed $name
+        puts "miss   $name (listed in tests/known_misses): [join $problems {; }]"
+        return
+    }
+    incr failed
+    puts "FAIL   $name: [join $problems {; }]"
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Measurement include against waveforms with known answers
+# ----------------------------------------------------------------------------
+
+set mapping {
+    m_rst   v(rst)
+    m_clk   v(clk)
+    m_done  v(done)
+    m_pwm   v(pwm)
+    m_hs    v(hs)
+    m_ls    v(ls)
+    m_idd   -i(vvdd)
+    m_shs_a v(shs_a)
+    m_shs_b v(shs_b)
+    m_sls_a v(sls_a)
+    m_sls_b v(sls_b)
+    m_code4 v(code4)
+    m_code3 v(code3)
+    m_code2 v(code2)
+    m_code1 v(code1)
+    m_code0 v(code0)
+}
+
+proc measure_case {path} {
+    global root work mapping
+    set name [file rootname [file tail $path]]
+    set folder [file join $work measure $name]
+    file mkdir $folder
+
+    set expect {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\*>\s+(\w+)\s+(\S+)\s+(\S+)} $line -> figure value tolerance]} {
+            lappend expect $figure $value $tolerance
+        }
+    }
+    if {![llength $expect]} {
+        report measure.$name [list "the case states no expected figure"]
+        return
+    }
+
+    set deck [list "* measurement test $name" ".include \"$path\"" \
+        ".csparam vdd_level={vdd}" ".csparam vddh_level={vddh}" \
+        ".control" "set num_threads=1" "tran 20p 700n"]
+    foreach {vector source} $mapping { lappend deck "let $vector = $source" }
+    lappend deck ".include \"[file join $root tb measure.inc]\"" ".endc" ".end"
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+
+    catch {exec ngspice -b [file join $folder deck.sp] >& [file join $folder run.log]}
+    set log [slurp [file join $folder run.log]]
+    set errors [regexp -all -line -inline {^\s*(?:Error|error:).*$} $log]
+    set printed {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> figure value]} { dict set printed $figure $value }
+    }
+
+    set problems {}
+    foreach {figure value tolerance} $expect {
+        if {$figure eq "error"} {
+            if {![llength $errors]} { lappend problems "ngspice ran without error on a broken waveform" }
+            if {[dict exists $printed works] && [dict get $printed works] == 1} { lappend problems "works = 1 on a broken waveform" }
+            continue
+        }
+        if {![dict exists $printed $figure]} {
+            lappend problems "$figure not printed"
+            continue
+        }
+        set got [dict get $printed $figure]
+        if {$value eq "failed"} {
+            if {$got ne "failed"} { lappend problems "$figure = $got, expected failed" }
+        } elseif {![string is double -strict $got]} {
+            lappend problems "$figure = $got, expected $value"
+        } elseif {abs($got - $value) > $tolerance} {
+            lappend problems "$figure = $got, expected $value +/- $tolerance"
+        }
+    }
+    if {[llength $errors] && "error" ni $expect} { lappend problems "ngspice: [lindex $errors 0]" }
+    report measure.$name $problems
+}
+
+foreach path [lsort [glob -nocomplain [file join $root tests cases *.sp]]] {
+    measure_case $path
+}
+if {![llength [glob -nocomplain [file join $root tests cases *.sp]]]} {
+    report measure.cases [list "no case in tests/cases"]
+}
+
+# ----------------------------------------------------------------------------
+# Simulation runner refuses what the kit and specification lack
+# ----------------------------------------------------------------------------
+
+proc refused {name arguments pattern} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts sim.tcl] [file join $root tests cases nominal.sp] {*}$arguments} output]
+    set problems {}
+    if {!$status} { lappend problems "the runner accepted $arguments" }
+    if {![regexp -- $pattern $output]} { lappend problems "no clear message: [string range $output 0 200]" }
+    report runner.$name $problems
+}
+
+refused wrong_kit    {nokit}              {neither a process of the kit}
+refused low_supply   {ss 0.9}             {vdd = 0.9 lies outside}
+refused hot          {tt "" 150}          {temp = 150 lies outside}
+refused driver_high  {tt "" "" 4.0}       {vddh = 4.0 lies outside}
+
+proc make_refused {target} {
+    global root
+    set status [catch {exec make -C $root -s $target} output]
+    set problems {}
+    if {!$status} { lappend problems "make $target succeeded" }
+    if {![regexp {not built yet} $output]} { lappend problems "no message that it is not built yet" }
+    report make.$target $problems
+}
+
+foreach target {mc layout lvs pex model sweep} { make_refused $target }
+
+set status [catch {exec make -C $root -s sim CORNER=nokit} output]
+report make.sim_nokit [expr {$status && [regexp {neither a process of the kit} $output] ? {} : [list "make sim CORNER=nokit: [string range $output 0 200]"]}]
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+# own subcircuits are repeated, never multiplied
+proc own_cells {} {
+    global root
+    set names {}
+    foreach path [glob -nocomplain [file join $root design *.sch] [file join $root design *.spice]] {
+        foreach {all name} [regexp -all -inline -line {^\.subckt\s+(\S+)} [slurp $path]] { lappend names [string tolower $name] }
+        if {[file extension $path] eq ".sch"} { lappend names [string tolower [file rootname [file tail $path]]] }
+    }
+    return $names
+}
+
+proc netlist_files {} {
+    global root
+    return [concat [glob -nocomplain [file join $root build netlist *.spice]] [glob -nocomplain [file join $root design *.spice]]]
+}
+
+set cells [own_cells]
+set problems {}
+set files [netlist_files]
+if {![llength $files]} { lappend problems "no netlist in build/netlist (run make netlist)" }
+foreach path $files {
+    foreach line [split [slurp $path] \n] {
+        set words [split [regsub -all {\s+} [string trim $line] " "] " "]
+        if {![regexp -nocase {^x} [lindex $words 0]]} continue
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            set model [string tolower $word]
+        }
+        if {$model in $cells && [regexp -nocase {\sm\s*=} $line]} {
+            lappend problems "[file tail $path]: m= on own cell $model: $line"
+        }
+    }
+}
+report netlist.no_multiplier $problems
+
+# sg13_hv devices on the driver supply keep the rated gate lengths
+set problems {}
+set checked 0
+foreach cell {dt_driver dt_hvlatch dt_shift dt_uvlo} {
+    set path [file join $root build netlist $cell.spice]
+    if {![file exists $path]} {
+        lappend problems "missing netlist $cell.spice"
+        continue
+    }
+    foreach line [split [slurp $path] \n] {
+        if {![regexp -nocase {^x\S+\s+.*\s(sg13_hv_(n|p)mos)\s.*\yl\s*=\s*([0-9.]+)(u|n)?} $line -> model kind length unit]} continue
+        incr checked
+        set length [expr {$unit eq "n" ? $length / 1000.0 : $length}]
+        set least [expr {$kind eq "n" ? 0.6 : 0.5}]
+        if {$length < $least - 1e-9} { lappend problems "$cell: [lindex $line 0] is $model with L = $length um, under $least um" }
+    }
+}
+if {!$checked && ![llength $problems]} { lappend problems "no sg13_hv device found in the driver cells" }
+report netlist.hv_gate_length $problems
+
+# junction areas reach the simulated devices: every distinct MOS size of the
+# netlists is instantiated alone and its drain and source areas are read back
+set sizes {}
+foreach path [glob -nocomplain [file join $root build netlist *.spice]] {
+    foreach line [split [slurp $path] \n] {
+        if {[regexp -nocase {^x\S+\s.*\s(sg13_(?:lv|hv)_(?:n|p)mos)\s+(.*)$} $line -> model values]} {
+            dict set sizes "$model [regsub -all {\s*m\s*=\s*\S+} $values {}]" 1
+        }
+    }
+}
+set problems {}
+if {![dict size $sizes]} { lappend problems "no MOS device in build/netlist (run make netlist)" }
+set folder [file join $work junction]
+file mkdir $folder
+set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+set deck [list "* junction areas" ".lib $models/cornerMOSlv.lib mos_tt" ".lib $models/cornerMOShv.lib mos_tt" "vbias bias 0 0.6"]
+set probes {}
+set index 0
+foreach size [dict keys $sizes] {
+    set model [lindex $size 0]
+    lappend deck "xm$index bias bias 0 0 $size"
+    lappend probes [list $size "@n.xm$index.n$model\[as\]" "@n.xm$index.n$model\[ad\]"]
+    incr index
+}
+lappend deck ".control" "op"
+foreach probe $probes { lappend deck "print [lindex $probe 1] [lindex $probe 2]" }
+lappend deck ".endc" ".end"
+set handle [open [file join $folder deck.sp] w]
+puts $handle [join $deck \n]
+close $handle
+set spiceinit [open [file join $folder .spiceinit] w]
+foreach model [lsort [glob $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] { puts $spiceinit "osdi $model" }
+close $spiceinit
+set ::env(SPICE_USERINIT_DIR) $folder
+catch {exec ngspice -b [file join $folder deck.sp] >& [file join $folder run.log]}
+set log [slurp [file join $folder run.log]]
+set index 0
+foreach probe $probes {
+    foreach side {as ad} {
+        if {![regexp "@n\\.xm$index\\.\\S+\\\[$side\\\] = (\\S+)" $log -> value] || ![string is double -strict $value] || $value <= 0} {
+            lappend problems "[lindex $probe 0]: no $side in the simulation"
+        }
+    }
+    incr index
+}
+report netlist.junction_areas $problems
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+if {[llength $missed]} { puts "listed misses: [join $missed {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
