@@ -115,7 +115,7 @@ set cap [dict get $point cap]
 proc expand {path root {depth 0}} {
     if {$depth > 8} { fail "includes nest deeper than 8 at $path" }
     set handle [open $path]
-    set text [string map [list {$ROOT} $root] [read $handle]]
+    set text [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] [read $handle]]
     close $handle
     set lines {}
     foreach line [split $text \n] {

@@ -1,0 +1,72 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+dt_mirror.sch    PMOS cascode mirror and cascode gate rail
+------------------------------------------------------------} -320 -420 0 0 0.4 0.4 {}
+T {reference, 20 unit sources} 60 -260 0 0 0.3 0.3 {}
+T {same 1u/4u device as the DAC unit,
+repeated so that each has its own draw} 60 -220 0 0 0.25 0.25 {}
+T {cascode, 20 unit cascodes wide} 60 -100 0 0 0.3 0.3 {}
+T {R1 drops 0.25 V between vbp and the cascode gate,
+so the reference sources sit above saturation.} 60 20 0 0 0.25 0.25 {}
+T {R2 keeps the pin off the cascode gate} -200 170 0 0 0.25 0.25 {}
+T {cascode gate rail, vdd / 6} 360 -300 0 0 0.3 0.3 {}
+T {The DAC switches pull cascode gates down to vbc at every code
+change. The rail is kept apart from the bias loop, so that this
+charge never reaches vbp. Its level is not critical, because the
+cascodes only need to keep the unit sources saturated.} 360 -260 0 0 0.25 0.25 {}
+T {six equal 20 kohm segments, 10 uA at 1.2 V} 480 130 0 0 0.25 0.25 {}
+T {absorbs about 30 fC per code change} 680 -120 0 0 0.25 0.25 {}
+
+C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -240 0 0 {name=p3 lab=iref}
+C {opin.sym} -260 -200 0 0 {name=p4 lab=vbp}
+C {opin.sym} -260 -160 0 0 {name=p5 lab=vbc}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1[19:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -230 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -170 0 1 {name=l4 sig_type=std_logic lab=x}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -60 0 0 {name=l5 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 20 -90 0 1 {name=l6 sig_type=std_logic lab=x}
+C {lab_pin.sym} 20 -60 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=vbp}
+
+C {sg13g2_pr/rppd.sym} 0 60 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 30 0 1 {name=l9 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 0 90 0 1 {name=l10 sig_type=std_logic lab=cascode}
+
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R2 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 130 0 1 {name=l11 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 0 190 0 1 {name=l12 sig_type=std_logic lab=iref}
+
+C {sg13g2_pr/rppd.sym} 400 -160 0 0 {name=R3 w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -190 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 -130 0 1 {name=l14 sig_type=std_logic lab=rail1}
+C {sg13g2_pr/rppd.sym} 400 -80 0 0 {name=R4 w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -110 0 1 {name=l15 sig_type=std_logic lab=rail1}
+C {lab_pin.sym} 400 -50 0 1 {name=l16 sig_type=std_logic lab=rail2}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R5 w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -30 0 1 {name=l17 sig_type=std_logic lab=rail2}
+C {lab_pin.sym} 400 30 0 1 {name=l18 sig_type=std_logic lab=rail3}
+C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=R6 w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -190 0 1 {name=l19 sig_type=std_logic lab=rail3}
+C {lab_pin.sym} 540 -130 0 1 {name=l20 sig_type=std_logic lab=rail4}
+C {sg13g2_pr/rppd.sym} 540 -80 0 0 {name=R7 w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -110 0 1 {name=l21 sig_type=std_logic lab=rail4}
+C {lab_pin.sym} 540 -50 0 1 {name=l22 sig_type=std_logic lab=vbc}
+C {sg13g2_pr/rppd.sym} 540 0 0 0 {name=R8 w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 -30 0 1 {name=l23 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 540 30 0 1 {name=l24 sig_type=std_logic lab=vss}
+
+C {sg13g2_pr/cap_cmim.sym} 700 -80 0 0 {name=C1 model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -110 0 1 {name=l25 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 700 -50 0 1 {name=l26 sig_type=std_logic lab=vss}

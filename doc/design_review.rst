@@ -1,0 +1,89 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    review findings of the Outcal plan
+.. ---------------------------------------------------------------------------
+
+=====================================
+Outcal design review
+=====================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by readings that had only the
+specification and the plan. Each finding below names its failing case, its
+severity, the fix that the design carries, and the bench or run that covers
+it. A finding whose covering run is not built yet is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.08 V core, the cross-coupled shifter's PMOS-charged node
+       crosses 50 % about 1 ns after the NMOS-pulled node. The trim cannot
+       see the difference, so the dead-time sum or the turn-off delay
+       exceeds its limit.
+     - high
+     - Both shifter nodes set and reset an sg13_hv latch (``dt_hvlatch``),
+       so both output edges start with an NMOS pull-down.
+     - ``chain`` row ``chain_skew`` (at most 0.4 ns) at every corner, and the
+       locked dead-time and turn-off rows of ``whole``.
+   * - R2
+     - A decision latch transparent while clk is high reopens at the rising
+       edge where the SAR samples ``dec``. A lost race reads every trial as
+       slow and the code ends at 31.
+     - high
+     - A second ``dt_latch`` transparent while clk is low, so ``dec`` moves
+       only after the falling edge.
+     - ``whole`` at every corner (code and ``cal_cycles`` printed). The flow's
+       hold slack on ``dec`` is pending with the flow.
+   * - R3
+     - A PWM edge inside the 1.3 ns window while a transparent q latch
+       passes trip gives a runt on one side and an early turn-on on the
+       other. An edge just after the window restarts a ramp that is still
+       resetting.
+     - high
+     - q is a flip-flop clocked by the rising edge of trip, and the start is
+       gated by ``ready``.
+     - ``edge`` bench (PWM pulses of 8 to 16 ns), pending at ss_cold and
+       ff_cold with the real core.
+   * - R4
+     - At ss, -40 C, 1.08 V core and 3.6 V driver the shifter PMOS is 1.33
+       times stronger than at 3.0 V, so a ratio sized at 3.0 V fails to flip.
+     - medium
+     - The shifter is sized at that crossing with 4 sigma of mismatch.
+     - ``chain`` row ``chain_flip_3v6`` at ss_cold with vddh = 3.6 V.
+   * - R5
+     - With vddh present and vdd ramping from 0 or dipping below 0.95 V, the
+       shifters keep a random state and both outputs can rise together.
+     - medium
+     - ``dt_uvlo`` clears both HV latches while vdd is below about 0.9 V.
+     - ``startup`` bench, pending.
+   * - R6
+     - A steering PMOS with its gate at ground holds the cascode drain one
+       Vsg above ground and leaves 0.48 V for source and cascode at ss_cold.
+     - medium
+     - The cascode is the steering switch, its gate toggled between ``vbc``
+       and vdd.
+     - ``core`` row ``core_monotonic`` over all 32 codes at every corner.
+   * - R7
+     - A ``whole`` deck with a 10 ps step takes about 14 minutes of CPU and
+       puts CI over its time.
+     - medium
+     - ``whole`` ends after one PWM rise and fall, with a step near 100 ps.
+       Planted faults aim at the short benches.
+     - CPU time of each bench in the README, and the CI log.
+   * - R8
+     - At ff_cold and 3.6 V, sg13_hv devices shorter than the kit's rated
+       lengths carry the whole driver supply.
+     - medium
+     - Every sg13_hv device on the driver supply uses at least 0.6 um
+       (NMOS) or 0.5 um (PMOS).
+     - Test ``netlist.hv_gate_length`` on the driver netlists, and the
+       ``output_edge`` row at ss_hot.

@@ -1,0 +1,89 @@
+* whole: reset, trim and one 2 MHz PWM period of the whole Outcal circuit
+* ----------------------------------------------------------------------------
+* whole.sp    reset, trim and PWM switching, all transistors
+* ----------------------------------------------------------------------------
+
+.include ../build/netlist/dtcore.spice
+.include ../build/netlist/dt_latch.spice
+.include ../build/netlist/dt_shift.spice
+.include ../build/netlist/dt_hvlatch.spice
+.include ../build/netlist/dt_uvlo.spice
+.include ../build/netlist/dt_driver.spice
+.include ../design/dt_edge.spice
+.include ../design/outcal.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=1.2 vddh=3.3
+.csparam vdd_level={vdd}
+.csparam vddh_level={vddh}
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+
+Vvdd    vdd     0   {vdd}
+Vvddh   vddh    0   {vddh}
+
+* 10 uA reference with the output impedance of a cascoded bias source
+Iref    iref    0   10u
+Rref    iref    0   20meg
+Cref    iref    0   0.5p
+
+* ----------------------------------------------------------------------------
+* Clock, reset and PWM
+* ----------------------------------------------------------------------------
+
+* 50 MHz, 50 % clock from 200 ohm with 100 ps edges
+Vclk    clk_src 0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Rclk    clk_src clk 200
+
+* reset asserted for the operating point, released at 20 ns
+Vrst    rst_src 0   pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Rrst    rst_src rst 200
+
+* one 2 MHz period after the trim: rise at 300 ns, fall 250 ns later
+Vpwm    pwm_src 0   pwl(0 0 300n 0 300.15n {vdd} 550n {vdd} 550.15n 0)
+Rpwm    pwm_src pwm 200
+
+* ----------------------------------------------------------------------------
+* Circuit and loads
+* ----------------------------------------------------------------------------
+
+Xdut    vdd vddh 0 iref clk rst pwm hs ls done outcal
+
+* 5 pF of MIM on each output
+XChs    hs      0   cap_cmim w=57.7u l=57.7u
+XCls    ls      0   cap_cmim w=57.7u l=57.7u
+Cdone   done    0   10f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save rst clk done pwm hs ls i(vvdd) xdut.hs_set xdut.hs_reset xdut.ls_set xdut.ls_reset xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
+tran 100p 600n
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let m_rst   = v(rst)
+let m_clk   = v(clk)
+let m_done  = v(done)
+let m_pwm   = v(pwm)
+let m_hs    = v(hs)
+let m_ls    = v(ls)
+let m_idd   = -i(vvdd)
+let m_shs_a = v(xdut.hs_set)
+let m_shs_b = v(xdut.hs_reset)
+let m_sls_a = v(xdut.ls_set)
+let m_sls_b = v(xdut.ls_reset)
+let m_code4 = v(xdut.code4)
+let m_code3 = v(xdut.code3)
+let m_code2 = v(xdut.code2)
+let m_code1 = v(xdut.code1)
+let m_code0 = v(xdut.code0)
+.include measure.inc
+.endc
+
+.end
