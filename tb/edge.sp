@@ -3,7 +3,7 @@
 * edge.sp    dt_edge with a dead-time core stand-in
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/netlist/dt_latch.spice
 .include ../design/dt_edge.spice
 

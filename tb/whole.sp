@@ -56,7 +56,11 @@ XChs    hs      0   cap_cmim w=57.7u l=57.7u
 XCls    ls      0   cap_cmim w=57.7u l=57.7u
 Cdone   done    0   10f
 
-.option method=gear reltol=1e-4
+.option method=gear
+
+* Reset state of the edge logic as a starting guess. Without it the
+* operating point fails at ss_cold.
+.nodeset v(xdut.trip)=0 v(xdut.start)=0 v(xdut.ramp)=0 v(xdut.xedge.idle)={vdd} v(xdut.xedge.timed)={vdd} v(xdut.xedge.ready)={vdd} v(xdut.xedge.ready_b)=0
 
 .control
 set num_threads=1
