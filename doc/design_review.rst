@@ -87,3 +87,56 @@ it. A finding whose covering run is not built yet is listed in
        (NMOS) or 0.5 um (PMOS).
      - Test ``netlist.hv_gate_length`` on the driver netlists, and the
        ``output_edge`` row at ss_hot.
+
+2 Second reading
+================
+
+A second reading of the plan raised the cases below. Each was run on the
+shortest bench that shows it, and each held, so the design carries a fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - pwm rises, the q flip-flop samples 1 at trip, and pwm falls in the
+       0.2 ns before q moves. pwm xor q then stays high, the ramp never
+       resets, no new trip edge comes, and both outputs stay off. Variants
+       of ``dt_edge`` without the fix left the requests unsettled on a
+       10.55 ns pulse in the ``edge`` testbench.
+     - high
+     - ``ready`` is cleared by every trip and by start falling before the
+       reset timer has run out, so each start follows a full ramp reset
+       and the late edge gets its own dead time.
+     - ``edge`` rows ``edge_settled`` and ``edge_no_overlap``, with a fine
+       sweep of pulse widths around the trip instant. The testbench uses a
+       behavioural stand-in for the core.
+   * - S2
+     - The cross-coupled shifter holds both nodes low for 0.6 to 1.5 ns on
+       every edge, so a level-sensitive latch with either input dominant
+       waits for the slow PMOS on one edge. With a set-dominant latch the
+       turn-off was 0.8 ns later than the turn-on at tt and ss_cold.
+     - high
+     - ``dt_hvlatch`` accepts set only while a delayed copy of its state is
+       low and reset only while it is high. The copy outlasts the both-low
+       interval by at least 0.46 ns at every corner. An input pulse shorter
+       than the copy delay is stretched to it.
+     - ``chain`` row ``chain_skew`` at every corner and at ss_cold with
+       vddh = 3.6 V.
+   * - S3
+     - ``ready`` was to rise once the ramp is within 1 % of ground, about
+       3 mV at 1.08 V. No logic gate senses that, and the DAC current
+       through the reset switch already holds the ramp near 5 mV at code
+       31, so a comparator would either block PWM or pass a charged ramp.
+     - high
+     - The reset is timed instead of sensed. ``ready`` rises through six
+       kit delay cells after start falls, only while trip is low, and
+       ``dt_edge`` has no ramp input.
+     - ``edge`` figure ``edge_ready_margin_ns`` against the stand-in reset,
+       and the ``whole`` runs at every corner. A margin against the real
+       reset switch at every corner is not measured yet.
