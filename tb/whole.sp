@@ -56,7 +56,9 @@ XChs    hs      0   cap_cmim w=57.7u l=57.7u
 XCls    ls      0   cap_cmim w=57.7u l=57.7u
 Cdone   done    0   10f
 
-.option method=gear
+* 1 Tohm from every node to ground (1 pA at 1 V) lets the operating point
+* of some ss_cold mismatch draws converge. Without it 4 of 30 failed.
+.option method=gear rshunt=1e12
 
 * Reset state of the edge logic as a starting guess. Without it the
 * operating point fails at ss_cold.

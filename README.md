@@ -37,13 +37,48 @@ The ports of the top level `outcal` are listed below.
 
 ## 2 Results
 
-Every figure below comes from a simulation of the schematics (transistors, estimated wire loads, no extracted layout). The table is introduced by the run that made it: `signoff run signoff/outcal.toml` of this revision, whose per-corner figures are in `build/signoff/outcal/spec/table.md` after the run.
+Every figure below comes from a simulation of the schematics (transistors, estimated wire loads, no extracted layout). The figures in the table below were made by `signoff run signoff/outcal.toml` on this revision (its report is `build/signoff/outcal/report.json` after the run). The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
 
-RESULTS_TABLE
+| Row | Condition | Figure | Limit | Source |
+|---|---|---|---|---|
+| Trims and switches (`main_tt`) | tt | 1 | 1 | schematic |
+| Trims and switches (`main_corners`) | tt, ss_hot, ss_cold, ff_cold | 1 at all four | 1 | schematic |
+| Dead time at PWM rise | four corners | 10.12 to 10.24 ns | 8.5 to 11.5 ns | schematic |
+| Dead time at PWM fall | four corners | 10.14 to 10.27 ns | 8.5 to 11.5 ns | schematic |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.20 to 10.40 ns | 8.0 to 12.0 ns | schematic |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.24 to 10.43 ns | 8.0 to 12.0 ns | schematic |
+| Shifters flip, mismatch | ss_cold, 30 draws | 1 in every draw | 1 | schematic |
+| Output overlap, mismatch | ss_cold, 30 draws | below 10 nV | 1.5 V at most | schematic |
+| Trim cycles | four corners | 8 | 64 at most | schematic |
+| Turn-off delay | ss_hot, ss_cold | 2.37 to 3.13 ns | 4 ns at most | schematic |
+| Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | schematic |
+| Core current while trimming | tt | 111.3 uA | 200 uA at most | schematic |
+| Trimmed code | tt, ss_hot, ss_cold, ff_cold | 18, 20, 20, 16 | | schematic |
+| Dead time, stretch | four corners | 10.12 to 10.27 ns | 9.2 to 10.8 ns | schematic |
+| Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | schematic |
+| Code for 10 ns ramp delay (`core`) | four corners | 14.9 to 16.0 | 2 to 29 | schematic |
+| Ramp delay monotonic in code (`core`) | four corners | yes | | schematic |
+| Turn-on minus turn-off delay (`chain`) | four corners | -0.035 to 0.066 ns | -0.4 to 0.4 ns | schematic |
+| Shifter flips at 3.6 V (`chain`) | ss_cold, vddh 3.6 V | yes | | schematic |
+| Outputs low during supply ramp (`startup`) | four corners | yes | | schematic |
+| Requests settle after PWM pulses (`edge`) | four corners | yes | | schematic, stand-in core |
+| Start delay, clock against PWM (`edge`) | four corners | 0.010 to 0.045 ns | -0.2 to 0.2 ns | schematic, stand-in core |
+| Model agreement | | not built yet | 0.3 ns | model |
+| Trim yield, 2000 draws | | not built yet | 99 % | model |
+| Logic bench and OpenROAD flow | | not built yet | | |
 
-The CPU time of each bench at the typical corner, one ngspice thread, is listed below (`tclsh scripts/sim.tcl tb/BENCH.sp tt`, user time).
+The dead-time core is not drawn yet, so no figure comes from an extracted layout. The `edge` rows drive the edge logic from a behavioural stand-in for the core. What is not built or not met stands in `signoff/pending`.
 
-CPU_TABLE
+The CPU time of each testbench at the typical corner, one ngspice thread, is listed below. Each was measured as the user time of `tclsh scripts/sim.tcl tb/BENCH.sp tt` on this revision, with the benches run side by side on an 8-core machine.
+
+| Testbench | What it runs | CPU time |
+|---|---|---|
+| `whole` | reset, trim, one PWM rise and fall, 0.6 us | 140 s |
+| `edge` | edge logic, trim phase and PWM pulse sweep | 114 s |
+| `core` | ramp delay at all 32 codes | 82 s |
+| `startup` | supply ramp and dip with the driver supply up | 11 s |
+| `chain` | each output channel alone | 4.5 s |
+| `sar` | trim search through d_cosim with a stand-in decision | 2.8 s |
 
 ## 3 Use
 
