@@ -19,7 +19,7 @@ NETLISTS    := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 COSIM       := build/cosim/cal_sar_cosim.so
 RTL         := rtl/cal_sar.sv rtl/cal_sar_cosim.v
 
-.PHONY: all netlist cosim sim test signoff mc layout lvs pex model sweep clean
+.PHONY: all netlist cosim sim test signoff mc crossings layout drc rules lvs pex model sweep clean
 
 all: netlist cosim
 
@@ -51,6 +51,49 @@ $(COSIM): $(RTL)
 	@test -f $@ || (tail -20 build/cosim/vlnggen.log; echo "no $@"; exit 1)
 
 # ----------------------------------------------------------------------------
+# Layout of the dead-time core
+# ----------------------------------------------------------------------------
+
+# Magic draws the core from the kit's device generators and writes GDS, then
+# EXTBlock is added over the rppd bodies, which Magic leaves out.
+
+PYTHON_EXE  ?= python3
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_DRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+LAYOUT      := build/layout/dtcore.gds
+EXTRACTED   := build/extracted/dtcore.spice
+GDS         ?= $(LAYOUT)
+TOPCELL     ?= dtcore
+
+layout: $(LAYOUT) drc rules
+
+$(LAYOUT): layout/dtcore.tcl layout/extblock.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dtcore.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@test -f $@ || (tail -20 build/layout/magic.log; echo "no $@"; exit 1)
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# The kit's runner exits 0 on violations, so its verdict line is read.
+drc: $(LAYOUT)
+	@rm -rf build/layout/drc
+	$(PYTHON_EXE) $(KIT_DRC) --path=$(LAYOUT) --topcell=dtcore --mp=1 --run_dir=build/layout/drc --no_density > build/layout/drc.log 2>&1 || (tail -20 build/layout/drc.log; exit 1)
+	@grep -q "DRC Check Passed" build/layout/drc.log || (grep -E "Violated|ERROR" build/layout/drc.log; exit 1)
+	@echo "drc: the kit's deck finds no violation in $(LAYOUT)"
+
+rules:
+	@mkdir -p build/layout
+	klayout -b -r layout/rules.drc -rd input=$(GDS) -rd topcell=$(TOPCELL) -rd report=build/layout/rules.rpt
+
+# The sign-off tool matches layout and schematic and writes the extracted
+# netlist, capacitance only.
+lvs: $(LAYOUT) netlist
+	signoff extract signoff/dtcore.toml dtcore
+	@test -f $(EXTRACTED) || (echo "no $(EXTRACTED)"; exit 1)
+
+pex: lvs cosim
+	tclsh scripts/sim.tcl --core extracted tb/core.sp $(CORNER) "$(VDD)" "$(TEMP)" "$(VDDH)"
+
+# ----------------------------------------------------------------------------
 # Simulation and tests
 # ----------------------------------------------------------------------------
 
@@ -65,7 +108,20 @@ test:
 signoff: all
 	signoff run signoff/outcal.toml
 
-mc layout lvs pex model sweep:
+# ----------------------------------------------------------------------------
+# Runs outside CI, results in results/
+# ----------------------------------------------------------------------------
+
+SEEDS       ?= 30
+JOBS        ?= 6
+
+mc: all lvs
+	tclsh scripts/batch.tcl mc $(SEEDS) $(JOBS) extracted
+
+crossings: all lvs
+	tclsh scripts/batch.tcl crossings $(JOBS) extracted
+
+model sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -19,6 +19,7 @@ T {M1 and M7 are short and narrow. Their drains swing on every
 cycle, and a large gate would kick vbp and shift the DAC current.} 480 -400 0 0 0.25 0.25 {}
 T {M6 matches M4, so the stage trips near balance} 480 160 0 0 0.25 0.25 {}
 T {output inverter} 760 -300 0 0 0.3 0.3 {}
+T {layout dummies at both ends of the input pair and of the mirror load} 1000 -300 0 0 0.3 0.3 {}
 
 C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
@@ -76,3 +77,24 @@ C {lab_pin.sym} 780 -100 0 0 {name=l33 sig_type=std_logic lab=second}
 C {lab_pin.sym} 820 -130 0 1 {name=l34 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 -100 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -70 0 1 {name=l36 sig_type=std_logic lab=vss}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -200 0 0 {name=MD1 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -200 0 0 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1060 -230 0 1 {name=l38 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1060 -200 0 1 {name=l39 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1060 -170 0 1 {name=l40 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MD2 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -200 0 0 {name=l41 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1220 -230 0 1 {name=l42 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1220 -200 0 1 {name=l43 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1220 -170 0 1 {name=l44 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -60 0 0 {name=MD3 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -60 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -90 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -60 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 -30 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -60 0 0 {name=MD4 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -60 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -90 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -60 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -30 0 1 {name=l52 sig_type=std_logic lab=vss}

@@ -21,8 +21,8 @@ T {code[3], 8 units} 920 170 0 0 0.25 0.25 {}
 T {code[2], 4 units} 920 370 0 0 0.25 0.25 {}
 T {code[1], 2 units} 920 570 0 0 0.25 0.25 {}
 T {code[0], 1 unit} 920 770 0 0 0.25 0.25 {}
-T {dummies tied off: one fills the 8 x 8 array,
-36 form the ring around it} 920 970 0 0 0.25 0.25 {}
+T {dummies tied off, the ring around
+the 9 x 7 array of 63 units} 920 970 0 0 0.25 0.25 {}
 
 C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 720 840 0 0 {name=l84 sig_type=std_logic lab=onb[0]}
 C {lab_pin.sym} 880 780 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 880 820 0 1 {name=l86 sig_type=std_logic lab=dump}
 
-C {dt_dac_unit.sym} 800 1000 0 0 {name=xdummy[36:0]}
+C {dt_dac_unit.sym} 800 1000 0 0 {name=xdummy[35:0]}
 C {lab_pin.sym} 720 960 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 980 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1000 0 0 {name=l92 sig_type=std_logic lab=vbc}

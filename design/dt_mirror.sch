@@ -67,6 +67,22 @@ C {sg13g2_pr/rppd.sym} 540 0 0 0 {name=R8 w=0.5e-6 l=38.6e-6 model=rppd body=vss
 C {lab_pin.sym} 540 -30 0 1 {name=l23 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 540 30 0 1 {name=l24 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 700 -80 0 0 {name=C1 model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -80 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -110 0 1 {name=l25 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 700 -50 0 1 {name=l26 sig_type=std_logic lab=vss}
+
+T {layout dummies, tied off: the switch pair of each
+reference unit, and the units around the reference} -200 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MD[39:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 270 0 1 {name=l31 sig_type=std_logic lab=x}
+C {lab_pin.sym} -80 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 330 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {dt_dac_unit.sym} -100 460 0 0 {name=xdummy[23:0]}
+C {lab_pin.sym} -180 420 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 440 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 460 0 0 {name=l36 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} -180 480 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 500 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 440 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 480 0 1 {name=l40 sig_type=std_logic lab=vdd}

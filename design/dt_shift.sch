@@ -18,17 +18,63 @@ C {ipin.sym} -260 0 0 0 {name=p4 lab=in}
 C {opin.sym} -180 -40 0 0 {name=p5 lab=set}
 C {opin.sym} -180 0 0 0 {name=p6 lab=reset}
 
+T {gate drivers of the pull-downs, three stages to M4 and two to M3,
+so turn-on and turn-off keep the one-stage offset that the latch
+skew was tuned with} -560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 70 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 100 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -520 100 0 0 {name=l42 sig_type=std_logic lab=in}
+C {lab_pin.sym} -480 130 0 1 {name=l43 sig_type=std_logic lab=inc}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 200 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 170 0 1 {name=l44 sig_type=std_logic lab=inc}
+C {lab_pin.sym} -480 200 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -520 200 0 0 {name=l46 sig_type=std_logic lab=in}
+C {lab_pin.sym} -480 230 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 100 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 70 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 100 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -320 100 0 0 {name=l52 sig_type=std_logic lab=inc}
+C {lab_pin.sym} -280 130 0 1 {name=l53 sig_type=std_logic lab=ind}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 170 0 1 {name=l54 sig_type=std_logic lab=ind}
+C {lab_pin.sym} -280 200 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 200 0 0 {name=l56 sig_type=std_logic lab=inc}
+C {lab_pin.sym} -280 230 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 100 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 70 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 100 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -120 100 0 0 {name=l3 sig_type=std_logic lab=in}
-C {lab_pin.sym} -80 130 0 1 {name=l4 sig_type=std_logic lab=inb}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 170 0 1 {name=l5 sig_type=std_logic lab=inb}
-C {lab_pin.sym} -80 200 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -120 200 0 0 {name=l7 sig_type=std_logic lab=in}
-C {lab_pin.sym} -80 230 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {input complement from vdd} -140 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 70 0 0 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 100 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 100 0 0 {name=l62 sig_type=std_logic lab=ind}
+C {lab_pin.sym} -80 130 0 1 {name=l63 sig_type=std_logic lab=inb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 200 0 0 {name=M1 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 170 0 1 {name=l64 sig_type=std_logic lab=inb}
+C {lab_pin.sym} -80 200 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 200 0 0 {name=l66 sig_type=std_logic lab=ind}
+C {lab_pin.sym} -80 230 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 370 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 400 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -320 400 0 0 {name=l72 sig_type=std_logic lab=in}
+C {lab_pin.sym} -280 430 0 1 {name=l73 sig_type=std_logic lab=inx}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 500 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 470 0 1 {name=l74 sig_type=std_logic lab=inx}
+C {lab_pin.sym} -280 500 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 500 0 0 {name=l76 sig_type=std_logic lab=in}
+C {lab_pin.sym} -280 530 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 400 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 370 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 400 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -120 400 0 0 {name=l82 sig_type=std_logic lab=inx}
+C {lab_pin.sym} -80 430 0 1 {name=l83 sig_type=std_logic lab=ing}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 500 0 0 {name=M9 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 470 0 1 {name=l84 sig_type=std_logic lab=ing}
+C {lab_pin.sym} -80 500 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 500 0 0 {name=l86 sig_type=std_logic lab=inx}
+C {lab_pin.sym} -80 530 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {Weak pull-downs (M1, M9) turn each HV NMOS off over about 0.5 ns.
+A hard gate edge coupled through its gate-drain overlap and drove the
+shifter node 0.6 to 0.7 V below ground, into the drain junction. The
+strong pull-ups keep the turn-on of each NMOS fast.} -560 560 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l9 sig_type=std_logic lab=vddh}
@@ -47,7 +93,7 @@ the NMOS carries 2.0 times the PMOS current at mid-rail.
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M3 l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l17 sig_type=std_logic lab=set}
 C {lab_pin.sym} 220 100 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 100 0 0 {name=l19 sig_type=std_logic lab=in}
+C {lab_pin.sym} 180 100 0 0 {name=l19 sig_type=std_logic lab=ing}
 C {lab_pin.sym} 220 130 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=M4 l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l21 sig_type=std_logic lab=reset}

@@ -11,9 +11,7 @@ T {bias} -60 -380 0 0 0.3 0.3 {}
 T {DAC, (32 + code) x 0.5 uA into the ramp} 220 -400 0 0 0.3 0.3 {}
 T {ramp and reference} -60 -80 0 0 0.3 0.3 {}
 T {comparator, trip high while ramp > vref} 220 -100 0 0 0.3 0.3 {}
-T {estimated wire loads} 560 -400 0 0 0.3 0.3 {}
-T {Estimates until the core layout is extracted. The ramp runs from
-the DAC array past the capacitor to the comparator, so it gets more.} 560 -120 0 0 0.25 0.25 {}
+T {The core is drawn, so its wire loads come from the extracted layout.} 560 -400 0 0 0.3 0.3 {}
 
 C {iopin.sym} -300 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
@@ -53,19 +51,3 @@ C {lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 220 20 0 0 {name=l21 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 220 40 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 0 0 1 {name=l23 sig_type=std_logic lab=trip}
-
-C {capa.sym} 580 -300 0 0 {name=C1 m=1 value=2f}
-C {lab_pin.sym} 580 -330 0 1 {name=l24 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 580 -270 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {capa.sym} 680 -300 0 0 {name=C2 m=1 value=3f}
-C {lab_pin.sym} 680 -330 0 1 {name=l26 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 680 -270 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {capa.sym} 580 -180 0 0 {name=C3 m=1 value=2f}
-C {lab_pin.sym} 580 -210 0 1 {name=l28 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 580 -150 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {capa.sym} 680 -180 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 680 -210 0 1 {name=l30 sig_type=std_logic lab=ramp}
-C {lab_pin.sym} 680 -150 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {capa.sym} 780 -180 0 0 {name=C5 m=1 value=2f}
-C {lab_pin.sym} 780 -210 0 1 {name=l32 sig_type=std_logic lab=trip}
-C {lab_pin.sym} 780 -150 0 1 {name=l33 sig_type=std_logic lab=vss}

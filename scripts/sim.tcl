@@ -3,11 +3,14 @@
 # sim.tcl    run one testbench at one corner
 # ----------------------------------------------------------------------------
 #
-# usage: tclsh scripts/sim.tcl DECK CORNER ?VDD? ?TEMP? ?VDDH? ?SEED?
+# usage: tclsh scripts/sim.tcl ?OPTIONS? DECK CORNER ?VDD? ?TEMP? ?VDDH? ?SEED?
 #        tclsh scripts/sim.tcl --check CORNER ?VDD? ?TEMP? ?VDDH?
 #
 # CORNER is a process (tt ss ff sf fs) or a corner name of the locked limits.
-# A blank VDD, TEMP or VDDH takes the corner's value.
+# A blank VDD, TEMP or VDDH takes the corner's value. Options:
+#   --res wcs|typ|bcs, --cap wcs|typ|bcs   passives other than the corner's
+#   --core extracted                       dtcore from build/extracted
+#   --param NAME=VALUE                     one more .param, repeatable
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -66,6 +69,26 @@ set range(vdd)  {1.08 1.32}
 set range(temp) {-40 125}
 set range(vddh) {2.7 3.6}
 
+set options [dict create res "" cap "" core schematic params {}]
+while {[string match --* [lindex $argv 0]] && [lindex $argv 0] ne "--check"} {
+    set argv [lassign $argv option value]
+    switch -- $option {
+        --res - --cap {
+            if {$value ni {wcs typ bcs}} { fail "$option takes wcs, typ or bcs, not '$value'" }
+            dict set options [string range $option 2 end] $value
+        }
+        --core {
+            if {$value ni {schematic extracted}} { fail "--core takes schematic or extracted, not '$value'" }
+            dict set options core $value
+        }
+        --param {
+            if {![regexp {^\w+=\S+$} $value]} { fail "--param takes NAME=VALUE, not '$value'" }
+            dict lappend options params $value
+        }
+        default { fail "unknown option $option" }
+    }
+}
+
 lassign $argv deck corner vdd temp vddh seed
 if {$deck eq "" || $corner eq ""} { fail "usage: sim.tcl DECK CORNER ?VDD? ?TEMP? ?VDDH? ?SEED?" }
 
@@ -83,6 +106,9 @@ foreach {name value} [list vdd $vdd temp $temp vddh $vddh] {
     if {$value < $low || $value > $high} { fail "$name = $value lies outside the specification's range $low to $high" }
     dict set point $name $value
 }
+foreach side {res cap} {
+    if {[dict get $options $side] ne ""} { dict set point $side [dict get $options $side] }
+}
 if {$deck eq "--check"} exit
 if {![file exists $deck]} { fail "no deck $deck" }
 
@@ -92,6 +118,11 @@ if {![file exists $deck]} { fail "no deck $deck" }
 
 set bench [file rootname [file tail $deck]]
 set tag   [join [list $corner [dict get $point vdd] [dict get $point temp] [dict get $point vddh]] _]
+foreach side {res cap} {
+    if {[dict get $options $side] ne ""} { append tag _$side[dict get $options $side] }
+}
+foreach param [dict get $options params] { append tag _[string map {= ""} $param] }
+if {[dict get $options core] eq "extracted"} { append tag _extracted }
 if {$seed ne ""} { append tag _seed$seed }
 set folder [file join $root build sim $bench $tag]
 file mkdir $folder
@@ -111,8 +142,16 @@ set diode [expr {$process in {ss ff} ? $process : "tt"}]
 set res [dict get $point res]
 set cap [dict get $point cap]
 
-# Project includes are read in, with $ROOT set, as sign-off reads them
+# Project includes are read in, with $ROOT set, as sign-off reads them. The
+# extracted core stands in for the schematic one where it is asked for.
+set schematic_core [file join $root build netlist dtcore.spice]
+set extracted_core [file join $root build extracted dtcore.spice]
+if {[dict get $options core] eq "extracted" && ![file exists $extracted_core]} {
+    fail "no extracted core $extracted_core (run make lvs)"
+}
+
 proc expand {path root {depth 0}} {
+    global options schematic_core extracted_core
     if {$depth > 8} { fail "includes nest deeper than 8 at $path" }
     set handle [open $path]
     set text [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] [read $handle]]
@@ -122,6 +161,7 @@ proc expand {path root {depth 0}} {
         if {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)["']?\s*$} $line -> name]} {
             if {[file pathtype $name] eq "relative"} { set name [file join [file dirname $path] $name] }
             set name [file normalize $name]
+            if {$name eq $schematic_core && [dict get $options core] eq "extracted"} { set name $extracted_core }
             if {![string match */libs.tech/* $name] && ![string match */libs.ref/* $name]} {
                 if {![file exists $name]} { fail "$path includes $name, which does not exist" }
                 lappend lines "* from $name" {*}[expand $name $root [expr {$depth + 1}]]
@@ -147,6 +187,7 @@ puts $run ".option seed=[expr {$seed eq "" ? 1 : $seed}]"
 puts $run ".temp [dict get $point temp]"
 puts $run [join [lrange $lines 1 end] \n]
 puts $run ".param vdd=[dict get $point vdd] vddh=[dict get $point vddh]"
+foreach param [dict get $options params] { puts $run ".param $param" }
 puts $run ".end"
 close $run
 

@@ -92,6 +92,8 @@ meas tran out_on       find v(out) at=29.9n
 meas tran set_off      find v(set) at=44.9n
 meas tran reset_off    find v(reset) at=44.9n
 meas tran out_off      find v(out) at=44.9n
+meas tran set_lowest   min v(set) from=10n to=45n
+meas tran reset_lowest min v(reset) from=10n to=45n
 meas tran clear_start  find v(clear) at=0.2n
 meas tran clear_max    max v(clear) from=10n to=45n
 
@@ -113,6 +115,7 @@ let margin_off = delayed_fall - set_free
 let hold_margin_ns = 1e9 * (margin_off + (margin_on - margin_off) * (margin_on lt margin_off))
 let flip = meas_ok and (set_idle gt high) and (reset_idle lt low) and (out_idle lt low) and (set_on lt low) and (reset_on gt high) and (out_on gt high) and (set_off gt high) and (reset_off lt low) and (out_off lt low)
 let clear_ok = (clear_start gt high) and (clear_max lt low)
+let lowest_v = set_lowest + (reset_lowest - set_lowest) * (reset_lowest lt set_lowest)
 
 echo "chain_ton_ns = $&ton_ns"
 echo "chain_toff_ns = $&toff_ns"
@@ -124,6 +127,7 @@ echo "chain_hold_margin_ns = $&hold_margin_ns"
 echo "chain_meas_ok = $&meas_ok"
 echo "chain_flip = $&flip"
 echo "chain_clear_ok = $&clear_ok"
+echo "chain_lowest_v = $&lowest_v"
 .endc
 
 .end

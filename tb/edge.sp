@@ -1,14 +1,15 @@
 * edge: dt_edge calibration phase and PWM pulse sweep
 * ----------------------------------------------------------------------------
-* edge.sp    dt_edge with a dead-time core stand-in
+* edge.sp    dt_edge driving the dead-time core
 * ----------------------------------------------------------------------------
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/netlist/dtcore.spice
 .include ../build/netlist/dt_latch.spice
 .include ../design/dt_edge.spice
 
 .param vdd=1.2 vddh=3.3
-.param tr=150p t0=130n gap=45n wfine=10.0n
+.param tr=150p t0=130n gap=45n wfine=8.8n
 .option method=gear
 
 * The reset state of the ready latch and the idle ramp, as a starting guess.
@@ -17,41 +18,19 @@
 + v(xedge.ready)={vdd} v(xedge.ready_b)=0
 
 * ----------------------------------------------------------------------------
-* Bench stand-in for dtcore
-* ----------------------------------------------------------------------------
-
-* Behavioural, for this bench only, with the ports of dtcore so that the real
-* core can replace it. The ramp of 0.7 pF reaches vref = vdd/4 in 10 ns at
-* code 16 and scales with 1/(32 + code). start low discharges it through
-* 470 ohm, to 1 % in about 1.5 ns. The comparator ends in a kit buffer.
-.subckt dtcore_standin vdd vss iref start code4 code3 code2 code1 code0 ramp trip
-Riref     iref     vss      10k
-Xload     start_n  start    vdd vss sg13g2_inv_4
-Cramp     ramp     vss      0.7p
-Rleak     ramp     vss      100meg
-Bcharge   vss ramp I = 0.7p*0.25*v(vdd,vss)/480n
-+   * (32 + 16*u(v(code4,vss)-0.5*v(vdd,vss)) + 8*u(v(code3,vss)-0.5*v(vdd,vss))
-+   + 4*u(v(code2,vss)-0.5*v(vdd,vss)) + 2*u(v(code1,vss)-0.5*v(vdd,vss))
-+   + u(v(code0,vss)-0.5*v(vdd,vss)))
-+   * 0.5*(1 + tanh((v(start,vss) - 0.5*v(vdd,vss))/30m))
-+   * 0.5*(1 - tanh((v(ramp,vss) - 0.6)/20m))
-Breset    ramp vss I = v(ramp,vss)/470 * 0.5*(1 - tanh((v(start,vss) - 0.5*v(vdd,vss))/30m))
-Bcomp     compare  vss      V = v(vdd,vss)*0.5*(1 + tanh((v(ramp,vss) - 0.25*v(vdd,vss))/2m))
-Rcomp     compare  compare_f 1k
-Ccomp     compare_f vss     50f
-Xbuf      trip     compare_f vdd vss sg13g2_buf_2
-.ends dtcore_standin
-
-* ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
 
 Vdd       vdd      0        {vdd}
 Vss       vss      0        0
-Iref      vdd      iref     10u
+
+* 10 uA reference with the output impedance of a cascoded bias source
+Iref      iref     0        10u
+Rref      iref     0        20meg
+Cref      iref     0        0.5p
 
 Xedge     vdd vss  clk pwm cal trip start dec hs_in ls_in dt_edge
-Xcore     vdd vss  iref start code4 code3 code2 code1 code0 ramp trip dtcore_standin
+Xcore     vdd vss  iref start code4 code3 code2 code1 code0 ramp trip dtcore
 
 Xdecload  dec_n    dec      vdd vss sg13g2_inv_1
 Xhsload   hs_n     hs_in    vdd vss sg13g2_inv_8
@@ -150,7 +129,7 @@ Bls_low   0 ls_low I = v(ls_in) < {vdd/2} ? 1m*(1 - v(ls_low)/1e4) : -10m*v(ls_l
 
 .control
 set num_threads=1
-save clk pwm cal start dec trip ramp hs_in ls_in hs_low ls_low xedge.q xedge.pwm_i xedge.ready
+save clk pwm cal start dec trip ramp hs_in ls_in hs_low ls_low xedge.q xedge.pwm_i xedge.ready xedge.dec_m
 tran 100p $&t_stop
 
 let vh = vdd_level/2
@@ -262,7 +241,7 @@ let hs_timer = v(hs_low)[0,points-2] + hs_frac*(v(hs_low)[1,points-2+1] - v(hs_l
 let gap_hs_on = vecmin(ls_timer*hs_up + 1e6*(1 - hs_up))
 let gap_ls_on = vecmin(hs_timer*ls_up + 1e6*(1 - ls_up))
 let min_gap = min(gap_hs_on, gap_ls_on)
-let turn_ons = mean(hs_up + ls_up)*length(hs_up)
+let turn_ons = floor(mean(hs_up + ls_up)*length(hs_up) + 0.5)
 
 * ---- start path, gating and ready delays ----
 * Clock edge at 45 ns, pwm edges of the long pulse 38. The ready delay runs
@@ -298,7 +277,13 @@ meas tran t_pwmi_rise when v(xedge.pwm_i)=$&vh rise=1 td=$&t_from
 meas tran t_ls_off when v(ls_in)=$&vh fall=1 td=$&t_from
 meas tran t_stop_ramp when v(start)=$&vh fall=1 td=$&t_from
 meas tran t_ready when v(xedge.ready)=$&vh rise=1 td=$&t_from
-let ramp_floor = 0.01*vdd_level/4
+* The DAC current keeps flowing through the reset switch, so the ramp
+* settles a few millivolts above ground. Reset counts from the ramp
+* reaching 1 % of vref above that floor, read late in the long pulse.
+let floor_at = t_on38 + 55n
+let ramp_rest = missing
+meas tran ramp_rest find v(ramp) at=$&floor_at
+let ramp_floor = ramp_rest + 0.01*vdd_level/4
 meas tran t_ramp_reset when v(ramp)=$&ramp_floor fall=1 td=$&t_from
 let t_from = t_on38 + 50n
 meas tran t_fall when v(pwm)=$&vh fall=1 td=$&t_from
@@ -307,7 +292,21 @@ meas tran t_q_fall when v(xedge.q)=$&vh fall=1 td=$&t_from
 meas tran t_ls_on when v(ls_in)=$&vh rise=1 td=$&t_from
 meas tran t_pwmi_fall when v(xedge.pwm_i)=$&vh fall=1 td=$&t_from
 meas tran t_hs_off when v(hs_in)=$&vh fall=1 td=$&t_from
-let times = vector(17)
+* Decision setup and q delay
+* Trip of the code 31 trial (clock high from 25 to 35 ns) through the open
+* master of the decision flip-flop, against trip to q at pulse 38. The trim
+* copies the first and PWM mode runs on the second.
+let t_trip_trial = missing
+let t_master = missing
+let t_trip_pwm = missing
+meas tran t_trip_trial when v(trip)=$&vh rise=1 td=25n
+meas tran t_master when v(xedge.dec_m)=$&vh rise=1 td=25n
+let t_from = t_on38 - 1n
+meas tran t_trip_pwm when v(trip)=$&vh rise=1 td=$&t_from
+let times = vector(20)
+let times[17] = t_trip_trial
+let times[18] = t_master
+let times[19] = t_trip_pwm
 let times[0] = t_clk
 let times[1] = t_clk_start
 let times[2] = t_rise
@@ -336,6 +335,10 @@ let gate_rise = ((t_hs_on - t_q_rise) - (t_ls_off - t_pwmi_rise))/1n
 let gate_fall = ((t_ls_on - t_q_fall) - (t_hs_off - t_pwmi_fall))/1n
 let ready_wait = (t_ready - t_stop_ramp)/1n
 let ready_margin = (t_ready - t_ramp_reset)/1n
+let setup_time = (t_master - t_trip_trial)/1n
+let q_delay = (t_q_rise - t_trip_pwm)/1n
+let setup_skew = q_delay - setup_time
+let trip_margin = (35n - t_trip_trial)/1n
 
 * Any lost reading voids the pass figures
 let measured = (lost eq 0)
@@ -346,6 +349,8 @@ if measured eq 0
   let overlap = 1
   let min_gap = 0
   let start_skew = 99
+  let setup_skew = 99
+  let ready_margin = -99
 end
 
 echo "edge_measured = $&measured"
@@ -366,6 +371,10 @@ echo "edge_gate_skew_rise_ns = $&gate_rise"
 echo "edge_gate_skew_fall_ns = $&gate_fall"
 echo "edge_ready_ns = $&ready_wait"
 echo "edge_ready_margin_ns = $&ready_margin"
+echo "edge_setup_ns = $&setup_time"
+echo "edge_q_delay_ns = $&q_delay"
+echo "edge_setup_skew_ns = $&setup_skew"
+echo "edge_trip_margin_ns = $&trip_margin"
 .endc
 
 .end

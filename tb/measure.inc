@@ -20,8 +20,10 @@ define m_down(x, level) (x[1,length(x)-1] lt level) * (x[0,length(x)-2] ge level
 define m_at(x, level) time[0,length(x)-2] + (level - x[0,length(x)-2]) * (time[1,length(x)-1] - time[0,length(x)-2]) / (x[1,length(x)-1] - x[0,length(x)-2] + (x[1,length(x)-1] eq x[0,length(x)-2]))
 
 * first crossing after t0, and the number of crossings in (t0, t1]
+* mean times length is not an exact count: for about one vector length in
+* seven it gives 0.9999999999999999, so the count is rounded.
 define m_first(at, mask, t0) vecmin(at * mask * (at gt t0) + (1 - mask * (at gt t0)))
-define m_count(at, mask, t0, t1) mean(mask * (at gt t0) * (at le t1)) * length(mask)
+define m_count(at, mask, t0, t1) floor(mean(mask * (at gt t0) * (at le t1)) * length(mask) + 0.5)
 define m_max(a, b) (a + b + abs(a - b)) / 2
 
 let m_none = 0.5

@@ -73,6 +73,7 @@ set nominal {
     flip_skip  {}
     drop       {}
     hs_extra   {}
+    samples    {}
 }
 
 proc write_case {name about changes expect} {
@@ -90,6 +91,7 @@ proc write_case {name about changes expect} {
     foreach {figure value tolerance} $expect {
         lappend lines "*> $figure $value $tolerance"
     }
+    if {$samples ne ""} { lappend lines "*! samples $samples" }
     lappend lines ".param vdd=$vdd vddh=$vddh"
 
     # supply and trim
@@ -185,6 +187,17 @@ write_case extra_pulse "The high side drops out and turns on again during the PW
 
 write_case stuck_shifter "One shifter node of the low side does not switch back at the PWM fall" \
     {flip_skip sls_b} {flips 0 0 works 1 0}
+
+# A count taken as mean times length read 0.9999999999999999 at these
+# vector lengths, so one clean and one broken timeline are read at them.
+write_case count_rounding "Nominal period read at 1003 evenly spaced samples" \
+    {samples 1003} {works 1 0 flips 1 0 cal_cycles 8 0}
+
+write_case count_rounding_extra "High side drops out and turns on again, read at 1003 samples" \
+    {samples 1003 hs_extra {400 395}} {works 0 0 flips 1 0 cal_cycles 8 0}
+
+write_case count_rounding_stuck "Stuck low-side shifter node, read at 1006 samples" \
+    {samples 1006 flip_skip sls_b} {flips 0 0 works 1 0}
 
 write_case missing_output "The low-side output waveform is absent" \
     {drop ls} {error 1 0}

@@ -79,19 +79,26 @@ proc measure_case {path} {
     file mkdir $folder
 
     set expect {}
+    set samples ""
     foreach line [split [slurp $path] \n] {
         if {[regexp {^\*>\s+(\w+)\s+(\S+)\s+(\S+)} $line -> figure value tolerance]} {
             lappend expect $figure $value $tolerance
         }
+        regexp {^\*!\s+samples\s+(\d+)} $line -> samples
     }
     if {![llength $expect]} {
         report measure.$name [list "the case states no expected figure"]
         return
     }
 
+    # a case may ask for a fixed number of evenly spaced samples
+    set analysis [list "tran 20p 700n"]
+    if {$samples ne ""} {
+        set analysis [list [format "tran %.10gn 700n" [expr {700.0 / ($samples - 1)}]] "linearize"]
+    }
     set deck [list "* measurement test $name" ".include \"$path\"" \
         ".csparam vdd_level={vdd}" ".csparam vddh_level={vddh}" \
-        ".control" "set num_threads=1" "tran 20p 700n"]
+        ".control" "set num_threads=1" {*}$analysis]
     foreach {vector source} $mapping { lappend deck "let $vector = $source" }
     lappend deck ".include \"[file join $root tb measure.inc]\"" ".endc" ".end"
     set handle [open [file join $folder deck.sp] w]
@@ -164,7 +171,7 @@ proc make_refused {target} {
     report make.$target $problems
 }
 
-foreach target {mc layout lvs pex model sweep} { make_refused $target }
+foreach target {model sweep} { make_refused $target }
 
 set status [catch {exec make -C $root -s sim CORNER=nokit} output]
 report make.sim_nokit [expr {$status && [regexp {neither a process of the kit} $output] ? {} : [list "make sim CORNER=nokit: [string range $output 0 200]"]}]
@@ -275,6 +282,155 @@ foreach probe $probes {
     incr index
 }
 report netlist.junction_areas $problems
+
+# ----------------------------------------------------------------------------
+# Own layout rules against drawn cases
+# ----------------------------------------------------------------------------
+
+set rules_folder [file join $work rules]
+file mkdir $rules_folder
+
+# exit code and output of layout/rules.drc, -1 when it cannot be started
+proc rules_run {arguments} {
+    global root
+    set script [file join $root layout rules.drc]
+    if {[catch {exec klayout -b -r $script {*}$arguments 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} { return [list [lindex $code 2] $output] }
+        return [list -1 $output]
+    }
+    return [list 0 $output]
+}
+
+proc rules_case {path} {
+    global root rules_folder
+    set base [file rootname [file tail $path]]
+    set name rules.[regsub {^rules_} $base {}]
+    set gds [file join $rules_folder $base.gds]
+    set rpt [file join $rules_folder $base.rpt]
+
+    set clean 0
+    set expected {}
+    set problems {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\*>\s+expect\s+clean\s*$} $line]} {
+            set clean 1
+        } elseif {[regexp {^\*>\s+expect\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> rule x y]} {
+            lappend expected [list $rule $x $y]
+        } elseif {[regexp {^\*>\s+expect} $line]} {
+            lappend problems "unparsed line: $line"
+        }
+    }
+    if {$clean && [llength $expected]} {
+        lappend problems "the case expects clean and violations"
+    } elseif {!$clean && ![llength $expected]} {
+        lappend problems "the case states no expectation"
+    }
+    if {[llength $problems]} {
+        report $name $problems
+        return
+    }
+
+    set draw [file join $root tests draw_case.rb]
+    if {[catch {exec klayout -b -r $draw -rd case=$path -rd output=$gds 2>@1} output] || ![file exists $gds]} {
+        report $name [list "not drawn: [string range $output 0 200]"]
+        return
+    }
+
+    lassign [rules_run [list -rd input=$gds -rd report=$rpt]] code output
+    set found {}
+    foreach {all rule x y} [regexp -all -line -inline {^(\S+)\s+at\s+(-?[\d.]+)\s+(-?[\d.]+)\s} $output] {
+        lappend found [list $rule $x $y]
+    }
+    if {![regexp -line {^(\d+) violations? in \S+$} $output -> count]} {
+        lappend problems "no closing count: [string range $output 0 200]"
+    } elseif {$count != [llength $found]} {
+        lappend problems "count $count for [llength $found] printed violations"
+    }
+    set wanted [expr {$clean ? 0 : 1}]
+    if {$code != $wanted} { lappend problems "exit code $code, expected $wanted" }
+
+    foreach item $expected {
+        lassign $item rule x y
+        set match -1
+        for {set index 0} {$index < [llength $found]} {incr index} {
+            lassign [lindex $found $index] got_rule got_x got_y
+            if {$got_rule eq $rule && hypot($got_x - $x, $got_y - $y) <= 1.0} {
+                set match $index
+                break
+            }
+        }
+        if {$match < 0} {
+            lappend problems "$rule at $x $y not reported"
+        } else {
+            set found [lreplace $found $match $match]
+        }
+    }
+    foreach item $found { lappend problems "unexpected [join $item { }]" }
+
+    set pattern {^(?:\S+\s+at\s.*|\d+ violations? in \S+)$}
+    if {![file exists $rpt]} {
+        lappend problems "no report file"
+    } elseif {[regexp -all -line -inline $pattern [slurp $rpt]] ne [regexp -all -line -inline $pattern $output]} {
+        lappend problems "the report file differs from the printed lines"
+    }
+    report $name $problems
+}
+
+foreach path [lsort [glob -nocomplain [file join $root tests cases rules_*.txt]]] {
+    rules_case $path
+}
+if {![llength [glob -nocomplain [file join $root tests cases rules_*.txt]]]} {
+    report rules.cases [list "no rules_*.txt case in tests/cases"]
+}
+
+# inputs the script must refuse with exit code 2 and a message
+proc rules_refused {name arguments pattern} {
+    lassign [rules_run $arguments] code output
+    set problems {}
+    if {$code != 2} { lappend problems "exit code $code, expected 2" }
+    if {![regexp -- $pattern $output]} { lappend problems "no clear message: [string range $output 0 200]" }
+    report rules.$name $problems
+}
+
+proc write_bytes {path bytes} {
+    set handle [open $path w]
+    fconfigure $handle -translation binary
+    puts -nonewline $handle $bytes
+    close $handle
+}
+
+set clean_gds [file join $rules_folder rules_clean.gds]
+set noise [binary format H* 000600020258]
+for {set index 0} {$index < 200} {incr index} {
+    append noise [binary format c [expr {($index * 73 + 11) % 256 - 128}]]
+}
+write_bytes [file join $rules_folder garbled.gds] $noise
+write_bytes [file join $rules_folder text.gds] "garbage, no layout\n"
+if {[file exists $clean_gds]} {
+    set handle [open $clean_gds]
+    fconfigure $handle -translation binary
+    write_bytes [file join $rules_folder truncated.gds] [read $handle 120]
+    close $handle
+}
+
+set kit_layers $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/layers_def.drc
+set partial {}
+if {[file exists $kit_layers]} {
+    foreach line [split [slurp $kit_layers] \n] {
+        if {![regexp {^\s*metal5_drw\s*=} $line]} { lappend partial $line }
+    }
+}
+write_bytes [file join $rules_folder layers_partial.drc] [join $partial \n]
+
+rules_refused no_input           {}                                                         {no layout given}
+rules_refused missing_input      [list -rd input=[file join $rules_folder absent.gds]]      {absent.gds: no such file}
+rules_refused not_a_stream       [list -rd input=[file join $rules_folder text.gds]]        {not a GDS or OASIS stream}
+rules_refused garbled_gds        [list -rd input=[file join $rules_folder garbled.gds]]     {garbled.gds: cannot be read}
+rules_refused truncated_gds      [list -rd input=[file join $rules_folder truncated.gds]]   {truncated.gds: cannot be read}
+rules_refused missing_topcell    [list -rd input=$clean_gds -rd topcell=nosuchcell]         {no cell nosuchcell}
+rules_refused missing_layer_map  [list -rd input=$clean_gds -rd layers=[file join $rules_folder absent.drc]] {absent.drc does not exist}
+rules_refused partial_layer_map  [list -rd input=$clean_gds -rd layers=[file join $rules_folder layers_partial.drc]] {lacks metal5_drw}
 
 # ----------------------------------------------------------------------------
 # Summary

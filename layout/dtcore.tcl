@@ -1,0 +1,1202 @@
+# ----------------------------------------------------------------------------
+# dtcore.tcl    dead-time core layout, Magic batch script
+# ----------------------------------------------------------------------------
+
+# Run in the output folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc dtcore.tcl
+# It writes dtcore.gds. EXTBlock is added afterwards by extblock.py.
+
+# ============================================================================
+# DAC unit array, reference mirror and code drivers
+# ============================================================================
+
+# ===============================================================
+# Floor plan
+# ===============================================================
+
+set array_unit_w   6.4
+set array_unit_h   3.8
+set array_columns  11
+set array_rows     13
+set array_x0       18.0
+set array_y0       9.5
+set array_driver_x 2.0
+set array_driver_y 11.5
+set array_slice_h  5.1
+
+# Unit plan, top row first. Columns 0 and 10 and rows 0, 8 and 12
+# are dummies (D). Rows 1 to 7 hold the DAC: B is a base unit, a
+# digit is the code bit of a binary unit. Every group is point
+# symmetric about the LSB unit in the centre, so each centroid
+# sits there. Rows 9 to 11 hold the 20 mirror units (R).
+set array_plan {
+    {D D D D D D D D D D D}
+    {D D R R R R R R R D D}
+    {D R R R D D D R R R D}
+    {D D R R R R R R R D D}
+    {D D D D D D D D D D D}
+    {D B 2 B 4 B 3 B 4 B D}
+    {D 4 B 1 B 4 B 3 B 4 D}
+    {D B 4 B 2 B 4 B 3 B D}
+    {D 3 B 4 B 0 B 4 B 3 D}
+    {D B 3 B 4 B 2 B 4 B D}
+    {D 4 B 3 B 4 B 1 B 4 D}
+    {D B 4 B 3 B 4 B 2 B D}
+    {D D D D D D D D D D D}
+}
+
+# Gate tracks on Metal3, one set per column, and the bus lines below
+# the array in the same order. A Metal2-gate net never takes track 0
+# and a Metal3-gate net never takes track 1, so that no Via2 lands on
+# the Via1 of its own gate pad.
+set array_tracks {onb4 vbc on4 onb3 on3 onb2 on2 onb1 on1 onb0 on0}
+
+# ===============================================================
+# Painting helpers
+# ===============================================================
+
+proc array_rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Via1 or Via2 of drawn size 0.2 um centred at x, y
+proc array_via {layer x y} {
+    array_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Via1, Via2 and Via3 stacked, with 0.4 um pads on Metal1 to Metal4
+proc array_stack {x y} {
+    foreach layer {metal1 metal2 metal3 metal4} {
+        array_rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    foreach layer {via1 via2 via3} { array_via $layer $x $y }
+}
+
+proc array_label {name layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+proc array_track_x {column index} {
+    global array_x0 array_unit_w
+    return [expr {$array_x0 + $column * $array_unit_w + 0.7 + 0.5 * $index}]
+}
+
+proc array_bus_y {index} {
+    global array_y0
+    return [expr {$array_y0 - 1.5 - 0.5 * $index}]
+}
+
+# ===============================================================
+# DAC unit
+# ===============================================================
+
+# M1 (w 1 l 4) lies on top with its current along x, the switches
+# M2 (out) and M3 (dump) share one diffusion below it, and an ntap
+# rail runs along the bottom edge. Coordinates are unit-local.
+proc array_u {layer x1 y1 x2 y2} {
+    global array_ox array_oy
+    array_rect $layer [expr {$array_ox + $x1}] [expr {$array_oy + $y1}] \
+        [expr {$array_ox + $x2}] [expr {$array_oy + $y2}]
+}
+
+proc array_v {layer x y} {
+    global array_ox array_oy
+    array_via $layer [expr {$array_ox + $x}] [expr {$array_oy + $y}]
+}
+
+proc array_unit_common {} {
+
+    # ntap rail
+    array_u ntap 0 0.10 6.4 0.46
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {0.12 + 0.4 * $i}]
+        array_u nsc $x 0.20 [expr {$x + 0.16}] 0.36
+    }
+    array_u metal1 0 0.13 6.4 0.43
+
+    # switches M2 and M3
+    array_u pdiff 0.30 1.15 1.76 1.45
+    array_u poly 0.64 0.97 0.84 1.95
+    array_u poly 0.43 1.65 0.84 1.95
+    array_u poly 1.22 0.65 1.42 1.63
+    array_u poly 1.17 0.65 1.47 0.95
+    array_u pc 0.50 1.72 0.66 1.88
+    array_u pc 1.24 0.72 1.40 0.88
+    array_u metal1 0.43 1.65 0.73 1.95
+    array_u metal1 1.17 0.65 1.47 0.95
+    foreach x {0.37 0.95 1.53} {
+        array_u pdc $x 1.22 [expr {$x + 0.16}] 1.38
+    }
+    array_u metal1 0.32 1.02 0.56 1.45
+    array_u metal1 1.50 1.17 1.72 1.43
+
+    # current source M1
+    array_u pdiff 0.88 2.35 5.56 3.35
+    array_u poly 1.22 2.17 5.22 3.72
+    foreach x {0.95 5.33} {
+        foreach y {2.42 2.77 3.12} {
+            array_u pdc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+    foreach x {1.52 2.32 3.12 3.92 4.72} {
+        array_u pc $x 3.49 [expr {$x + 0.16}] 3.65
+    }
+    array_u metal1 1.40 3.44 5.00 3.70
+
+    # node x and source to rail
+    array_u metal1 0.92 1.17 1.14 3.33
+    array_u metal1 5.30 0.13 5.52 3.33
+}
+
+# kind: base, bit, dummy or ref
+proc array_unit {kind ox oy} {
+    global array_ox array_oy
+    set array_ox $ox
+    set array_oy $oy
+    array_unit_common
+
+    switch $kind {
+        base - bit {
+            array_v via1 0.45 1.30
+            array_u metal1 1.50 1.17 1.72 2.40
+            array_v via1 1.61 2.25
+            array_v via1 3.20 3.57
+            array_v via1 0.58 1.80
+            if {$kind eq "bit"} {
+                array_v via1 1.32 0.80
+            } else {
+                array_u metal1 1.17 0.43 1.47 0.65
+            }
+        }
+        dummy - ref {
+            array_u metal1 0.40 1.40 0.60 1.70
+            array_u metal1 0.32 0.43 0.56 1.02
+            array_u metal1 1.17 0.43 1.72 0.95
+            array_u metal1 1.50 0.95 1.72 1.43
+            if {$kind eq "dummy"} {
+                array_u metal1 4.90 3.13 5.52 3.70
+            } else {
+                array_v via1 3.20 3.57
+                array_v via1 1.03 2.25
+            }
+        }
+    }
+}
+
+# Metal2 stub from a switch gate pad to its gate track, with the Via2
+proc array_gate_stub {column row pad index} {
+    global array_x0 array_y0 array_unit_w array_unit_h
+    set ox [expr {$array_x0 + $column * $array_unit_w}]
+    set oy [expr {$array_y0 + $row * $array_unit_h}]
+    set tx [array_track_x $column $index]
+    if {$pad eq "out"} {
+        set px1 0.43; set px2 0.73; set y 1.80
+    } else {
+        set px1 1.17; set px2 1.47; set y 0.80
+    }
+    set x1 [expr {min($ox + $px1, $tx - 0.15)}]
+    set x2 [expr {max($ox + $px2, $tx + 0.15)}]
+    array_rect metal2 $x1 [expr {$oy + $y - 0.1}] $x2 [expr {$oy + $y + 0.1}]
+    array_via via2 $tx [expr {$oy + $y}]
+}
+
+# ===============================================================
+# Unit array
+# ===============================================================
+
+proc array_units {} {
+    global array_plan array_rows array_columns array_x0 array_y0
+    global array_unit_w array_unit_h array_tracks
+
+    for {set row 0} {$row < $array_rows} {incr row} {
+        set line [lindex $array_plan [expr {$array_rows - 1 - $row}]]
+        for {set column 0} {$column < $array_columns} {incr column} {
+            set code [lindex $line $column]
+            set ox [expr {$array_x0 + $column * $array_unit_w}]
+            set oy [expr {$array_y0 + $row * $array_unit_h}]
+            switch $code {
+                D { array_unit dummy $ox $oy }
+                R { array_unit ref $ox $oy }
+                B {
+                    array_unit base $ox $oy
+                    array_gate_stub $column $row out [lsearch $array_tracks vbc]
+                }
+                default {
+                    array_unit bit $ox $oy
+                    array_gate_stub $column $row out [lsearch $array_tracks on$code]
+                    array_gate_stub $column $row dump [lsearch $array_tracks onb$code]
+                }
+            }
+        }
+    }
+}
+
+# ===============================================================
+# Row tracks, gate tracks and bus
+# ===============================================================
+
+proc array_routing {} {
+    global array_x0 array_y0 array_unit_w array_unit_h array_columns array_tracks
+    global array_driver_x
+
+    set right  [expr {$array_x0 + $array_columns * $array_unit_w}]
+    set out_x  [expr {$right + 3.0}]
+    set vbp_x  [expr {$right + 4.0}]
+    set vss_x  [expr {$right + 1.8}]
+
+    # out, dump and vbp tracks on Metal2
+    for {set row 1} {$row <= 7} {incr row} {
+        set oy [expr {$array_y0 + $row * $array_unit_h}]
+        array_rect metal2 $array_x0 [expr {$oy + 1.20}] [expr {$out_x + 0.2}] [expr {$oy + 1.40}]
+        array_via via2 [expr {$out_x + 0.05}] [expr {$oy + 1.30}]
+        array_rect metal2 $array_x0 [expr {$oy + 2.15}] [expr {$vss_x + 0.2}] [expr {$oy + 2.35}]
+        array_via via2 [expr {$vss_x + 0.05}] [expr {$oy + 2.25}]
+    }
+    foreach row {1 2 3 4 5 6 7 9 10 11} {
+        set oy [expr {$array_y0 + $row * $array_unit_h}]
+        array_rect metal2 $array_x0 [expr {$oy + 3.47}] [expr {$vbp_x + 0.2}] [expr {$oy + 3.67}]
+        array_via via2 [expr {$vbp_x + 0.05}] [expr {$oy + 3.57}]
+    }
+
+    # out and vbp out to the right edge
+    set edge [expr {$right + 5.0}]
+    set oy [expr {$array_y0 + 4 * $array_unit_h}]
+    array_rect metal2 $out_x [expr {$oy + 1.20}] $edge [expr {$oy + 1.40}]
+    array_label out metal2 [expr {$edge - 0.5}] [expr {$oy + 1.20}] $edge [expr {$oy + 1.40}]
+    set oy [expr {$array_y0 + 5 * $array_unit_h}]
+    array_rect metal2 $vbp_x [expr {$oy + 3.47}] $edge [expr {$oy + 3.67}]
+    array_label vbp metal2 [expr {$edge - 0.5}] [expr {$oy + 3.47}] $edge [expr {$oy + 3.67}]
+    set y [array_bus_y [lsearch $array_tracks vbc]]
+    array_label vbc metal2 [expr {$edge - 0.5}] [expr {$y - 0.1}] $edge [expr {$y + 0.1}]
+
+    # spines on Metal3
+    set top7 [expr {$array_y0 + 7 * $array_unit_h + 3.67}]
+    set top11 [expr {$array_y0 + 11 * $array_unit_h + 3.67}]
+    array_rect metal3 [expr {$out_x - 0.2}] [expr {$array_y0 + $array_unit_h + 1.0}] [expr {$out_x + 0.2}] $top7
+    array_rect metal3 [expr {$vss_x - 0.2}] [expr {$array_y0 - 1.0}] [expr {$vss_x + 0.2}] $top7
+    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {$array_y0 + $array_unit_h + 3.2}] [expr {$vbp_x + 0.2}] $top11
+
+    # gate tracks, each down to its own bus line
+    set top [expr {$array_y0 + 8 * $array_unit_h}]
+    for {set column 1} {$column <= 9} {incr column} {
+        for {set i 0} {$i < [llength $array_tracks]} {incr i} {
+            set x [array_track_x $column $i]
+            set y [array_bus_y $i]
+            array_rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $top
+            array_via via2 $x $y
+        }
+    }
+    for {set i 0} {$i < [llength $array_tracks]} {incr i} {
+        set y [array_bus_y $i]
+        set x2 [expr {[array_track_x 9 $i] + 0.15}]
+        if {[lindex $array_tracks $i] eq "vbc"} { set x2 [expr {$right + 5.0}] }
+        array_rect metal2 [expr {$array_driver_x + 6.2}] [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    }
+}
+
+# ===============================================================
+# Well, ties and supplies
+# ===============================================================
+
+proc array_supplies {} {
+    global array_x0 array_y0 array_unit_w array_unit_h array_columns array_rows
+
+    set left   $array_x0
+    set right  [expr {$array_x0 + $array_columns * $array_unit_w}]
+    set bottom $array_y0
+    set top    [expr {$array_y0 + $array_rows * $array_unit_h}]
+
+    array_rect nwell [expr {$left - 1.3}] [expr {$bottom - 0.3}] [expr {$right + 1.3}] [expr {$top + 0.3}]
+
+    # rails out to the vdd straps
+    for {set row 0} {$row < $array_rows} {incr row} {
+        set oy [expr {$array_y0 + $row * $array_unit_h}]
+        array_rect metal1 [expr {$left - 1.0}] [expr {$oy + 0.13}] [expr {$right + 1.0}] [expr {$oy + 0.43}]
+    }
+    array_rect metal1 [expr {$left - 1.0}] $bottom [expr {$left - 0.4}] [expr {$top - 0.2}]
+    array_rect metal1 [expr {$right + 0.4}] $bottom [expr {$right + 1.0}] [expr {$top - 0.2}]
+
+    # substrate ring
+    set x1 [expr {$left - 2.0}]
+    set x2 [expr {$right + 2.0}]
+    set y1 [expr {$bottom - 1.0}]
+    set y2 [expr {$top + 1.0}]
+    array_ring $x1 $y1 $x2 $y2
+
+    # supply straps on Metal4
+    global array_driver_x array_driver_y
+    set ytop [expr {$y2 + 3.1}]
+    set ybot [expr {$y1 - 8.5}]
+    set xl [expr {$array_driver_x - 2.0}]
+    set xr [expr {$right + 5.0}]
+    array_rect metal4 $xl $ytop $xr [expr {$ytop + 1.0}]
+    array_rect metal4 $xl $ybot $xr [expr {$ybot + 1.0}]
+    set x [expr {$array_driver_x - 0.7}]
+    array_stack $x [expr {$array_driver_y + 24.5}]
+    array_rect metal4 [expr {$x - 0.3}] [expr {$array_driver_y + 24.3}] [expr {$x + 0.3}] $ytop
+    array_label vdd metal4 $xl $ytop [expr {$xl + 0.5}] [expr {$ytop + 1.0}]
+    array_label vss metal4 $xl $ybot [expr {$xl + 0.5}] [expr {$ybot + 1.0}]
+    foreach x [list [expr {$left - 0.7}] [expr {$right + 0.7}]] {
+        array_stack $x [expr {$top - 0.5}]
+        array_rect metal4 [expr {$x - 0.3}] [expr {$top - 0.7}] [expr {$x + 0.3}] $ytop
+    }
+    foreach x [list [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]] {
+        array_stack $x [expr {$y1 + 0.2}]
+        array_rect metal4 [expr {$x - 0.3}] [expr {$ybot + 1.0}] [expr {$x + 0.3}] [expr {$y1 + 0.4}]
+    }
+}
+
+# ptap ring 0.4 um wide with its Metal1
+proc array_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.4}] \
+                           $x1 [expr {$y2 - 0.4}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.4}] $y2 \
+                           [expr {$x2 - 0.4}] $y1 $x2 $y2] {
+        array_rect ptap $a $b $c $d
+        array_rect metal1 $a $b $c $d
+    }
+    for {set x [expr {$x1 + 0.12}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.5}]} {
+        array_rect psc $x [expr {$y1 + 0.12}] [expr {$x + 0.16}] [expr {$y1 + 0.28}]
+        array_rect psc $x [expr {$y2 - 0.28}] [expr {$x + 0.16}] [expr {$y2 - 0.12}]
+    }
+    for {set y [expr {$y1 + 0.62}]} {$y < $y2 - 0.7} {set y [expr {$y + 0.5}]} {
+        array_rect psc [expr {$x1 + 0.12}] $y [expr {$x1 + 0.28}] [expr {$y + 0.16}]
+        array_rect psc [expr {$x2 - 0.28}] $y [expr {$x2 - 0.12}] [expr {$y + 0.16}]
+    }
+}
+
+# ===============================================================
+# Code drivers
+# ===============================================================
+
+# One slice per bit: ptap rail, NMOS row, gate pads, PMOS row in its
+# own well, ntap rail. Poly columns A (code to codeb), B (code to on)
+# and C (codeb to onb) each cross one NMOS and one PMOS.
+proc array_driver_slice {bit ox oy} {
+    global array_ox array_oy array_tracks array_driver_x array_x0
+    set array_ox $ox
+    set array_oy $oy
+
+    # rails
+    array_u ptap 0.5 0 5.6 0.36
+    array_u nwell 0.4 2.2 5.7 4.8
+    array_u ntap 0.7 4.0 5.4 4.36
+    for {set x 0.62} {$x < 5.4} {set x [expr {$x + 0.5}]} {
+        array_u psc $x 0.10 [expr {$x + 0.16}] 0.26
+    }
+    for {set x 0.82} {$x < 5.2} {set x [expr {$x + 0.5}]} {
+        array_u nsc $x 4.1 [expr {$x + 0.16}] 4.26
+    }
+    array_u metal1 0.5 0.03 [expr {$array_x0 - 1.6 - $ox}] 0.33
+    array_u metal1 -1.0 4.03 5.4 4.33
+
+    # column A: MN1 and MP1
+    array_u ndiff 0.795 0.8 1.605 1.1
+    array_u pdiff 0.795 3.1 1.605 3.6
+    array_u poly 1.135 0.62 1.265 3.78
+    array_u poly 0.80 2.1 1.265 2.5
+    array_u ndc 0.865 0.87 1.025 1.03
+    array_u ndc 1.375 0.87 1.535 1.03
+    array_u pdc 0.865 3.27 1.025 3.43
+    array_u pdc 1.375 3.27 1.535 3.43
+
+    # columns B and C: MN2, MP2 and MN3, MP3
+    foreach dx {0 1.8} {
+        array_u ndiff [expr {2.595 + $dx}] 0.8 [expr {3.405 + $dx}] 1.8
+        array_u pdiff [expr {2.51 + $dx}] 3.3 [expr {3.49 + $dx}] 3.6
+        array_u poly [expr {2.935 + $dx}] 0.62 [expr {3.065 + $dx}] 2.2
+        array_u poly [expr {2.85 + $dx}] 2.2 [expr {3.15 + $dx}] 3.78
+        array_u poly [expr {2.67 + $dx}] 2.1 [expr {3.15 + $dx}] 2.5
+        foreach y {0.87 1.22 1.57} {
+            array_u ndc [expr {2.665 + $dx}] $y [expr {2.825 + $dx}] [expr {$y + 0.16}]
+            array_u ndc [expr {3.175 + $dx}] $y [expr {3.335 + $dx}] [expr {$y + 0.16}]
+        }
+        array_u pdc [expr {2.58 + $dx}] 3.37 [expr {2.74 + $dx}] 3.53
+        array_u pdc [expr {3.26 + $dx}] 3.37 [expr {3.42 + $dx}] 3.53
+    }
+
+    # gate contacts
+    foreach x {0.87 2.74 4.54} {
+        array_u pc $x 2.22 [expr {$x + 0.16}] 2.38
+        array_u metal1 [expr {$x - 0.07}] 2.15 [expr {$x + 0.23}] 2.45
+    }
+
+    # source and drain metal
+    array_u metal1 0.845 0.03 1.045 1.08
+    array_u metal1 0.845 3.22 1.045 4.33
+    array_u metal1 1.345 0.82 1.565 3.48
+    foreach dx {0 1.8} {
+        array_u metal1 [expr {2.635 + $dx}] 0.82 [expr {2.855 + $dx}] 1.78
+        array_u metal1 [expr {2.56 + $dx}] 3.32 [expr {2.76 + $dx}] 4.33
+        array_u metal1 [expr {3.15 + $dx}] 0.82 [expr {3.45 + $dx}] 3.58
+    }
+
+    # code and codeb
+    array_v via1 0.95 2.3
+    array_v via1 2.82 2.3
+    array_u metal2 [expr {$array_driver_x - 2.0 - $ox}] 2.2 2.97 2.4
+    array_v via1 1.455 2.9
+    array_v via1 4.62 2.3
+    array_u metal2 1.305 2.8 4.72 3.0
+    array_u metal2 4.52 2.15 4.72 3.0
+
+    # vbc, on and onb out to the risers
+    set riser [expr {$array_driver_x + 6.5 - $ox}]
+    set vbc_x [expr {$riser + 0.5 * [lsearch $array_tracks vbc]}]
+    set on_x  [expr {$riser + 0.5 * [lsearch $array_tracks on$bit]}]
+    set onb_x [expr {$riser + 0.5 * [lsearch $array_tracks onb$bit]}]
+    array_v via1 2.745 1.3
+    array_v via1 4.545 1.3
+    array_u metal2 2.595 1.2 [expr {$vbc_x + 0.15}] 1.4
+    array_v via2 $vbc_x 1.3
+    array_v via1 3.30 1.8
+    array_u metal2 3.15 1.7 [expr {$on_x + 0.15}] 1.9
+    array_v via2 $on_x 1.8
+    array_u metal3 [expr {$on_x - 0.1}] [expr {[array_bus_y [lsearch $array_tracks on$bit]] - 0.15 - $oy}] \
+        [expr {$on_x + 0.1}] 1.95
+    array_v via1 5.10 3.4
+    array_u metal2 4.95 3.3 [expr {$onb_x + 0.15}] 3.5
+    array_v via2 $onb_x 3.4
+    array_u metal3 [expr {$onb_x - 0.1}] [expr {[array_bus_y [lsearch $array_tracks onb$bit]] - 0.15 - $oy}] \
+        [expr {$onb_x + 0.1}] 3.55
+
+    array_u metal2 [expr {$array_driver_x - 2.0 - $ox}] 2.2 [expr {$array_driver_x - 1.6 - $ox}] 2.4
+    box [format %.3fum [expr {$array_driver_x - 2.0}]] [format %.3fum [expr {$oy + 2.2}]] \
+        [format %.3fum [expr {$array_driver_x - 1.8}]] [format %.3fum [expr {$oy + 2.4}]]
+    label code\[$bit\] FreeSans 0.2 0 0 0 c metal2
+}
+
+proc array_drivers {} {
+    global array_driver_x array_driver_y array_tracks array_slice_h
+    for {set bit 0} {$bit < 5} {incr bit} {
+        array_driver_slice $bit $array_driver_x [expr {$array_driver_y + $array_slice_h * $bit}]
+    }
+
+    # vbc riser and the slices' vdd strap
+    set x [expr {$array_driver_x + 6.5 + 0.5 * [lsearch $array_tracks vbc]}]
+    set top [expr {$array_driver_y + 4 * $array_slice_h + 1.45}]
+    array_rect metal3 [expr {$x - 0.1}] [expr {[array_bus_y [lsearch $array_tracks vbc]] - 0.15}] [expr {$x + 0.1}] $top
+    array_via via2 $x [array_bus_y [lsearch $array_tracks vbc]]
+    for {set i 0} {$i < [llength $array_tracks]} {incr i} {
+        if {[lindex $array_tracks $i] ne "vbc"} {
+            array_via via2 [expr {$array_driver_x + 6.5 + 0.5 * $i}] [array_bus_y $i]
+        }
+    }
+    set x1 [expr {$array_driver_x - 1.0}]
+    array_rect metal1 $x1 $array_driver_y [expr {$x1 + 0.6}] [expr {$array_driver_y + 5 * $array_slice_h}]
+}
+
+# ===============================================================
+# Reference mirror: cascode M2, R1 and R2
+# ===============================================================
+
+# rppd strip laid along x with its centre at x, y
+proc array_resistor {name length x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0 guard 0
+    select cell $name
+    rotate 90
+    select cell $name
+    set bbox [box values]
+    set width  [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    move to [format %.3fum [expr {$x - $width / 2.0}]] [format %.3fum [expr {$y - $height / 2.0}]]
+    select clear
+    set head [expr {$length / 2.0 + 0.24}]
+    array_via via1 [expr {$x - $head}] $y
+    array_via via1 [expr {$x + $head}] $y
+    return [list [expr {$x - $head}] [expr {$x + $head}]]
+}
+
+proc array_mirror {} {
+    global array_ox array_oy array_x0 array_y0 array_unit_w array_unit_h array_columns
+    global array_driver_x
+    set mx [expr {$array_x0 - 8.0}]
+    set my [expr {$array_y0 + 35.0}]
+
+    # mirror node x on the middle track of rows 9 to 11
+    set join_x [expr {$mx + 4.3}]
+    foreach row {9 10 11} {
+        set y [expr {$array_y0 + $row * $array_unit_h + 2.25}]
+        set x1 [expr {$row == 9 ? $mx : $join_x - 0.15}]
+        array_rect metal2 $x1 [expr {$y - 0.1}] [expr {$array_x0 + 10 * $array_unit_w}] [expr {$y + 0.1}]
+        array_via via2 $join_x $y
+    }
+    array_rect metal3 [expr {$join_x - 0.1}] [expr {$array_y0 + 9 * $array_unit_h + 2.1}] \
+        [expr {$join_x + 0.1}] [expr {$array_y0 + 11 * $array_unit_h + 2.4}]
+    set vbp_y [expr {$array_y0 + 9 * $array_unit_h + 3.57}]
+    array_rect metal2 [expr {$mx + 0.58}] [expr {$vbp_y - 0.1}] $array_x0 [expr {$vbp_y + 0.1}]
+
+    # cascode M2, two fingers of 3 um
+    set array_ox $mx
+    set array_oy $my
+    array_u pdiff 0 0 1.46 3.0
+    array_u poly 0.34 -0.18 0.54 3.2
+    array_u poly 0.92 -0.18 1.12 3.2
+    array_u poly 0.29 3.2 1.17 3.5
+    array_u pc 0.65 3.27 0.81 3.43
+    array_u metal1 0.58 3.2 0.88 3.5
+    foreach x {0.07 0.65 1.23} {
+        for {set i 0} {$i < 8} {incr i} {
+            set y [expr {0.07 + 0.36 * $i}]
+            array_u pdc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+        array_u metal1 [expr {$x - 0.03}] 0.02 [expr {$x + 0.19}] 2.98
+    }
+    array_u nwell -1.0 -0.5 1.8 3.55
+    array_u ntap -0.75 0 -0.39 3.0
+    for {set y 0.1} {$y < 2.9} {set y [expr {$y + 0.5}]} {
+        array_u nsc -0.65 $y -0.49 [expr {$y + 0.16}]
+    }
+    array_u metal1 -0.75 -0.7 -0.39 3.0
+    array_v via1 0.15 1.45
+    array_v via1 1.31 1.45
+    array_v via1 0.73 2.77
+    array_v via1 0.73 3.35
+
+    # well tie to the array's vdd strap
+    set y [expr {$array_y0 + 9 * $array_unit_h + 0.28}]
+    array_via via1 [expr {$mx - 0.57}] $y
+    array_via via1 [expr {$array_x0 - 0.7}] $y
+    array_rect metal2 [expr {$mx - 0.72}] [expr {$y - 0.1}] [expr {$array_x0 - 0.55}] [expr {$y + 0.1}]
+
+    # R2 (iref to cascode) and R1 (cascode to vbp) above the ring,
+    # without guard rings so that EXTBlock clears every tie contact
+    set top [expr {$array_y0 + 13 * $array_unit_h + 1.0}]
+    set y [expr {$top + 1.49}]
+    set r2 [array_resistor array_r2 3.6 [expr {$mx + 4.5}] $y]
+    set r1 [array_resistor array_r1 48.0 [expr {$mx + 34.24}] $y]
+    set gate_y [expr {$my + 3.35}]
+    array_rect metal2 [expr {$mx + 0.58}] [expr {$gate_y - 0.1}] [expr {$mx + 3.75}] [expr {$gate_y + 0.1}]
+    array_via via2 [expr {$mx + 3.6}] $gate_y
+    array_rect metal3 [expr {$mx + 3.5}] [expr {$gate_y - 0.15}] [expr {$mx + 3.7}] [expr {$y + 0.15}]
+    array_via via2 [expr {$mx + 3.6}] $y
+    array_rect metal2 [expr {$mx + 3.45}] [expr {$y - 0.1}] [expr {[lindex $r1 0] + 0.15}] [expr {$y + 0.1}]
+    array_rect metal2 [expr {$array_driver_x - 2.0}] [expr {$y - 0.1}] [expr {[lindex $r2 0] + 0.15}] [expr {$y + 0.1}]
+    set vbp_x [expr {$array_x0 + $array_columns * $array_unit_w + 4.0}]
+    array_rect metal2 [expr {[lindex $r1 1] - 0.15}] [expr {$y - 0.1}] [expr {$vbp_x + 0.2}] [expr {$y + 0.1}]
+    array_via via2 [expr {$vbp_x + 0.05}] $y
+    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {$array_y0 + 11 * $array_unit_h + 3.2}] [expr {$vbp_x + 0.2}] [expr {$y + 0.15}]
+
+    box [format %.3fum [expr {$array_driver_x - 2.0}]] [format %.3fum [expr {$y - 0.1}]] \
+        [format %.3fum [expr {$array_driver_x - 1.8}]] [format %.3fum [expr {$y + 0.1}]]
+    label iref FreeSans 0.2 0 0 0 c metal2
+}
+
+# ===============================================================
+# Entry
+# ===============================================================
+
+proc array_draw {} {
+    load dtcore_array
+    box 0 0 0 0
+    array_units
+    array_routing
+    array_supplies
+    array_drivers
+    array_mirror
+    save dtcore_array
+}
+
+# ============================================================================
+# Comparator, ramp, divider strip and capacitors
+# ============================================================================
+
+# ===============================================================
+# Floor plan
+# ===============================================================
+
+# Transistor block, bottom to top: NMOS drain channel, vss rail,
+# NMOS row (gates up), gate channel, PMOS row (gates down), vdd
+# rail, PMOS drain channel. Drains and sources leave each device on
+# the side away from its gate, so a Metal2 stub never passes a gate
+# pad. Nets cross channels on Metal4 risers.
+set analog_block_x    25.0
+set analog_width      60.5
+set analog_pitch       0.6
+
+set analog_bottom_y    1.0
+set analog_vss_y       5.0
+set analog_ngate_y     9.2
+set analog_gate_y     10.0
+set analog_pgate_y    16.2
+set analog_vdd_y      24.2
+set analog_top_y      26.6
+set analog_strip_lo_y 30.6
+set analog_strip_y    36.8
+set analog_strip_hi_y 77.0
+
+# Channel tracks, bottom first. ramp and vref lie at the PMOS side
+# of the gate channel, start and startb at the NMOS side below a
+# grounded track.
+set analog_channels {
+    bottom   {trip second first mirror startb ramp}
+    gate     {startb start vss second first mirror vbp tail vref ramp}
+    top      {tail mirror first second trip startb}
+    strip_lo {vss div1 rail1 div3 div5 rail3 div7 vref vbc div10}
+    strip_hi {vdd div2 rail2 div4 div6 rail4 div8 div9 vss}
+}
+
+# Devices: name, type, finger width, length, gate column (um from
+# the block origin), drain, gate, source. Multi-finger devices are
+# drawn as single fingers in parallel.
+set analog_devices {
+    MD1   pmos  5.0   0.2   2   tail    tail    tail
+    M2a   pmos  5.0   0.2   4   mirror  ramp    tail
+    M3a   pmos  5.0   0.2   6   first   vref    tail
+    M3b   pmos  5.0   0.2   8   first   vref    tail
+    M2b   pmos  5.0   0.2  10   mirror  ramp    tail
+    MD2   pmos  5.0   0.2  12   tail    tail    tail
+    M1a   pmos  2.7   0.25 18   tail    vbp     vdd
+    M1b   pmos  2.7   0.25 20   tail    vbp     vdd
+    M7    pmos  3.0   0.25 22   second  vbp     vdd
+    M8    pmos  1.0   0.13 24   trip    second  vdd
+    RM1   pmos  1.5   0.13 26   startb  start   vdd
+    RM3a  nmos  2.0   0.13  1   ramp    startb  vss
+    RM3b  nmos  2.0   0.13  3   ramp    startb  vss
+    MD3   nmos  1.0   0.25  5   vss     vss     vss
+    M4    nmos  1.0   0.25  7   mirror  mirror  vss
+    M5    nmos  1.0   0.25  9   first   mirror  vss
+    MD4   nmos  1.0   0.25 11   vss     vss     vss
+    M6    nmos  1.0   0.25 13   second  first   vss
+    M9    nmos  0.5   0.13 24   trip    second  vss
+    RM2   nmos  0.75  0.13 26   startb  start   vss
+}
+
+# Risers on Metal4: net, x, channels joined, rail reached
+set analog_risers {
+    ramp    23.6  {bottom gate}                 {}
+    tail    26.0  {top gate}                    {}
+    mirror  31.0  {bottom gate top}             {}
+    vref    32.4  {gate strip_lo}               {}
+    first   35.0  {bottom gate top}             {}
+    second  41.0  {bottom gate top}             {}
+    trip    50.0  {bottom top}                  {}
+    startb  53.0  {bottom gate top}             {}
+    vdd     55.0  {strip_hi}                    vdd
+    vss     56.0  {gate strip_lo strip_hi}      vss
+}
+
+# Divider strip: D dummy, A reference divider (R1 to R12), B cascode
+# divider (R3 to R8 of the mirror). Every third unit is a B.
+set analog_strip_plan  {D D A B A A B A A B A A B A A B A A B A D D}
+set analog_strip_x0    12.0
+set analog_strip_pitch  1.5
+set analog_chain_a     {vdd div1 div2 div3 div4 div5 div6 div7 div8 vref div9 div10 vss}
+set analog_chain_b     {vdd rail1 rail2 rail3 rail4 vbc vss}
+
+# ===============================================================
+# Drawing primitives
+# ===============================================================
+
+proc analog_snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc analog_box {x1 y1 x2 y2} {
+    set xa [analog_snap [expr {min($x1, $x2)}]]
+    set xb [analog_snap [expr {max($x1, $x2)}]]
+    set ya [analog_snap [expr {min($y1, $y2)}]]
+    set yb [analog_snap [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc analog_rect {layer x1 y1 x2 y2} {
+    analog_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Vertical or horizontal wire of a given width
+proc analog_wire {layer x1 y1 x2 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        analog_rect $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    } else {
+        analog_rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+    }
+}
+
+proc analog_square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    analog_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Cut of 0.2 um in pads of 0.3 um, so each metal covers it by 0.05 um
+proc analog_via {type x y} {
+    set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+    foreach layer [dict get $pads $type] {analog_square $layer $x $y 0.3}
+    analog_square $type $x $y 0.2
+}
+
+proc analog_port {net layer x1 y1 x2 y2} {
+    analog_rect $layer $x1 $y1 $x2 $y2
+    label $net center $layer
+    port make
+}
+
+proc analog_label_point {path} {
+    goto $path
+    set where [box values]
+    return [list [lindex $where 0] [lindex $where 1]]
+}
+
+proc analog_move {name dx dy} {
+    select cell $name
+    if {$dx > 0} {move e [analog_snap $dx]um}
+    if {$dx < 0} {move w [analog_snap [expr {-$dx}]]um}
+    if {$dy > 0} {move n [analog_snap $dy]um}
+    if {$dy < 0} {move s [analog_snap [expr {-$dy}]]um}
+    select clear
+}
+
+proc analog_pin {channel net x y} {
+    global analog_pin_list
+    lappend analog_pin_list($channel) [list $net $x $y]
+}
+
+# ===============================================================
+# Transistors
+# ===============================================================
+
+# Places one finger with its gate contact at (x, y); PMOS gates
+# face down, NMOS gates face up. Returns the gate pin. At w = 0.5 um
+# the generator's gate Via1 sits too close to the drain Via1 (V1.b),
+# so that gate is taken up on Metal1 to a Via1 of its own.
+proc analog_mos {name type w l x y} {
+    set gate_via [expr {$w > 0.5 ? 100 : 0}]
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$type eq "pmos"} {
+        magic::gencell sg13g2::sg13_lv_pmos $name w $w l $l nf 1 topc 0 botc 1 viagate $gate_via
+        set away -1
+    } else {
+        magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf 1 topc 1 botc 0 viagate $gate_via
+        set away 1
+    }
+    set gate [analog_label_point $name/G]
+    analog_move $name [expr {$x - [lindex $gate 0]}] [expr {$y - [lindex $gate 1]}]
+    if {$gate_via} {return [list $x $y]}
+    set pin_y [expr {$y + $away * 0.45}]
+    analog_wire metal1 $x $y $x [expr {$pin_y + $away * 0.15}]
+    analog_via via1 $x $pin_y
+    return [list $x $pin_y]
+}
+
+# Power terminal: Metal2 to the rail, Via1 onto it
+proc analog_rail_drop {x y yrail} {
+    analog_wire metal2 $x $y $x $yrail 0.24
+    analog_via via1 $x $yrail
+}
+
+proc analog_transistors {} {
+    global analog_devices analog_block_x analog_ngate_y analog_pgate_y
+    global analog_vdd_y analog_vss_y
+    set vdd_drop [expr {$analog_vdd_y + 0.25}]
+    set vss_drop [expr {$analog_vss_y + 1.1}]
+    foreach {name type w l column drain gate source} $analog_devices {
+        set x [expr {$analog_block_x + $column}]
+        if {$type eq "pmos"} {
+            set y $analog_pgate_y
+            set channel top
+        } else {
+            set y $analog_ngate_y
+            set channel bottom
+        }
+        set pin [analog_mos $name $type $w $l $x $y]
+        analog_pin gate $gate {*}$pin
+        foreach terminal {D S} net [list $drain $source] {
+            set point [analog_label_point $name/$terminal]
+            set px [lindex $point 0]
+            set py [lindex $point 1]
+            if {$net eq "vdd"} {
+                analog_rail_drop $px $py $vdd_drop
+            } elseif {$net eq "vss"} {
+                analog_rail_drop $px $py $vss_drop
+            } else {
+                analog_pin $channel $net $px $py
+            }
+        }
+    }
+}
+
+# ===============================================================
+# Wells, rails and ties
+# ===============================================================
+
+proc analog_wells {} {
+    global analog_block_x analog_width analog_vss_y analog_vdd_y analog_pgate_y
+    set x0 $analog_block_x
+    set pair_top [expr {$analog_pgate_y + 5.72}]
+
+    # supply rails across the cell
+    analog_rect metal1 0 $analog_vss_y $analog_width [expr {$analog_vss_y + 1.4}]
+    analog_rect metal1 0 $analog_vdd_y $analog_width [expr {$analog_vdd_y + 1.4}]
+
+    # substrate ties under the vss rail
+    analog_rect psd [expr {$x0 - 2.0}] $analog_vss_y [expr {$x0 + 29.0}] [expr {$analog_vss_y + 0.6}]
+    analog_rect psc [expr {$x0 - 1.85}] [expr {$analog_vss_y + 0.15}] \
+        [expr {$x0 + 28.85}] [expr {$analog_vss_y + 0.45}]
+
+    # n-well ties in the vdd rail
+    set tie_y [expr {$analog_vdd_y + 0.8}]
+    analog_rect nwell [expr {$x0 - 1.0}] [expr {$analog_vdd_y - 0.4}] \
+        [expr {$x0 + 29.5}] [expr {$analog_vdd_y + 1.8}]
+    analog_rect nsd [expr {$x0 - 0.5}] $tie_y [expr {$x0 + 29.0}] [expr {$analog_vdd_y + 1.4}]
+    analog_rect nsc [expr {$x0 - 0.35}] [expr {$tie_y + 0.15}] \
+        [expr {$x0 + 28.85}] [expr {$analog_vdd_y + 1.25}]
+
+    # well of the supply-side PMOS, joined to the rail well
+    analog_rect nwell [expr {$x0 + 16.3}] [expr {$analog_pgate_y - 0.5}] \
+        [expr {$x0 + 29.5}] $analog_vdd_y
+
+    # The input pair has its own well on the tail, 1.8 um (NW.b1)
+    # clear of the supply well.
+    analog_rect nwell [expr {$x0 - 0.5}] [expr {$analog_pgate_y - 0.5}] \
+        [expr {$x0 + 14.4}] $pair_top
+    foreach tie_x [list [expr {$x0 + 0.5}] [expr {$x0 + 13.5}]] {
+        set lo [expr {$analog_pgate_y + 0.2}]
+        set hi [expr {$analog_pgate_y + 5.2}]
+        analog_rect nsd [expr {$tie_x - 0.5}] $lo [expr {$tie_x + 0.5}] $hi
+        analog_rect metal1 [expr {$tie_x - 0.4}] [expr {$lo + 0.1}] \
+            [expr {$tie_x + 0.4}] [expr {$hi + 0.45}]
+        analog_rect nsc [expr {$tie_x - 0.35}] [expr {$lo + 0.15}] \
+            [expr {$tie_x + 0.35}] [expr {$hi - 0.15}]
+        analog_via via1 $tie_x [expr {$hi + 0.25}]
+        analog_pin top tail $tie_x [expr {$hi + 0.25}]
+    }
+}
+
+# ===============================================================
+# Divider strip
+# ===============================================================
+
+proc analog_strip {} {
+    global analog_strip_plan analog_strip_x0 analog_strip_pitch analog_strip_y
+    global analog_chain_a analog_chain_b
+    set count(A) 0
+    set count(B) 0
+    set count(D) 0
+    set unit 0
+    foreach kind $analog_strip_plan {
+        set k [incr count($kind)]
+        set x [expr {$analog_strip_x0 + $unit * $analog_strip_pitch}]
+        set name R${kind}$k
+        box [analog_snap [expr {$x - 0.25}]]um ${analog_strip_y}um \
+            [analog_snap [expr {$x - 0.25}]]um ${analog_strip_y}um
+        magic::gencell sg13g2::rppd $name w 0.5 l 38.6 bar 0 guard 0
+        if {$kind eq "D"} {
+            set top vss
+            set bottom vss
+        } else {
+            set chain [expr {$kind eq "A" ? $analog_chain_a : $analog_chain_b}]
+            set before [lindex $chain [expr {$k - 1}]]
+            set after [lindex $chain $k]
+
+            # odd units enter at the top, even units at the bottom
+            if {$k % 2} {
+                set top $before
+                set bottom $after
+            } else {
+                set top $after
+                set bottom $before
+            }
+        }
+        set head [analog_label_point $name/R1]
+        analog_pin strip_hi $top [lindex $head 0] [lindex $head 1]
+        set head [analog_label_point $name/R2]
+        analog_pin strip_lo $bottom [lindex $head 0] [lindex $head 1]
+        incr unit
+    }
+}
+
+# ===============================================================
+# Channels and risers
+# ===============================================================
+
+# One Metal3 track per net; each pin rises on Metal2 to its track.
+# Extra x positions stretch a track to a riser or a port.
+proc analog_channel {channel base nets {width 0.24}} {
+    global analog_pin_list analog_pitch analog_track analog_extra analog_width
+    set index 0
+    foreach net $nets {
+        set y [expr {$base + $index * $analog_pitch}]
+        set analog_track($channel,$net) $y
+        set xs {}
+        foreach pin $analog_pin_list($channel) {
+            lassign $pin pin_net x py
+            if {$pin_net ne $net} continue
+            lappend xs $x
+            analog_wire metal2 $x $py $x $y $width
+            analog_via via2 $x $y
+        }
+        if {[info exists analog_extra($channel,$net)]} {
+            set xs [concat $xs $analog_extra($channel,$net)]
+        }
+        if {[llength $xs]} {
+            set lo [expr {max(0.0, [tcl::mathfunc::min {*}$xs] - 0.15)}]
+            set hi [expr {min($analog_width, [tcl::mathfunc::max {*}$xs] + 0.15)}]
+            analog_wire metal3 $lo $y $hi $y
+        }
+        incr index
+    }
+}
+
+proc analog_extend {channel net x} {
+    global analog_extra
+    lappend analog_extra($channel,$net) $x
+}
+
+# Via stack from Metal4 down to a Metal1 rail
+proc analog_rail_stack {x y} {
+    foreach layer {metal2 metal3 metal4} {analog_square $layer $x $y 0.4}
+    analog_via via1 $x $y
+    analog_via via2 $x $y
+    analog_via via3 $x $y
+}
+
+proc analog_riser {net x channels rail} {
+    global analog_track analog_vdd_y analog_vss_y
+    set ys {}
+    foreach channel $channels {
+        set y $analog_track($channel,$net)
+        lappend ys $y
+        analog_via via3 $x $y
+    }
+    if {$rail eq "vdd"} {
+        set y [expr {$analog_vdd_y + 0.25}]
+        analog_rail_stack $x $y
+        lappend ys $y
+    } elseif {$rail eq "vss"} {
+        set y [expr {$analog_vss_y + 1.1}]
+        analog_rail_stack $x $y
+        lappend ys $y
+    }
+    analog_wire metal4 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        $x [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+}
+
+# ===============================================================
+# MIM capacitors
+# ===============================================================
+
+# Draws a cap_cmim with its lower left Metal5 corner at (x, y). No
+# guard ring: with one the generator makes a cap_rfcmim.
+proc analog_mim {name size x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+}
+
+# Top plate tab: TopMetal1 from the plate onto a Metal5 island, then
+# Via4 down at (xv, yv). The tab is 1.64 um wide (TM1.a).
+proc analog_mim_tab {plate_x plate_y island_x island_y xv yv} {
+    if {$plate_y == $island_y} {
+        set x1 [expr {min($plate_x, $island_x) - 0.63}]
+        set x2 [expr {max($plate_x, $island_x) + 0.63}]
+        analog_rect metal6 $x1 [expr {$plate_y - 0.82}] $x2 [expr {$plate_y + 0.82}]
+    } else {
+        set y1 [expr {min($plate_y, $island_y) - 0.63}]
+        set y2 [expr {max($plate_y, $island_y) + 0.63}]
+        analog_rect metal6 [expr {$plate_x - 0.82}] $y1 [expr {$plate_x + 0.82}] $y2
+    }
+    analog_rect metal5 [expr {min($island_x, $xv) - 0.45}] [expr {min($island_y, $yv) - 0.45}] \
+        [expr {max($island_x, $xv) + 0.45}] [expr {max($island_y, $yv) + 0.45}]
+    analog_square via5 $island_x $island_y 0.62
+    analog_via via4 $xv $yv
+}
+
+# ===============================================================
+# Cell
+# ===============================================================
+
+proc analog_draw {} {
+    global analog_channels analog_risers analog_pin_list analog_extra analog_track
+    global analog_block_x analog_width
+    global analog_bottom_y analog_gate_y analog_top_y analog_strip_lo_y analog_strip_hi_y
+    global analog_vss_y analog_vdd_y
+    array unset analog_pin_list
+    array unset analog_extra
+    array unset analog_track
+    foreach {channel nets} $analog_channels {set analog_pin_list($channel) {}}
+
+    load dtcore_analog
+    box 0 0 0 0
+
+    # devices
+    analog_wells
+    analog_transistors
+    analog_strip
+
+    # Capacitors: C1 and C2 of dt_ramp, C1 of dt_mirror. The ramp
+    # capacitor sits left of the input pair, the other two over the
+    # strip, with their grounded bottom plates as a shield.
+    analog_mim C1r 19.7 1.0 4.0
+    analog_mim C2r 26.0 1.0 38.2
+    analog_mim C1m 30.0 28.8 38.2
+
+    # top plate tabs
+    analog_mim_tab 20.5 15.4 22.61 15.4 23.6 16.0
+    analog_mim_tab 14.0 39.5 14.0 37.51 14.0 36.6
+    analog_mim_tab 44.4 39.5 44.4 37.51 44.4 36.6
+    analog_extend strip_lo vref 14.0
+    analog_extend strip_lo vbc 44.4
+
+    # bottom plates to vss
+    analog_rail_stack 3.0 [expr {$analog_vss_y + 1.1}]
+    analog_via via4 3.0 [expr {$analog_vss_y + 1.1}]
+    foreach x {20.0 45.0} {
+        analog_via via4 $x 60.0
+        analog_extend strip_hi vss $x
+    }
+
+    # ports and shields reach the cell edges
+    analog_extend gate ramp 0.0
+    analog_extend gate vbp 0.0
+    analog_extend strip_lo vbc 0.0
+    analog_extend gate start $analog_width
+    analog_extend bottom trip $analog_width
+    analog_extend gate vss [expr {$analog_block_x - 0.5}]
+    foreach {net x channels rail} $analog_risers {
+        foreach channel $channels {analog_extend $channel $net $x}
+    }
+
+    # channels
+    set base(bottom)   $analog_bottom_y
+    set base(gate)     $analog_gate_y
+    set base(top)      $analog_top_y
+    set base(strip_lo) $analog_strip_lo_y
+    set base(strip_hi) $analog_strip_hi_y
+    foreach {channel nets} $analog_channels {
+        set width [expr {$channel eq "gate" ? 0.2 : 0.24}]
+        analog_channel $channel $base($channel) $nets $width
+    }
+    foreach {net x channels rail} $analog_risers {
+        analog_riser $net $x $channels $rail
+    }
+
+    analog_wire metal4 23.6 $analog_track(gate,ramp) 23.6 16.15
+
+    # Metal4 from the tabs and bottom plates to their tracks
+    foreach x {14.0 44.4} net {vref vbc} {
+        set y $analog_track(strip_lo,$net)
+        analog_via via3 $x $y
+        analog_wire metal4 $x [expr {$y - 0.15}] $x 36.75
+    }
+    foreach x {20.0 45.0} {
+        set y $analog_track(strip_hi,vss)
+        analog_via via3 $x $y
+        analog_wire metal4 $x 59.85 $x [expr {$y + 0.15}]
+    }
+
+    # ports
+    set edge [expr {$analog_width - 0.3}]
+    foreach {net channel x} {ramp gate 0.0  vbp gate 0.0  vbc strip_lo 0.0} {
+        set y $analog_track($channel,$net)
+        analog_port $net metal3 $x [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    }
+    foreach {net channel} {start gate  trip bottom} {
+        set y $analog_track($channel,$net)
+        analog_port $net metal3 $edge [expr {$y - 0.15}] $analog_width [expr {$y + 0.15}]
+    }
+    set y $analog_track(strip_lo,vref)
+    analog_port vref metal3 32.25 [expr {$y - 0.15}] 32.55 [expr {$y + 0.15}]
+    analog_port vss metal1 0 $analog_vss_y 0.3 [expr {$analog_vss_y + 1.4}]
+    analog_port vdd metal1 0 $analog_vdd_y 0.3 [expr {$analog_vdd_y + 1.4}]
+
+    select top cell
+    save dtcore_analog
+}
+
+# ============================================================================
+# Top cell
+# ============================================================================
+
+# The DAC array sits at the origin and the comparator and ramp cell to its
+# right. The three bias and ramp lines cross the gap on Metal4 risers, the
+# supplies on wide Metal4 straps.
+set top_gap        6.0
+set top_analog_x   99.4
+set top_analog_y   12.0
+
+proc top_rect {layer x1 y1 x2 y2} {
+    array_rect $layer $x1 $y1 $x2 $y2
+}
+
+# Via pads and cuts from metal index low to high (1 is Metal1), a 2 x 2
+# array of cuts where wide is set
+proc top_stack {x y low high {wide 0}} {
+    set offsets [expr {$wide ? {-0.25 0.25} : {0}}]
+    set half [expr {$wide ? 0.45 : 0.2}]
+    for {set index $low} {$index <= $high} {incr index} {
+        top_rect metal$index [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set index $low} {$index < $high} {incr index} {
+        foreach dx $offsets {
+            foreach dy $offsets { array_via via$index [expr {$x + $dx}] [expr {$y + $dy}] }
+        }
+    }
+}
+
+# Net from an array pin (Metal2, right edge) to an analog pin (Metal3, left
+# edge) over a Metal4 riser at x
+proc top_cross {y_array x y_analog} {
+    global top_analog_x
+    top_rect metal2 93.4 [expr {$y_array - 0.15}] [expr {$x + 0.2}] [expr {$y_array + 0.15}]
+    top_stack $x $y_array 2 4
+    top_rect metal4 [expr {$x - 0.2}] [expr {min($y_array, $y_analog)}] [expr {$x + 0.2}] [expr {max($y_array, $y_analog)}]
+    top_stack $x $y_analog 3 4
+    top_rect metal3 [expr {$x - 0.2}] [expr {$y_analog - 0.15}] $top_analog_x [expr {$y_analog + 0.15}]
+}
+
+proc top_label {name layer x1 y1 x2 y2} {
+    top_rect $layer $x1 $y1 $x2 $y2
+    array_label $name $layer $x1 $y1 $x2 $y2
+}
+
+proc top_draw {} {
+    global top_analog_x top_analog_y
+
+    array_draw
+    analog_draw
+
+    load dtcore
+    box 0 0 0 0
+    getcell dtcore_array child 0 0 parent 0 0
+    getcell dtcore_analog child 0 0 parent ${top_analog_x}um ${top_analog_y}um
+
+    # vbc, ramp and vbp across the gap
+    set dy $top_analog_y
+    top_cross 7.5   94.4 [expr {$dy + 35.4}]
+    top_cross 26.0  95.6 [expr {$dy + 15.4}]
+    top_cross 32.07 96.8 [expr {$dy + 13.6}]
+
+    # vss from the array's bottom strap, vdd from its top strap, each
+    # down a 1 um Metal4 strap onto the analog cell's Metal1 rail
+    top_rect metal4 93.4 0.0 98.5 1.0
+    top_rect metal4 97.5 0.0 98.5 [expr {$dy + 6.4}]
+    top_stack 98.0 [expr {$dy + 5.7}] 1 4 1
+    top_rect metal1 97.5 [expr {$dy + 5.0}] $top_analog_x [expr {$dy + 6.4}]
+    top_rect metal4 93.4 63.0 98.5 64.0
+    top_rect metal4 97.5 [expr {$dy + 24.2}] 98.5 64.0
+    top_stack 98.0 [expr {$dy + 24.9}] 1 4 1
+    top_rect metal1 97.5 [expr {$dy + 24.2}] $top_analog_x [expr {$dy + 25.6}]
+
+    # ports
+    top_label vdd   metal4 1.0 63.0 3.0 64.0
+    top_label vss   metal4 1.0 0.0 3.0 1.0
+    top_label iref  metal2 0.0 61.29 0.3 61.49
+    foreach bit {0 1 2 3 4} y {13.8 18.9 24.0 29.1 34.2} {
+        top_label code\[$bit\] metal2 0.0 [expr {$y - 0.1}] 0.3 [expr {$y + 0.1}]
+    }
+    top_label ramp  metal3 97.0 [expr {$dy + 15.25}] 97.6 [expr {$dy + 15.55}]
+    set right [expr {$top_analog_x + 60.5}]
+    top_label start metal3 [expr {$right - 0.3}] [expr {$dy + 10.45}] $right [expr {$dy + 10.75}]
+    top_label trip  metal3 [expr {$right - 0.3}] [expr {$dy + 0.85}] $right [expr {$dy + 1.15}]
+
+    save dtcore
+}
+
+top_draw
+gds write dtcore.gds
+quit -noprompt

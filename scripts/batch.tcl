@@ -1,0 +1,232 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# batch.tcl    mismatch and crossing runs, results recorded
+# ----------------------------------------------------------------------------
+#
+# usage: tclsh scripts/batch.tcl mc ?SEEDS? ?JOBS? ?CORE?
+#        tclsh scripts/batch.tcl crossings ?JOBS? ?CORE?
+#
+# Each run is one ngspice thread through scripts/sim.tcl, JOBS of them side by
+# side. CORE is schematic or extracted. The results go to results/ and name
+# the command that made them.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc fail {message} {
+    puts stderr "batch: $message"
+    exit 2
+}
+
+# ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
+
+# runs is a list of {key arguments}; the answer maps each key to
+# {status figures}, where figures is a dict of what the run printed
+proc run_all {runs jobs} {
+    global root pending results running
+    set pending $runs
+    set results {}
+    set running 0
+    while {[llength $pending] || $running} {
+        while {$running < $jobs && [llength $pending]} {
+            set pending [lassign $pending run]
+            lassign $run key arguments
+            set pipe [open |[list tclsh [file join $root scripts sim.tcl] {*}$arguments 2>@1] r]
+            fconfigure $pipe -blocking 0
+            dict set results $key [list running {} ""]
+            fileevent $pipe readable [list collect $pipe $key]
+            incr running
+            puts "start  $key"
+        }
+        vwait running
+    }
+    return $results
+}
+
+proc collect {pipe key} {
+    global results running
+    lassign [dict get $results $key] status figures text
+    append text [read $pipe]
+    if {![eof $pipe]} {
+        dict set results $key [list $status $figures $text]
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [expr {[catch {close $pipe}] ? "failed" : "ran"}]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    dict set results $key [list $status $figures $text]
+    puts "$status [format %-6s ""] $key"
+    incr running -1
+}
+
+proc command_line {} {
+    global argv
+    return "tclsh scripts/batch.tcl [join $argv]"
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    puts "wrote $path"
+}
+
+proc number {value} {
+    return [string is double -strict $value]
+}
+
+# ----------------------------------------------------------------------------
+# Mismatch at slow, 1.08 V, -40 C
+# ----------------------------------------------------------------------------
+
+proc mismatch {seeds jobs core} {
+    global root
+    set runs {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        lappend runs [list $seed [list --core $core tb/whole.sp ss 1.08 -40 3.0 $seed]]
+    }
+    set results [run_all $runs $jobs]
+
+    # smallest and largest of every figure over the samples
+    set figures {works flips dead_rise_ns dead_fall_ns overlap_v toff_ns edge_ns cal_cycles code idd_cal_ua}
+    set failed {}
+    set lows {}
+    set highs {}
+    set counts {}
+    dict for {seed result} $results {
+        lassign $result status values
+        set broken [expr {$status ne "ran"}]
+        foreach figure $figures {
+            if {![dict exists $values $figure] || ![number [dict get $values $figure]]} {
+                set broken 1
+                continue
+            }
+            set value [dict get $values $figure]
+            dict incr counts $figure
+            if {![dict exists $lows $figure] || $value < [dict get $lows $figure]} { dict set lows $figure $value }
+            if {![dict exists $highs $figure] || $value > [dict get $highs $figure]} { dict set highs $figure $value }
+        }
+        if {$broken || ![dict exists $values works] || [dict get $values works] != 1} { lappend failed $seed }
+    }
+
+    set text "# Mismatch runs of the whole circuit\n\n"
+    append text "The whole testbench (reset, trim and one PWM period) was run at ss, 1.08 V core, 3.0 V driver and -40 C with seeds 1 to $seeds, one ngspice thread a run, with the $core dead-time core. The command was `[command_line]`. The table gives the smallest and largest value of each figure over the samples that printed it.\n\n"
+    append text "| Figure | Samples | Smallest | Largest |\n|---|---|---|---|\n"
+    foreach figure $figures {
+        if {[dict exists $counts $figure]} {
+            append text "| $figure | [dict get $counts $figure] | [dict get $lows $figure] | [dict get $highs $figure] |\n"
+        } else {
+            append text "| $figure | 0 | none | none |\n"
+        }
+    }
+    append text "\n"
+    if {[llength $failed]} {
+        append text "Samples that failed to run or to work (works below 1): [join [lsort -integer $failed] {, }].\n"
+    } else {
+        append text "Every sample ran and worked (works = 1).\n"
+    }
+    write_file [file join $root results mc_$core.md] $text
+    return [llength $failed]
+}
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges
+# ----------------------------------------------------------------------------
+
+# name, process, vdd, temp, vddh, extra options
+set crossings {
+    ss_cold_3v6     ss 1.08 -40 3.6 {}
+    ff_hot_1v08     ff 1.08 125 3.3 {}
+    ff_hot_high     ff 1.32 125 3.6 {}
+    sf_cold         sf 1.20 -40 3.3 {}
+    sf_hot          sf 1.20 125 3.3 {}
+    fs_cold         fs 1.20 -40 3.3 {}
+    fs_hot          fs 1.20 125 3.3 {}
+    ss_best_passive ss 1.08 27  3.0 {--res bcs --cap bcs}
+    ff_worst_passive ff 1.32 27 3.6 {--res wcs --cap wcs}
+}
+
+# each block's shortest bench and the rows that judge it
+set checks {
+    core    {monotonic {min 1} code_10ns {min 2 max 29}}
+    chain   {chain_flip {min 1} chain_skew_ns {min -0.4 max 0.4} chain_lowest_v {min -0.3}}
+    startup {startup_ok {min 1}}
+    edge    {edge_settled {min 1} edge_overlap {max 0} edge_start_skew_ns {min -0.2 max 0.2} edge_ready_margin_ns {min 0.5} edge_setup_skew_ns {min -0.2 max 0.2}}
+    trim    {trim_code {min 2 max 29} trim_cycles {max 64}}
+}
+
+proc crossing_runs {jobs core} {
+    global root crossings checks
+    set runs {}
+    foreach {name process vdd temp vddh extra} $crossings {
+        foreach bench [dict keys $checks] {
+            set arguments [list {*}$extra]
+            if {$bench in {core edge trim}} { lappend arguments --core $core }
+            lappend arguments tb/$bench.sp $process $vdd $temp $vddh
+            lappend runs [list "$name $bench" $arguments]
+        }
+    }
+    set results [run_all $runs $jobs]
+
+    set misses 0
+    set text "# Block benches at the crossings of the ranges\n\n"
+    append text "Each block's shortest testbench was run once at every crossing below, one ngspice thread a run, with the $core dead-time core where the bench holds it. The command was `[command_line]`. A figure outside its row is marked MISS, and a run that failed or printed no figure is marked FAILED.\n\n"
+    append text "| Crossing | Process | vdd | Temperature | vddh | Passives |\n|---|---|---|---|---|---|\n"
+    foreach {name process vdd temp vddh extra} $crossings {
+        set passives [expr {[llength $extra] ? [join $extra] : "of the process"}]
+        append text "| $name | $process | $vdd V | $temp C | $vddh V | $passives |\n"
+    }
+    append text "\nThe figures of every crossing are listed below.\n\n| Crossing | Bench | Figure | Value | Row | Verdict |\n|---|---|---|---|---|---|\n"
+    foreach {name process vdd temp vddh extra} $crossings {
+        dict for {bench rows} $checks {
+            lassign [dict get $results "$name $bench"] status values
+            dict for {figure limits} $rows {
+                set row [string trim "[expr {[dict exists $limits min] ? "min [dict get $limits min]" : ""}] [expr {[dict exists $limits max] ? "max [dict get $limits max]" : ""}]"]
+                if {$status ne "ran" || ![dict exists $values $figure] || ![number [dict get $values $figure]]} {
+                    set value [expr {[dict exists $values $figure] ? [dict get $values $figure] : "none"}]
+                    append text "| $name | $bench | $figure | $value | $row | FAILED |\n"
+                    incr misses
+                    continue
+                }
+                set value [dict get $values $figure]
+                set good 1
+                if {[dict exists $limits min] && $value < [dict get $limits min]} { set good 0 }
+                if {[dict exists $limits max] && $value > [dict get $limits max]} { set good 0 }
+                if {!$good} { incr misses }
+                append text "| $name | $bench | $figure | $value | $row | [expr {$good ? "met" : "MISS"}] |\n"
+            }
+        }
+    }
+    append text "\n[expr {$misses ? "$misses figures missed their row or failed to run." : "Every figure met its row."}]\n"
+    write_file [file join $root results crossings_$core.md] $text
+    return $misses
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+set what [lindex $argv 0]
+switch -- $what {
+    mc {
+        lassign $argv what seeds jobs core
+        if {$seeds eq ""} { set seeds 30 }
+        if {$jobs eq ""} { set jobs 6 }
+        if {$core eq ""} { set core extracted }
+        if {![string is integer -strict $seeds] || $seeds < 1} { fail "SEEDS must be a count, not '$seeds'" }
+        if {![string is integer -strict $jobs] || $jobs < 1} { fail "JOBS must be a count, not '$jobs'" }
+        exit [expr {[mismatch $seeds $jobs $core] > 0}]
+    }
+    crossings {
+        lassign $argv what jobs core
+        if {$jobs eq ""} { set jobs 6 }
+        if {$core eq ""} { set core extracted }
+        if {![string is integer -strict $jobs] || $jobs < 1} { fail "JOBS must be a count, not '$jobs'" }
+        exit [expr {[crossing_runs $jobs $core] > 0}]
+    }
+    default { fail "usage: batch.tcl mc ?SEEDS? ?JOBS? ?CORE? | crossings ?JOBS? ?CORE?" }
+}
