@@ -19,7 +19,7 @@ NETLISTS    := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 COSIM       := build/cosim/cal_sar_cosim.so
 RTL         := rtl/cal_sar.sv rtl/cal_sar_cosim.v
 
-.PHONY: all netlist cosim sim test signoff mc crossings layout drc rules lvs pex model sweep clean
+.PHONY: all netlist cosim sim test signoff mc crossings layout drc rules lvs pex plot model sweep clean
 
 all: netlist cosim
 
@@ -89,6 +89,10 @@ rules:
 lvs: $(LAYOUT) netlist
 	signoff extract signoff/dtcore.toml dtcore
 	@test -f $(EXTRACTED) || (echo "no $(EXTRACTED)"; exit 1)
+
+# layout picture for the documents
+plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/dtcore_layout.png
 
 pex: lvs cosim
 	tclsh scripts/sim.tcl --core extracted tb/core.sp $(CORNER) "$(VDD)" "$(TEMP)" "$(VDDH)"

@@ -71,6 +71,27 @@ C {sg13g2_pr/cap_cmim.sym} 700 -80 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m
 C {lab_pin.sym} 700 -110 0 1 {name=l25 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 700 -50 0 1 {name=l26 sig_type=std_logic lab=vss}
 
+T {C2 to C7 lie over the DAC array and decouple vbc
+against the charge of the switch lines} 820 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 820 -80 0 0 {name=C2 model=cap_cmim w=29e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 -110 0 1 {name=l100 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 820 -50 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 940 -80 0 0 {name=C3 model=cap_cmim w=29e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 940 -110 0 1 {name=l102 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 940 -50 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1060 -80 0 0 {name=C4 model=cap_cmim w=29e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 -110 0 1 {name=l104 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1060 -50 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1180 -80 0 0 {name=C5 model=cap_cmim w=29e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 -110 0 1 {name=l106 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1180 -50 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 -80 0 0 {name=C6 model=cap_cmim w=29e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -110 0 1 {name=l108 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1300 -50 0 1 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1420 -80 0 0 {name=C7 model=cap_cmim w=29e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1420 -110 0 1 {name=l110 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 1420 -50 0 1 {name=l111 sig_type=std_logic lab=vss}
+
 T {layout dummies, tied off: the switch pair of each
 reference unit, and the units around the reference} -200 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MD[39:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -45,7 +45,7 @@ C {lab_pin.sym} 120 -10 0 1 {name=l10 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 120 20 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 50 0 1 {name=l12 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=C1 model=cap_cmim w=19.7e-6 l=19.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=C1 model=cap_cmim w=17.1e-6 l=17.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -150 0 1 {name=l13 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 300 -90 0 1 {name=l14 sig_type=std_logic lab=vss}
 

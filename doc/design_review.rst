@@ -140,3 +140,90 @@ shortest bench that shows it, and each held, so the design carries a fix.
      - ``edge`` figure ``edge_ready_margin_ns`` against the stand-in reset,
        and the ``whole`` runs at every corner. A margin against the real
        reset switch at every corner is not measured yet.
+
+3 Review of the first cut
+=========================
+
+The first cut of every block on transistors was reviewed against the
+specification and its own runs. The findings and the extracted runs of the
+drawn core are listed below. Each has a test or run that covers it, and the
+design carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``whole`` at ff, 1.32 V, 125 C and 3.6 V printed ``works = 0`` and
+       ``flips = 0`` although both outputs and all shifter nodes switched
+       once per PWM edge. The crossing count ``mean(mask) * length(mask)``
+       reads 0.9999999999999999 for about one vector length in seven.
+     - high
+     - ``m_count`` in ``tb/measure.inc`` rounds the count, and so does the
+       transition count of ``edge``.
+     - Measurement cases ``count_rounding`` (must pass) and
+       ``count_rounding_extra`` and ``count_rounding_stuck`` (must fail),
+       read at 1003 and 1006 samples, where the old count gave the wrong
+       answer.
+   * - F2
+     - Every input edge drove a shifter node 0.6 to 0.7 V below ground
+       (``chain``, all four corners), so the drain junction of the 6 um
+       sg13_hv NMOS conducted into the substrate next to the core.
+     - medium
+     - Each HV NMOS gate is driven by an inverter with a strong pull-up and
+       a weak 0.15/1.5 um pull-down, so the NMOS turns off over about
+       0.5 ns. The chains to both gates keep their one-stage offset, and
+       the channel skew is unchanged.
+     - Row ``chain_lowest`` (at least -0.3 V) at every corner, with
+       ``chain_skew`` and ``chain_flip_3v6``. Lowest node -0.09 to
+       -0.26 V at the corners and -0.39 V at ss_cold with a 3.6 V driver.
+   * - F3
+     - ``edge`` ran on a behavioural stand-in for the core, so the ready
+       margin over the real ramp reset and the decision setup against the
+       q delay were not measured.
+     - medium
+     - ``edge`` now drives ``dtcore`` itself. The ramp rests a few
+       millivolts above ground under the DAC current, so reset counts
+       from 1 % of vref above that floor.
+     - Rows ``edge_ready_margin`` (at least 0.5 ns) and ``edge_setup_skew``
+       (q delay minus decision capture, within 0.2 ns) at every corner.
+   * - F4
+     - The trim landed at code 20 of 31 at ss_cold, so a bias reference
+       17 % low ran out of code (code 31, dead time 10.56 ns). The ``core``
+       row overstated the margin because it leaves out the start and
+       decision path.
+     - medium
+     - Ramp capacitor 19.7 um square instead of 21.1 um. The ``trim``
+       testbench runs reset and trim of the whole circuit.
+     - Rows ``trim_code_range`` (code 2 to 29) and ``trim_cycles`` at 8 uA
+       and 12 uA at every corner.
+   * - F5
+     - Some ss_cold mismatch draws of ``whole`` needed ``rshunt=1e12`` for
+       the operating point, and the node without a DC path was not known.
+     - low
+     - The nodes are the shared nodes of all-off devices under reset: the
+       x node of every dummy DAC unit and the stack nodes of the latches
+       and kit cells. They are set only by junction leakage, so the shunt
+       stays. It draws at most 1 pA a node and moved no figure by more
+       than 0.001 ns.
+     - ``doc/failures/whole-operating-point.md``, section 6.
+   * - F6
+     - In the extracted core each switch line carried 90 to 140 fF. A code
+       change that turns four bits on pulls those lines down to vbc and
+       dumps about 600 fC into it, vbc rose from 0.2 to 0.58 V, and the
+       ramp delay of that trial grew by up to 4 ns (``core``, tt), so the
+       delay was not monotonic in code. The trial code was applied at the
+       rising clock edge, where the ramp starts, so every trial carried
+       the transient.
+     - high
+     - The trim search is clocked by the falling clock edge delayed by two
+       kit delay cells, so each trial code reaches the DAC while the ramp
+       is in reset. The switch lines run only where their units are, and
+       MIM capacitors over the array decouple vbc.
+     - Rows ``core_monotonic`` and ``core_trim_range`` on the extracted
+       core (``dtcore.toml`` and ``outcal.toml``), ``whole`` at every corner.

@@ -45,11 +45,38 @@ set array_plan {
     {D D D D D D D D D D D}
 }
 
-# Gate tracks on Metal3, one set per column, and the bus lines below
-# the array in the same order. A Metal2-gate net never takes track 0
-# and a Metal3-gate net never takes track 1, so that no Via2 lands on
-# the Via1 of its own gate pad.
-set array_tracks {onb4 vbc on4 onb3 on3 onb2 on2 onb1 on1 onb0 on0}
+# Gate bus below the array, top line first: net, layer and riser x.
+# The lines alternate between Metal2 and Metal4, so that two lines on
+# one layer are 1.3 um apart. Each gate net has its own Metal3 track
+# only in the columns that hold one of its units.
+set array_bus {
+    vbc   metal2   8.5
+    on4   metal4  14.4
+    onb4  metal2  15.4
+    on3   metal4  12.8
+    onb3  metal2  13.6
+    on2   metal4  11.5
+    onb2  metal2  12.1
+    on1   metal4  10.3
+    onb1  metal2  10.9
+    on0   metal4   9.1
+    onb0  metal2   9.7
+}
+set array_bus_top   8.1
+set array_bus_pitch 0.65
+
+# Column track slots (unit-local x). The first takes only a switch
+# gate on the out side, so that its Via2 stays off the Via1 of the
+# dump gate. vbc rises on Metal4 left of the unit.
+set array_slots    {1.15 2.45 3.75 5.05}
+set array_slots6   {1.15 2.1 3.05 4.0 4.95 5.9}
+set array_vbc_x    0.0
+
+# Decoupling MIMs over the whole cell, 3 x 2, bottom plates abutting
+# across 0.6 um gaps of Metal5
+set array_mim_w    29.0
+set array_mim_l    30.0
+set array_mim_gap  0.6
 
 # ===============================================================
 # Painting helpers
@@ -78,14 +105,53 @@ proc array_label {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.2 0 0 0 c $layer
 }
 
-proc array_track_x {column index} {
-    global array_x0 array_unit_w
-    return [expr {$array_x0 + $column * $array_unit_w + 0.7 + 0.5 * $index}]
+proc array_bus_index {net} {
+    global array_bus
+    return [expr {[lsearch -exact $array_bus $net] / 3}]
 }
 
-proc array_bus_y {index} {
-    global array_y0
-    return [expr {$array_y0 - 1.5 - 0.5 * $index}]
+proc array_bus_y {net} {
+    global array_bus_top array_bus_pitch
+    return [expr {$array_bus_top - $array_bus_pitch * [array_bus_index $net]}]
+}
+
+proc array_bus_layer {net} {
+    global array_bus
+    return [lindex $array_bus [expr {3 * [array_bus_index $net] + 1}]]
+}
+
+proc array_riser_x {net} {
+    global array_bus
+    return [lindex $array_bus [expr {3 * [array_bus_index $net] + 2}]]
+}
+
+# Via from a Metal3 track onto its bus line
+proc array_bus_via {net x} {
+    set y [array_bus_y $net]
+    if {[array_bus_layer $net] eq "metal4"} {
+        array_via via3 $x $y
+    } else {
+        array_via via2 $x $y
+    }
+}
+
+# Via2 and Via3 stacked, with Metal3 and Metal4 pads of minimum area
+proc array_via23 {x y} {
+    foreach layer {metal3 metal4} {
+        array_rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    array_via via2 $x $y
+    array_via via3 $x $y
+}
+
+proc array_column_x {column} {
+    global array_x0 array_unit_w
+    return [expr {$array_x0 + $column * $array_unit_w}]
+}
+
+proc array_row_y {row} {
+    global array_y0 array_unit_h
+    return [expr {$array_y0 + $row * $array_unit_h}]
 }
 
 # ===============================================================
@@ -185,21 +251,74 @@ proc array_unit {kind ox oy} {
     }
 }
 
-# Metal2 stub from a switch gate pad to its gate track, with the Via2
-proc array_gate_stub {column row pad index} {
-    global array_x0 array_y0 array_unit_w array_unit_h
-    set ox [expr {$array_x0 + $column * $array_unit_w}]
-    set oy [expr {$array_y0 + $row * $array_unit_h}]
-    set tx [array_track_x $column $index]
-    if {$pad eq "out"} {
-        set px1 0.43; set px2 0.73; set y 1.80
+# Gate nets of each column: array_rows_of(net,column) lists the rows
+# of its units, array_slot(net,column) the unit-local x of its track.
+# Bits with more units in the column take the slots nearest the pads.
+proc array_gate_plan {} {
+    global array_plan array_rows array_columns array_rows_of array_slot
+    global array_slots array_slots6 array_vbc_x
+    array unset array_rows_of
+    array unset array_slot
+    for {set row 0} {$row < $array_rows} {incr row} {
+        set line [lindex $array_plan [expr {$array_rows - 1 - $row}]]
+        for {set column 0} {$column < $array_columns} {incr column} {
+            set code [lindex $line $column]
+            if {$code eq "B"} {
+                lappend array_rows_of(vbc,$column) $row
+            } elseif {[string is digit $code]} {
+                lappend array_rows_of(on$code,$column) $row
+                lappend array_rows_of(onb$code,$column) $row
+            }
+        }
+    }
+    for {set column 0} {$column < $array_columns} {incr column} {
+        if {[info exists array_rows_of(vbc,$column)]} {
+            set array_slot(vbc,$column) $array_vbc_x
+        }
+        set bits {}
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            if {[info exists array_rows_of(on$bit,$column)]} {
+                lappend bits [list $bit [llength $array_rows_of(on$bit,$column)]]
+            }
+        }
+        set bits [lsort -integer -decreasing -index 1 $bits]
+        set slots [expr {[llength $bits] > 2 ? $array_slots6 : $array_slots}]
+        set index 0
+        foreach entry $bits {
+            set bit [lindex $entry 0]
+            set array_slot(on$bit,$column) [lindex $slots $index]
+            set array_slot(onb$bit,$column) [lindex $slots [expr {$index + 1}]]
+            incr index 2
+        }
+    }
+}
+
+# y of the gate stub of a net in a unit row
+proc array_stub_y {net row} {
+    set y [array_row_y $row]
+    return [expr {[string match onb* $net] ? $y + 0.80 : $y + 1.80}]
+}
+
+# Metal2 stub from a switch gate pad to the track of its net, with the
+# Via2 (and Via3 for the Metal4 vbc track)
+proc array_gate_stub {column row net} {
+    global array_slot
+    set ox [array_column_x $column]
+    set y [array_stub_y $net $row]
+    set tx [expr {$ox + $array_slot($net,$column)}]
+    if {[string match onb* $net]} {
+        set px1 1.17; set px2 1.47
     } else {
-        set px1 1.17; set px2 1.47; set y 0.80
+        set px1 0.43; set px2 0.73
     }
     set x1 [expr {min($ox + $px1, $tx - 0.15)}]
     set x2 [expr {max($ox + $px2, $tx + 0.15)}]
-    array_rect metal2 $x1 [expr {$oy + $y - 0.1}] $x2 [expr {$oy + $y + 0.1}]
-    array_via via2 $tx [expr {$oy + $y}]
+    array_rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    if {$net eq "vbc"} {
+        array_via23 $tx $y
+    } else {
+        array_via via2 $tx $y
+    }
 }
 
 # ===============================================================
@@ -207,26 +326,25 @@ proc array_gate_stub {column row pad index} {
 # ===============================================================
 
 proc array_units {} {
-    global array_plan array_rows array_columns array_x0 array_y0
-    global array_unit_w array_unit_h array_tracks
+    global array_plan array_rows array_columns
 
     for {set row 0} {$row < $array_rows} {incr row} {
         set line [lindex $array_plan [expr {$array_rows - 1 - $row}]]
         for {set column 0} {$column < $array_columns} {incr column} {
             set code [lindex $line $column]
-            set ox [expr {$array_x0 + $column * $array_unit_w}]
-            set oy [expr {$array_y0 + $row * $array_unit_h}]
+            set ox [array_column_x $column]
+            set oy [array_row_y $row]
             switch $code {
                 D { array_unit dummy $ox $oy }
                 R { array_unit ref $ox $oy }
                 B {
                     array_unit base $ox $oy
-                    array_gate_stub $column $row out [lsearch $array_tracks vbc]
+                    array_gate_stub $column $row vbc
                 }
                 default {
                     array_unit bit $ox $oy
-                    array_gate_stub $column $row out [lsearch $array_tracks on$code]
-                    array_gate_stub $column $row dump [lsearch $array_tracks onb$code]
+                    array_gate_stub $column $row on$code
+                    array_gate_stub $column $row onb$code
                 }
             }
         }
@@ -237,62 +355,80 @@ proc array_units {} {
 # Row tracks, gate tracks and bus
 # ===============================================================
 
+# The out spine stands in the dummy column 10, so that the out rows
+# stop short of the vbp spine. A vdd track on the ntap rail of rows 2
+# to 7 shields each out row from the vbp row below it.
 proc array_routing {} {
-    global array_x0 array_y0 array_unit_w array_unit_h array_columns array_tracks
-    global array_driver_x
+    global array_x0 array_y0 array_unit_w array_unit_h array_columns
+    global array_bus array_rows_of array_slot array_bus_top
 
     set right  [expr {$array_x0 + $array_columns * $array_unit_w}]
-    set out_x  [expr {$right + 3.0}]
+    set first  [expr {[array_column_x 1] + 0.2}]
+    set last   [array_column_x 10]
+    set out_x  [expr {$last + 1.0}]
     set vbp_x  [expr {$right + 4.0}]
     set vss_x  [expr {$right + 1.8}]
+    set edge   [expr {$right + 5.0}]
 
     # out, dump and vbp tracks on Metal2
     for {set row 1} {$row <= 7} {incr row} {
-        set oy [expr {$array_y0 + $row * $array_unit_h}]
-        array_rect metal2 $array_x0 [expr {$oy + 1.20}] [expr {$out_x + 0.2}] [expr {$oy + 1.40}]
-        array_via via2 [expr {$out_x + 0.05}] [expr {$oy + 1.30}]
+        set oy [array_row_y $row]
+        array_rect metal2 $first [expr {$oy + 1.20}] [expr {$out_x + 0.15}] [expr {$oy + 1.40}]
+        array_via via2 $out_x [expr {$oy + 1.30}]
         array_rect metal2 $array_x0 [expr {$oy + 2.15}] [expr {$vss_x + 0.2}] [expr {$oy + 2.35}]
         array_via via2 [expr {$vss_x + 0.05}] [expr {$oy + 2.25}]
     }
     foreach row {1 2 3 4 5 6 7 9 10 11} {
-        set oy [expr {$array_y0 + $row * $array_unit_h}]
+        set oy [array_row_y $row]
         array_rect metal2 $array_x0 [expr {$oy + 3.47}] [expr {$vbp_x + 0.2}] [expr {$oy + 3.67}]
         array_via via2 [expr {$vbp_x + 0.05}] [expr {$oy + 3.57}]
     }
 
-    # out and vbp out to the right edge
-    set edge [expr {$right + 5.0}]
-    set oy [expr {$array_y0 + 4 * $array_unit_h}]
-    array_rect metal2 $out_x [expr {$oy + 1.20}] $edge [expr {$oy + 1.40}]
-    array_label out metal2 [expr {$edge - 0.5}] [expr {$oy + 1.20}] $edge [expr {$oy + 1.40}]
-    set oy [expr {$array_y0 + 5 * $array_unit_h}]
-    array_rect metal2 $vbp_x [expr {$oy + 3.47}] $edge [expr {$oy + 3.67}]
-    array_label vbp metal2 [expr {$edge - 0.5}] [expr {$oy + 3.47}] $edge [expr {$oy + 3.67}]
-    set y [array_bus_y [lsearch $array_tracks vbc]]
-    array_label vbc metal2 [expr {$edge - 0.5}] [expr {$y - 0.1}] $edge [expr {$y + 0.1}]
-
-    # spines on Metal3
-    set top7 [expr {$array_y0 + 7 * $array_unit_h + 3.67}]
-    set top11 [expr {$array_y0 + 11 * $array_unit_h + 3.67}]
-    array_rect metal3 [expr {$out_x - 0.2}] [expr {$array_y0 + $array_unit_h + 1.0}] [expr {$out_x + 0.2}] $top7
-    array_rect metal3 [expr {$vss_x - 0.2}] [expr {$array_y0 - 1.0}] [expr {$vss_x + 0.2}] $top7
-    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {$array_y0 + $array_unit_h + 3.2}] [expr {$vbp_x + 0.2}] $top11
-
-    # gate tracks, each down to its own bus line
-    set top [expr {$array_y0 + 8 * $array_unit_h}]
-    for {set column 1} {$column <= 9} {incr column} {
-        for {set i 0} {$i < [llength $array_tracks]} {incr i} {
-            set x [array_track_x $column $i]
-            set y [array_bus_y $i]
-            array_rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $top
-            array_via via2 $x $y
+    # vdd shields
+    for {set row 2} {$row <= 7} {incr row} {
+        set oy [array_row_y $row]
+        array_rect metal2 [array_column_x 1] [expr {$oy + 0.13}] $last [expr {$oy + 0.43}]
+        for {set column 1} {$column <= 9} {incr column} {
+            array_via via1 [expr {[array_column_x $column] + 3.0}] [expr {$oy + 0.28}]
         }
     }
-    for {set i 0} {$i < [llength $array_tracks]} {incr i} {
-        set y [array_bus_y $i]
-        set x2 [expr {[array_track_x 9 $i] + 0.15}]
-        if {[lindex $array_tracks $i] eq "vbc"} { set x2 [expr {$right + 5.0}] }
-        array_rect metal2 [expr {$array_driver_x + 6.2}] [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+
+    # out and vbp out to the right edge
+    set oy [array_row_y 4]
+    array_rect metal2 $out_x [expr {$oy + 1.20}] $edge [expr {$oy + 1.40}]
+    array_label out metal2 [expr {$edge - 0.5}] [expr {$oy + 1.20}] $edge [expr {$oy + 1.40}]
+    set oy [array_row_y 5]
+    array_rect metal2 $vbp_x [expr {$oy + 3.47}] $edge [expr {$oy + 3.67}]
+    array_label vbp metal2 [expr {$edge - 0.5}] [expr {$oy + 3.47}] $edge [expr {$oy + 3.67}]
+    array_label vbc metal2 [expr {$edge - 0.5}] [expr {$array_bus_top - 0.1}] $edge [expr {$array_bus_top + 0.1}]
+
+    # spines on Metal3
+    set top7 [expr {[array_row_y 7] + 3.67}]
+    set top11 [expr {[array_row_y 11] + 3.67}]
+    array_rect metal3 [expr {$out_x - 0.15}] [expr {[array_row_y 1] + 1.15}] [expr {$out_x + 0.15}] [expr {[array_row_y 7] + 1.45}]
+    array_rect metal3 [expr {$vss_x - 0.2}] [expr {$array_y0 - 1.0}] [expr {$vss_x + 0.2}] $top7
+    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {[array_row_y 1] + 3.2}] [expr {$vbp_x + 0.2}] $top11
+
+    # gate tracks, each from its bus line up to its top unit
+    foreach {net layer riser} $array_bus {
+        set reach [array_riser_x $net]
+        for {set column 1} {$column <= 9} {incr column} {
+            if {![info exists array_rows_of($net,$column)]} continue
+            set x [expr {[array_column_x $column] + $array_slot($net,$column)}]
+            set top [expr {[array_stub_y $net [tcl::mathfunc::max {*}$array_rows_of($net,$column)]] + 0.15}]
+            set y [array_bus_y $net]
+            if {$net eq "vbc"} {
+                array_rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $top
+                array_via23 $x $y
+            } else {
+                array_rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $top
+                array_bus_via $net $x
+            }
+            set reach [expr {max($reach, $x)}]
+        }
+        if {$net eq "vbc"} { set reach [expr {$edge - 0.15}] }
+        set y [array_bus_y $net]
+        array_rect $layer [expr {$riser - 0.15}] [expr {$y - 0.1}] [expr {$reach + 0.15}] [expr {$y + 0.1}]
     }
 }
 
@@ -342,7 +478,12 @@ proc array_supplies {} {
         array_stack $x [expr {$top - 0.5}]
         array_rect metal4 [expr {$x - 0.3}] [expr {$top - 0.7}] [expr {$x + 0.3}] $ytop
     }
-    foreach x [list [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]] {
+
+    # The left tie stands clear of the gate risers and of the Metal4
+    # bus lines, on a Metal1 spur of the ring.
+    set tie [expr {$array_driver_x + 5.7}]
+    array_rect metal1 [expr {$tie - 0.2}] $y1 $x1 [expr {$y1 + 0.4}]
+    foreach x [list $tie [expr {$x2 - 0.2}]] {
         array_stack $x [expr {$y1 + 0.2}]
         array_rect metal4 [expr {$x - 0.3}] [expr {$ybot + 1.0}] [expr {$x + 0.3}] [expr {$y1 + 0.4}]
     }
@@ -375,7 +516,7 @@ proc array_ring {x1 y1 x2 y2} {
 # own well, ntap rail. Poly columns A (code to codeb), B (code to on)
 # and C (codeb to onb) each cross one NMOS and one PMOS.
 proc array_driver_slice {bit ox oy} {
-    global array_ox array_oy array_tracks array_driver_x array_x0
+    global array_ox array_oy array_driver_x array_x0
     set array_ox $ox
     set array_oy $oy
 
@@ -443,10 +584,9 @@ proc array_driver_slice {bit ox oy} {
     array_u metal2 4.52 2.15 4.72 3.0
 
     # vbc, on and onb out to the risers
-    set riser [expr {$array_driver_x + 6.5 - $ox}]
-    set vbc_x [expr {$riser + 0.5 * [lsearch $array_tracks vbc]}]
-    set on_x  [expr {$riser + 0.5 * [lsearch $array_tracks on$bit]}]
-    set onb_x [expr {$riser + 0.5 * [lsearch $array_tracks onb$bit]}]
+    set vbc_x [expr {[array_riser_x vbc] - $ox}]
+    set on_x  [expr {[array_riser_x on$bit] - $ox}]
+    set onb_x [expr {[array_riser_x onb$bit] - $ox}]
     array_v via1 2.745 1.3
     array_v via1 4.545 1.3
     array_u metal2 2.595 1.2 [expr {$vbc_x + 0.15}] 1.4
@@ -454,12 +594,12 @@ proc array_driver_slice {bit ox oy} {
     array_v via1 3.30 1.8
     array_u metal2 3.15 1.7 [expr {$on_x + 0.15}] 1.9
     array_v via2 $on_x 1.8
-    array_u metal3 [expr {$on_x - 0.1}] [expr {[array_bus_y [lsearch $array_tracks on$bit]] - 0.15 - $oy}] \
+    array_u metal3 [expr {$on_x - 0.1}] [expr {[array_bus_y on$bit] - 0.15 - $oy}] \
         [expr {$on_x + 0.1}] 1.95
     array_v via1 5.10 3.4
     array_u metal2 4.95 3.3 [expr {$onb_x + 0.15}] 3.5
     array_v via2 $onb_x 3.4
-    array_u metal3 [expr {$onb_x - 0.1}] [expr {[array_bus_y [lsearch $array_tracks onb$bit]] - 0.15 - $oy}] \
+    array_u metal3 [expr {$onb_x - 0.1}] [expr {[array_bus_y onb$bit] - 0.15 - $oy}] \
         [expr {$onb_x + 0.1}] 3.55
 
     array_u metal2 [expr {$array_driver_x - 2.0 - $ox}] 2.2 [expr {$array_driver_x - 1.6 - $ox}] 2.4
@@ -469,20 +609,17 @@ proc array_driver_slice {bit ox oy} {
 }
 
 proc array_drivers {} {
-    global array_driver_x array_driver_y array_tracks array_slice_h
+    global array_driver_x array_driver_y array_slice_h array_bus
     for {set bit 0} {$bit < 5} {incr bit} {
         array_driver_slice $bit $array_driver_x [expr {$array_driver_y + $array_slice_h * $bit}]
     }
 
-    # vbc riser and the slices' vdd strap
-    set x [expr {$array_driver_x + 6.5 + 0.5 * [lsearch $array_tracks vbc]}]
+    # vbc riser, the risers' bus vias and the slices' vdd strap
+    set x [array_riser_x vbc]
     set top [expr {$array_driver_y + 4 * $array_slice_h + 1.45}]
-    array_rect metal3 [expr {$x - 0.1}] [expr {[array_bus_y [lsearch $array_tracks vbc]] - 0.15}] [expr {$x + 0.1}] $top
-    array_via via2 $x [array_bus_y [lsearch $array_tracks vbc]]
-    for {set i 0} {$i < [llength $array_tracks]} {incr i} {
-        if {[lindex $array_tracks $i] ne "vbc"} {
-            array_via via2 [expr {$array_driver_x + 6.5 + 0.5 * $i}] [array_bus_y $i]
-        }
+    array_rect metal3 [expr {$x - 0.1}] [expr {[array_bus_y vbc] - 0.15}] [expr {$x + 0.1}] $top
+    foreach {net layer riser} $array_bus {
+        array_bus_via $net $riser
     }
     set x1 [expr {$array_driver_x - 1.0}]
     array_rect metal1 $x1 $array_driver_y [expr {$x1 + 0.6}] [expr {$array_driver_y + 5 * $array_slice_h}]
@@ -586,17 +723,74 @@ proc array_mirror {} {
 }
 
 # ===============================================================
+# vbc decoupling
+# ===============================================================
+
+# The top plates are joined by TopMetal1 bridges and reach the vbc bus
+# at the right edge through a tab as in the analog cell. The bottom
+# plates are joined across the gaps and land on the vss strap.
+proc array_decap {} {
+    global array_mim_w array_mim_l array_mim_gap array_bus_top
+    set plate_w [expr {$array_mim_w + 1.2}]
+    set plate_h [expr {$array_mim_l + 1.2}]
+    set pitch_x [expr {$plate_w + $array_mim_gap}]
+    set pitch_y [expr {$plate_h + $array_mim_gap}]
+    set width   [expr {3 * $plate_w + 2 * $array_mim_gap}]
+    set height  [expr {2 * $plate_h + $array_mim_gap}]
+
+    # capacitors C2 to C7
+    set index 2
+    for {set row 0} {$row < 2} {incr row} {
+        for {set column 0} {$column < 3} {incr column} {
+            set x [expr {$column * $pitch_x}]
+            set y [expr {$row * $pitch_y}]
+            box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+            magic::gencell sg13g2::cap_cmim array_C$index w $array_mim_w l $array_mim_l
+            incr index
+        }
+    }
+
+    # bottom plates
+    foreach column {1 2} {
+        set x [expr {$column * $pitch_x - $array_mim_gap}]
+        array_rect metal5 $x 0 [expr {$x + $array_mim_gap}] $height
+    }
+    array_rect metal5 0 $plate_h $width [expr {$plate_h + $array_mim_gap}]
+    for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 2.0}]} {
+        analog_via via4 $x 0.3
+    }
+
+    # top plates
+    for {set row 0} {$row < 2} {incr row} {
+        set y [expr {$row * $pitch_y + $plate_h / 2.0}]
+        foreach column {0 1} {
+            set x [expr {$column * $pitch_x + $array_mim_w}]
+            array_rect metal6 $x [expr {$y - 1.0}] [expr {$x + $pitch_x - $array_mim_w + 1.2}] [expr {$y + 1.0}]
+        }
+    }
+    for {set column 0} {$column < 3} {incr column} {
+        set x [expr {$column * $pitch_x + $plate_w / 2.0}]
+        array_rect metal6 [expr {$x - 1.0}] $array_mim_l [expr {$x + 1.0}] [expr {$pitch_y + 1.2}]
+    }
+    set island [expr {$width + 0.85}]
+    analog_mim_tab [expr {$width - 1.8}] 6.0 $island 6.0 $island $array_bus_top
+    array_via23 $island $array_bus_top
+}
+
+# ===============================================================
 # Entry
 # ===============================================================
 
 proc array_draw {} {
     load dtcore_array
     box 0 0 0 0
+    array_gate_plan
     array_units
     array_routing
     array_supplies
     array_drivers
     array_mirror
+    array_decap
     save dtcore_array
 }
 
@@ -1031,7 +1225,7 @@ proc analog_draw {} {
     # Capacitors: C1 and C2 of dt_ramp, C1 of dt_mirror. The ramp
     # capacitor sits left of the input pair, the other two over the
     # strip, with their grounded bottom plates as a shield.
-    analog_mim C1r 19.7 1.0 4.0
+    analog_mim C1r 17.1 3.6 4.0
     analog_mim C2r 26.0 1.0 38.2
     analog_mim C1m 30.0 28.8 38.2
 
@@ -1043,8 +1237,8 @@ proc analog_draw {} {
     analog_extend strip_lo vbc 44.4
 
     # bottom plates to vss
-    analog_rail_stack 3.0 [expr {$analog_vss_y + 1.1}]
-    analog_via via4 3.0 [expr {$analog_vss_y + 1.1}]
+    analog_rail_stack 5.0 [expr {$analog_vss_y + 1.1}]
+    analog_via via4 5.0 [expr {$analog_vss_y + 1.1}]
     foreach x {20.0 45.0} {
         analog_via via4 $x 60.0
         analog_extend strip_hi vss $x
@@ -1167,7 +1361,7 @@ proc top_draw {} {
 
     # vbc, ramp and vbp across the gap
     set dy $top_analog_y
-    top_cross 7.5   94.4 [expr {$dy + 35.4}]
+    top_cross 8.1   94.4 [expr {$dy + 35.4}]
     top_cross 26.0  95.6 [expr {$dy + 15.4}]
     top_cross 32.07 96.8 [expr {$dy + 13.6}]
 

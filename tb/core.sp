@@ -64,13 +64,15 @@ Adrive [start_d] [sdrv] to_analog
 .model gate d_and(rise_delay=50p fall_delay=50p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise={edge} t_fall={edge})
 
-* The code counts down from 31 to 0, one step per hold cycles, at a rising
-* start edge as the trim applies it, and returns to 31 for the trim phase.
-Vcode0 cdrv0 0  PULSE({vdd} 0 {first+tcode}    {edge} {edge} {tcode-edge}    {2*tcode}  16)
-Vcode1 cdrv1 0  PULSE({vdd} 0 {first+2*tcode}  {edge} {edge} {2*tcode-edge}  {4*tcode}  8)
-Vcode2 cdrv2 0  PULSE({vdd} 0 {first+4*tcode}  {edge} {edge} {4*tcode-edge}  {8*tcode}  4)
-Vcode3 cdrv3 0  PULSE({vdd} 0 {first+8*tcode}  {edge} {edge} {8*tcode-edge}  {16*tcode} 2)
-Vcode4 cdrv4 0  PULSE({vdd} 0 {first+16*tcode} {edge} {edge} {16*tcode-edge} {32*tcode} 1)
+* The code counts down from 31 to 0, one step per hold cycles, and returns
+* to 31 for the trim phase. Each step comes 8 ns before a rising start edge,
+* while the ramp is in reset, as the trim search applies it.
+.param early=8n
+Vcode0 cdrv0 0  PULSE({vdd} 0 {first+tcode-early}    {edge} {edge} {tcode-edge}    {2*tcode}  16)
+Vcode1 cdrv1 0  PULSE({vdd} 0 {first+2*tcode-early}  {edge} {edge} {2*tcode-edge}  {4*tcode}  8)
+Vcode2 cdrv2 0  PULSE({vdd} 0 {first+4*tcode-early}  {edge} {edge} {4*tcode-edge}  {8*tcode}  4)
+Vcode3 cdrv3 0  PULSE({vdd} 0 {first+8*tcode-early}  {edge} {edge} {8*tcode-edge}  {16*tcode} 2)
+Vcode4 cdrv4 0  PULSE({vdd} 0 {first+16*tcode-early} {edge} {edge} {16*tcode-edge} {32*tcode} 1)
 
 Rstart sdrv  sin   500
 Rcode0 cdrv0 cin0  500

@@ -44,16 +44,18 @@ Xlsload   ls_n     ls_in    vdd vss sg13g2_inv_8
 Vclk      clk_s    0        PULSE(0 {vdd} 5n {tr} {tr} {10n-tr} 20n)
 Rclk      clk_s    clk      500
 
-* cal falls 0.3 ns after the fifth rising edge, as the SAR releases it
-Vcal      cal_s    0        PWL(0 {vdd} 85.3n {vdd} {85.3n+tr} 0)
+* cal falls 2 ns after the fourth falling edge, as the trim search
+* releases it from the delayed falling clock
+Vcal      cal_s    0        PWL(0 {vdd} 77n {vdd} {77n+tr} 0)
 Rcal      cal_s    cal      500
 
-* Trial codes 0, 31, 8 and 24 (slow, fast, slow, fast), then 16 for PWM
-Vcode4    code4_s  0        PWL(0 0 25.3n 0 {25.3n+tr} {vdd} 45.3n {vdd} {45.3n+tr} 0 65.3n 0 {65.3n+tr} {vdd})
-Vcode3    code3_s  0        PWL(0 0 25.3n 0 {25.3n+tr} {vdd} 85.3n {vdd} {85.3n+tr} 0)
-Vcode2    code2_s  0        PWL(0 0 25.3n 0 {25.3n+tr} {vdd} 45.3n {vdd} {45.3n+tr} 0)
-Vcode1    code1_s  0        PWL(0 0 25.3n 0 {25.3n+tr} {vdd} 45.3n {vdd} {45.3n+tr} 0)
-Vcode0    code0_s  0        PWL(0 0 25.3n 0 {25.3n+tr} {vdd} 45.3n {vdd} {45.3n+tr} 0)
+* Trial codes 0, 31, 8 and 24 (slow, fast, slow, fast), then 16 for PWM,
+* each applied 2 ns after a falling edge while the ramp is in reset
+Vcode4    code4_s  0        PWL(0 0 17n 0 {17n+tr} {vdd} 37n {vdd} {37n+tr} 0 57n 0 {57n+tr} {vdd})
+Vcode3    code3_s  0        PWL(0 0 17n 0 {17n+tr} {vdd} 77n {vdd} {77n+tr} 0)
+Vcode2    code2_s  0        PWL(0 0 17n 0 {17n+tr} {vdd} 37n {vdd} {37n+tr} 0)
+Vcode1    code1_s  0        PWL(0 0 17n 0 {17n+tr} {vdd} 37n {vdd} {37n+tr} 0)
+Vcode0    code0_s  0        PWL(0 0 17n 0 {17n+tr} {vdd} 37n {vdd} {37n+tr} 0)
 Rcode4    code4_s  code4    500
 Rcode3    code3_s  code3    500
 Rcode2    code2_s  code2    500
@@ -142,16 +144,17 @@ let missing = -1e9
 let lost = 0
 
 * ---- calibration phase ----
-* start follows clk, dec holds the last falling-edge decision across each
-* rising edge, q follows pwm and both requests stay low. Codes 31 and 24
-* trip inside the high time, 0 and 8 do not.
+* start follows clk, dec holds the falling-edge decision from 1 ns after
+* that edge, where the trim search samples it, across the next rising edge,
+* q follows pwm and both requests stay low. Codes 31 and 24 trip inside the
+* high time, 0 and 8 do not.
 let start_ok = 1
 let dec_ok = 1
 let n = 0
 while n lt 4
   let t_high = 10n + 20n*n
   let t_low = 20n + 20n*n
-  let t_before = 24.7n + 20n*n
+  let t_before = 16n + 20n*n
   let t_after = 25.5n + 20n*n
   let v_high = missing
   let v_low = missing
@@ -180,8 +183,8 @@ let hs_cal = missing
 let ls_cal = missing
 meas tran q_high find v(xedge.q) at=45n
 meas tran q_low find v(xedge.q) at=65n
-meas tran hs_cal max v(hs_in) from=1n to=85n
-meas tran ls_cal max v(ls_in) from=1n to=85n
+meas tran hs_cal max v(hs_in) from=1n to=76n
+meas tran ls_cal max v(ls_in) from=1n to=76n
 if (q_high eq missing) | (q_low eq missing) | (hs_cal eq missing) | (ls_cal eq missing)
   let lost = lost + 1
 end
