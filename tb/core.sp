@@ -30,8 +30,8 @@ Vdd    vdd   0  {vdd}
 Vlogic vlog  0  {vdd}
 
 Iref   iref  0  10u
-Rref   iref  0  100Meg
-Cref   iref  0  1p
+Rref   iref  0  20meg
+Cref   iref  0  2p
 
 * ----------------------------------------------------------------------------
 * Start and code, each through sg13g2_buf_2

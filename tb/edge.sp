@@ -24,10 +24,12 @@
 Vdd       vdd      0        {vdd}
 Vss       vss      0        0
 
-* 10 uA reference with the output impedance of a cascoded bias source
+* 10 uA reference with the output impedance of a cascoded bias source and
+* 2 pF of pin and bias line. With 0.5 pF the solver stalled on iref at
+* ff_cold.
 Iref      iref     0        10u
 Rref      iref     0        20meg
-Cref      iref     0        0.5p
+Cref      iref     0        2p
 
 Xedge     vdd vss  clk pwm cal trip start dec hs_in ls_in dt_edge
 Xcore     vdd vss  iref start code4 code3 code2 code1 code0 ramp trip dtcore

@@ -23,10 +23,11 @@
 Vvdd    vdd     0   {vdd}
 Vvddh   vddh    0   {vddh}
 
-* bias reference set by the parameter iref, cascoded source impedance
+* bias reference set by the parameter iref, cascoded source impedance,
+* 2 pF of pin and bias line
 Iref    iref    0   {iref}
 Rref    iref    0   20meg
-Cref    iref    0   0.5p
+Cref    iref    0   2p
 
 Vclk    clk_src 0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk    clk_src clk 200

@@ -24,10 +24,12 @@
 Vvdd    vdd     0   {vdd}
 Vvddh   vddh    0   {vddh}
 
-* 10 uA reference with the output impedance of a cascoded bias source
+* 10 uA reference with the output impedance of a cascoded bias source and
+* 2 pF of pin and bias line. With 0.5 pF the solver stalled on iref at
+* ff_cold in the edge testbench.
 Iref    iref    0   10u
 Rref    iref    0   20meg
-Cref    iref    0   0.5p
+Cref    iref    0   2p
 
 * ----------------------------------------------------------------------------
 * Clock, reset and PWM
