@@ -12,9 +12,9 @@ T {The DAC current keeps flowing into the switch during reset.
 At 4u the switch holds the ramp within about 6 mV of ground
 at 31.5 uA.} -40 100 0 0 0.25 0.25 {}
 T {ramp capacitor} 260 -300 0 0 0.3 0.3 {}
-T {centres the trim: 10 ns near code 14 at
-ss_cold and code 10 at ff_cold, so a bias
-reference within 20 % still trims} 300 -200 0 0 0.25 0.25 {}
+T {centres the trim with the drawn wiring:
+code 13 at ss_cold and 10 at ff_cold, so a
+bias reference within 20 % still trims} 300 -200 0 0 0.25 0.25 {}
 T {reference, vdd / 4} 560 -300 0 0 0.3 0.3 {}
 T {dummy strips, two at each end of the strip} 860 -300 0 0 0.3 0.3 {}
 T {twelve 20 kohm segments, the unit of the cascode rail,

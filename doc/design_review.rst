@@ -198,8 +198,9 @@ design carries the fix.
        row overstated the margin because it leaves out the start and
        decision path.
      - medium
-     - Ramp capacitor 19.7 um square instead of 21.1 um. The ``trim``
-       testbench runs reset and trim of the whole circuit.
+     - Ramp capacitor 17.1 um square instead of 21.1 um, sized on the
+       extracted core. The ``trim`` testbench runs reset and trim of the
+       whole circuit.
      - Rows ``trim_code_range`` (code 2 to 29) and ``trim_cycles`` at 8 uA
        and 12 uA at every corner.
    * - F5

@@ -162,6 +162,21 @@ refused low_supply   {ss 0.9}             {vdd = 0.9 lies outside}
 refused hot          {tt "" 150}          {temp = 150 lies outside}
 refused driver_high  {tt "" "" 4.0}       {vddh = 4.0 lies outside}
 
+# options come before the deck
+proc option_refused {name options pattern} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts sim.tcl] {*}$options [file join $root tests cases nominal.sp] tt} output]
+    set problems {}
+    if {!$status} { lappend problems "the runner accepted $options" }
+    if {![regexp -- $pattern $output]} { lappend problems "no clear message: [string range $output 0 200]" }
+    report runner.$name $problems
+}
+
+option_refused bad_passives {--res nokit}      {takes wcs, typ or bcs}
+option_refused bad_param    {--param 8u}       {takes NAME=VALUE}
+option_refused bad_core     {--core drawn}     {takes schematic or extracted}
+option_refused bad_option   {--seed 3}         {unknown option}
+
 proc make_refused {target} {
     global root
     set status [catch {exec make -C $root -s $target} output]

@@ -4,23 +4,31 @@ Outcal is a self-calibrating dead-time generator and 1.2 V to 3.3 V gate pre-dri
 
 ## 1 Block diagram
 
-The dead-time core (mirror, DAC, ramp and comparator) is one cell, `dtcore`, and is the part that will be drawn and extracted.
+The dead-time core (mirror, DAC, ramp and comparator) is one cell, `dtcore`, drawn by a Magic script, checked and extracted. Every bench that holds the core simulates its extracted netlist. The edge logic, the channels and the detector stay schematic.
 
 ```
- iref ─► MIRROR ─vbp─► DAC (32 base + 5-bit code, unit cells) ─► ramp (cap_cmim, reset switch)
-                                                                     │
-                         vdd ─► rppd divider ─ vref ───────────► COMPARATOR ─ trip
-                                                                     │
+ ┌─ dtcore, drawn and extracted ─────────────────────────────────────────────┐
+ │ iref ─► MIRROR ─vbp─► DAC (32 base + 5-bit code, unit cells) ─► ramp (cap_cmim, reset switch)
+ │           vbc rail (rppd divider, MIM over the array)                    │   │
+ │                        vdd ─► rppd divider ─ vref ───────────► COMPARATOR ─ trip
+ └───────────────────────────────────────────────────────────────────────────┘
  clk ──┬─────────────────────► START MUX ◄── (pwm xor q) and ready   │
        │                          │ start      ▲ timed after start   ▼
-       └─► DECISION FLIP-FLOP ◄── trip         falls, cleared by trip
-           (falling clk)  │ dec            EDGE GATING (q flip-flop on trip)
- rst ──► CALIBRATION SAR (d_cosim) ─ code[4:0], cal ─buf─►  │ hs_in        │ ls_in
-                                                    LEVEL SHIFTER     LEVEL SHIFTER
+       ├─► DECISION FLIP-FLOP ◄── trip         falls, cleared by trip
+       │   (falling clk)  │ dec            EDGE GATING (q flip-flop on trip)
+       └─► inverter, two delay cells (falling clk + about 1 ns)
+           │              ▼                             │ hs_in        │ ls_in
+ rst ──► CALIBRATION SAR (d_cosim) ─ code[4:0], cal ─buf─►  LEVEL SHIFTER     LEVEL SHIFTER
                                                     HV LATCH ◄clear─ HV LATCH ◄── UVLO (vdd good)
                                                     HV DRIVER         HV DRIVER
                                                        │ hs (5 pF)       │ ls (5 pF)
 ```
+
+The search is clocked by the falling clock edge, delayed past the settling of the decision, so each trial code reaches the DAC while the ramp is held in reset. The layout of the core is shown below (`make plot`, from `build/layout/dtcore.gds`).
+
+![dtcore layout](doc/dtcore_layout.png)
+
+The DAC units sit in a 9 by 7 array of one orientation, each binary group point-symmetric about the centre unit, with a ring of dummy units and the 20 reference units of the mirror in three rows above it. Six MIM capacitors over the array decouple the cascode rail. The comparator's input pair is drawn in common centroid (ABBA) with dummies, the load pair with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The ramp capacitor sits next to the comparator input, with start and startb below a grounded track.
 
 The ports of the top level `outcal` are listed below.
 
@@ -37,65 +45,90 @@ The ports of the top level `outcal` are listed below.
 
 ## 2 Results
 
-Every figure below comes from a simulation of the schematics (transistors, estimated wire loads, no extracted layout). The figures in the table below were made by `signoff run signoff/outcal.toml` on this revision (its report is `build/signoff/outcal/report.json` after the run). The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
+The figures below were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone, 25 minutes on 8 cores, `signoff/outcal.toml` ending SIGNOFF OPEN on the six rows that wait for the model and the logic, `signoff/dtcore.toml` ending SIGNOFF PASS). Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
+
+In the Source column, "extracted core" means that the bench simulated the capacitance-only extraction of the drawn `dtcore` together with the schematics of the cells that are not drawn (edge logic, channels, detector and the kit's standard cells). No row comes from a model yet.
 
 | Row | Condition | Figure | Limit | Source |
 |---|---|---|---|---|
-| Trims and switches (`main_tt`) | tt | 1 | 1 | schematic |
-| Trims and switches (`main_corners`) | tt, ss_hot, ss_cold, ff_cold | 1 at all four | 1 | schematic |
-| Dead time at PWM rise | four corners | 10.12 to 10.24 ns | 8.5 to 11.5 ns | schematic |
-| Dead time at PWM fall | four corners | 10.14 to 10.27 ns | 8.5 to 11.5 ns | schematic |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.20 to 10.40 ns | 8.0 to 12.0 ns | schematic |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.24 to 10.43 ns | 8.0 to 12.0 ns | schematic |
-| Shifters flip, mismatch | ss_cold, 30 draws | 1 in every draw | 1 | schematic |
-| Output overlap, mismatch | ss_cold, 30 draws | below 10 nV | 1.5 V at most | schematic |
-| Trim cycles | four corners | 8 | 64 at most | schematic |
-| Turn-off delay | ss_hot, ss_cold | 2.37 to 3.13 ns | 4 ns at most | schematic |
-| Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | schematic |
-| Core current while trimming | tt | 111.3 uA | 200 uA at most | schematic |
-| Trimmed code | tt, ss_hot, ss_cold, ff_cold | 18, 20, 20, 16 | | schematic |
-| Dead time, stretch | four corners | 10.12 to 10.27 ns | 9.2 to 10.8 ns | schematic |
-| Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | schematic |
-| Code for 10 ns ramp delay (`core`) | four corners | 14.9 to 16.0 | 2 to 29 | schematic |
-| Ramp delay monotonic in code (`core`) | four corners | yes | | schematic |
-| Turn-on minus turn-off delay (`chain`) | four corners | -0.035 to 0.066 ns | -0.4 to 0.4 ns | schematic |
-| Shifter flips at 3.6 V (`chain`) | ss_cold, vddh 3.6 V | yes | | schematic |
-| Outputs low during supply ramp (`startup`) | four corners | yes | | schematic |
-| Requests settle after PWM pulses (`edge`) | four corners | yes | | schematic, stand-in core |
-| Start delay, clock against PWM (`edge`) | four corners | 0.010 to 0.045 ns | -0.2 to 0.2 ns | schematic, stand-in core |
+| Trims and switches (`main_tt`) | tt | 1 | 1 | extracted core, `whole` |
+| Trims and switches (`main_corners`) | four corners | 1 at all four | 1 | extracted core, `whole` |
+| Dead time at PWM rise | four corners | 10.18 to 10.29 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM fall | four corners | 10.19 to 10.32 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.19 to 10.43 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.24 to 10.44 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Shifters flip, mismatch | ss_cold, 30 draws | 1 in every draw | 1 | extracted core, `whole` |
+| Output overlap, mismatch | ss_cold, 30 draws | below 8 nV | 1.5 V at most | extracted core, `whole` |
+| Trim cycles | four corners | 8 | 64 at most | extracted core, `whole` |
+| Turn-off delay | ss_hot, ss_cold | 2.42 to 3.18 ns | 4 ns at most | extracted core, `whole` |
+| Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | extracted core, `whole` |
+| Core current while trimming | tt | 116.2 uA | 200 uA at most | extracted core, `whole` |
+| Trimmed code | tt, ss_hot, ss_cold, ff_cold | 11, 13, 13, 10 | | extracted core, `whole` |
+| Dead time, stretch | four corners | 10.18 to 10.32 ns | 9.2 to 10.8 ns | extracted core, `whole` |
+| Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | extracted core, `whole` |
+| Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 21 to 25 and 3 to 5 | 2 to 29 | extracted core, `trim` |
+| Trim cycles, reference 8 uA and 12 uA (`trim_cycles`) | four corners | 8 | 64 at most | extracted core, `trim` |
+| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 9.25 to 9.78 | 2 to 29 | extracted core, `core` |
+| Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` |
+| Requests settle after PWM pulses (`edge_settled`) | four corners | yes | | extracted core, `edge` |
+| Requests never high together (`edge_no_overlap`) | four corners | never | | extracted core, `edge` |
+| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.013 to 0.040 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Ready after ramp reset (`edge_ready_margin`) | four corners | 2.92 to 5.11 ns | 0.5 ns at least | extracted core, `edge` |
+| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.053 to 0.133 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Turn-on minus turn-off delay (`chain_skew`) | four corners | -0.023 to 0.067 ns | -0.4 to 0.4 ns | schematic, `chain` |
+| Lowest shifter node (`chain_lowest`) | four corners | -0.26 to -0.09 V | -0.3 V at least | schematic, `chain` |
+| Shifter flips at 3.6 V (`chain_flip_3v6`) | ss_cold, vddh 3.6 V | yes | | schematic, `chain` |
+| Outputs low during supply ramp (`startup_outputs_low`) | four corners | yes | | schematic, `startup` |
+| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 9.23 to 9.65, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
+| Core layout: DRC, LVS, own rules | | clean, match, 0 violations | | extracted core, `make layout lvs` |
 | Model agreement | | not built yet | 0.3 ns | model |
 | Trim yield, 2000 draws | | not built yet | 99 % | model |
 | Logic bench and OpenROAD flow | | not built yet | | |
 
-The dead-time core is not drawn yet, so no figure comes from an extracted layout. The `edge` rows drive the edge logic from a behavioural stand-in for the core. What is not built or not met stands in `signoff/pending`.
+The rows named in parentheses are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
 
-The CPU time of each testbench at the typical corner, one ngspice thread, is listed below. Each was measured as the user time of `tclsh scripts/sim.tcl tb/BENCH.sp tt` on this revision, with the benches run side by side on an 8-core machine.
+Two runs outside CI are recorded under `results/`. `make mc SEEDS=30` on the extracted core gave works = 1 in all 30 draws, dead times of 10.18 to 10.44 ns and trimmed codes of 12 to 16 (`results/mc_extracted.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at nine crossings of process, supply, temperature and passives (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code at those crossings with a 10 uA reference lies between 4 (ff, 125 C, 1.08 V) and 17 (ff with the worst passives).
+
+The CPU time of each testbench at the typical corner, one ngspice thread, is listed below. Each was measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain` and `sar`) on this revision, with the seven benches run side by side on an 8-core machine.
 
 | Testbench | What it runs | CPU time |
 |---|---|---|
-| `whole` | reset, trim, one PWM rise and fall, 0.6 us | 140 s |
-| `edge` | edge logic, trim phase and PWM pulse sweep | 114 s |
-| `core` | ramp delay at all 32 codes | 82 s |
-| `startup` | supply ramp and dip with the driver supply up | 11 s |
+| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us | 314 s |
+| `whole` | reset, trim, one PWM rise and fall, 0.6 us | 162 s |
+| `core` | ramp delay at all 32 codes | 91 s |
+| `trim` | reset and trim of the whole circuit, 0.24 us | 80 s |
+| `startup` | supply ramp and dip with the driver supply up | 8.8 s |
 | `chain` | each output channel alone | 4.5 s |
-| `sar` | trim search through d_cosim with a stand-in decision | 2.8 s |
-
+| `sar` | trim search through d_cosim with a stand-in decision | 2.0 s |
 ## 3 Use
 
 Two commands set up and run a fresh machine of this project's kind (Debian with the chip tools, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command):
 
 ```
 make sim CORNER=tt     # the whole circuit: reset, trim, one PWM period
-make test              # tests of the measurements, the runner and the netlists
+make test              # tests of the measurements, the runner, the netlists and the layout rules
 ```
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge` or `startup` runs a block bench instead. `.ci/run` installs the Debian packages that the build uses, builds the netlists and the Verilator model from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge`, `startup` or `trim` runs a block bench instead. `make sim` simulates the schematic core; `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp CORNER` simulates the extracted one after `make lvs`.
 
-The targets `make mc`, `layout`, `lvs`, `pex`, `model` and `sweep` are not built yet and fail with a message that says so.
+The layout and the runs outside CI have targets of their own, listed below.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws `dtcore` with `layout/dtcore.tcl` in Magic, adds EXTBlock over the rppd bodies, runs the kit's KLayout DRC deck on one thread and the project's own rule script `layout/rules.drc` (LU.b and the spacing beside wide lines) |
+| `make lvs` | matches layout and schematic and writes the capacitance-only extracted netlist `build/extracted/dtcore.spice` (`signoff extract signoff/dtcore.toml dtcore`) |
+| `make pex` | runs the `core` bench on the extracted netlist |
+| `make mc SEEDS=30` | runs `whole` on the extracted core at ss, 1.08 V, -40 C with seeds 1 to 30, `JOBS` runs side by side, into `results/mc_extracted.md` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `results/crossings_extracted.md` |
+| `make plot` | writes the layout picture `doc/dtcore_layout.png` |
+
+`make model` and `make sweep` are not built yet and fail with a message that says so. `.ci/run` installs the Debian packages that the build uses, builds the netlists, the Verilator model and the core layout from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## 4 Sign-off
 
 The project needs the machine's `signoff` command, which judges every row of the specification from the project's benches (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, the one list of what is not met or not built yet, which CI prints.
+
+There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Density and antenna rules are not run on the core.
 
 ## 5 Files
 
@@ -105,8 +138,11 @@ The sources are arranged as listed below.
 |---|---|
 | `design/*.sch`, `*.sym` | xschem leaf cells, the size of each device with its reason beside it |
 | `design/dt_edge.spice`, `outcal.spice` | hand-written edge logic and top level |
+| `layout/` | Magic script of the core, EXTBlock step, own rule script, layout picture script |
 | `rtl/` | SystemVerilog calibration search and its d_cosim wrapper |
 | `tb/` | ngspice testbenches and the shared measurement include `measure.inc` |
-| `tests/` | tests of the measurements, runner and netlists, cases in `tests/cases/` |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review table and notes on design failures |
+| `scripts/` | simulation runner and the batch runner of `make mc` and `make crossings` |
+| `results/` | recorded results of the mismatch and crossing runs |
+| `tests/` | tests of the measurements, runner, netlists and layout rules, cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the copy of the locked limits, the pending list |
+| `doc/` | design review table, notes on design failures, layout picture |

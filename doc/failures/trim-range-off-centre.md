@@ -10,16 +10,15 @@ The ramp capacitor was sized for 10 ns at code 16 from the ramp and comparator a
 
 ## 3 Fix
 
-The ramp capacitor is 19.7 um square instead of 21.1 um, which moves the trim down by about 11 % in units. A reference within 20 % then needs between about 36 and 58 units at the corners, inside the 34 to 61 units that leave two codes at each end. The `trim` testbench runs reset and trim of the whole circuit (no PWM) and gives the trimmed code, so the rows `trim_code_range` and `trim_cycles` hold it at 8 uA and 12 uA at every corner.
+The ramp capacitor was made smaller, 19.7 um square on the schematic and then 17.1 um square once the drawn core added its own wiring to the ramp (see `core-switch-line-charge.md`). The `trim` testbench runs reset and trim of the whole circuit (no PWM) and gives the trimmed code, so the rows `trim_code_range` and `trim_cycles` hold it at 8 uA and 12 uA at every corner.
 
 ## 4 Result
 
-`tclsh scripts/sim.tcl tb/trim.sp CORNER` and the same with `--param iref=8u` or `--param iref=12u` on the schematic gave the codes below.
+The trimmed codes below come from the sign-off run of `signoff/outcal.toml` on the extracted core (`trim` at 8 and 12 uA, `whole` at 10 uA).
 
-| Corner | 10 uA, before | 10 uA | 8 uA | 12 uA |
+| Corner | 10 uA, first cut | 10 uA | 8 uA | 12 uA |
 |---|---|---|---|---|
-| tt | 18 | 12 | | |
-| ss_cold | 20 | 13 | 25 (with the best resistors) | |
-| ff_cold | 16 | 10 | | |
-
-The figures at every corner and both reference values come from the sign-off run and are listed in the README.
+| tt | 18 | 11 | 23 | 4 |
+| ss_hot | 20 | 13 | 25 | 5 |
+| ss_cold | 20 | 13 | 25 | 5 |
+| ff_cold | 16 | 10 | 21 | 3 |
