@@ -87,7 +87,7 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 
 The rows named in parentheses are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
 
-Two runs outside CI are recorded under `results/`. `make mc SEEDS=30` on the extracted core gave works = 1 in all 30 draws, dead times of 10.18 to 10.44 ns and trimmed codes of 12 to 16 (`results/mc_extracted.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at nine crossings of process, supply, temperature and passives (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code at those crossings with a 10 uA reference lies between 4 (ff, 125 C, 1.08 V) and 17 (ff with the worst passives).
+Two runs outside CI are recorded under `results/`. `make mc SEEDS=30` on the extracted core gave works = 1 in all 30 draws, dead times of 10.18 to 10.44 ns and trimmed codes of 12 to 16 (`results/mc_extracted.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at nine crossings of process, supply, temperature and passives (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code at those crossings with a 10 uA reference lies between 4 (ff, 125 C, 1.08 V) and 17 (ff with the worst passives). Both were run before the bias reference of the benches got 2 pF of pin capacitance (`doc/failures/edge-iref-timestep.md`). The 30 mismatch draws of the sign-off run, made after that change, agree with `results/mc_extracted.md` within 0.01 ns.
 
 The CPU time of each testbench at the typical corner, one ngspice thread, is listed below. Each was measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain` and `sar`) on this revision, with the seven benches run side by side on an 8-core machine.
 
