@@ -94,7 +94,7 @@ lvs: $(LAYOUT) netlist
 plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/dtcore_layout.png
 
-pex: lvs cosim
+pex: lvs
 	tclsh scripts/sim.tcl --core extracted tb/core.sp $(CORNER) "$(VDD)" "$(TEMP)" "$(VDDH)"
 
 # ----------------------------------------------------------------------------

@@ -150,17 +150,40 @@ set crossings {
     ff_worst_passive ff 1.32 27 3.6 {--res wcs --cap wcs}
 }
 
-# each block's shortest bench and the rows that judge it
-set checks {
-    core    {monotonic {min 1} code_10ns {min 2 max 29}}
-    chain   {chain_flip {min 1} chain_skew_ns {min -0.4 max 0.4} chain_lowest_v {min -0.3}}
-    startup {startup_ok {min 1}}
-    edge    {edge_settled {min 1} edge_overlap {max 0} edge_start_skew_ns {min -0.2 max 0.2} edge_ready_margin_ns {min 0.5} edge_setup_skew_ns {min -0.2 max 0.2}}
-    trim    {trim_code {min 2 max 29} trim_cycles {max 64}}
+# Each block's shortest bench is judged by the rows of signoff/outcal.toml
+# that read its figures, so the limits are the ones sign-off holds.
+set benches {core chain startup edge trim}
+
+proc read_rows {path benches} {
+    if {![file exists $path]} { fail "no $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set checks {}
+    foreach bench $benches { dict set checks $bench {} }
+    foreach block [lrange [split [string map [list "\[\[spec\]\]" \x01] $text] \x01] 1 end] {
+        regexp {^.*?(?=\n\[|$)} $block block
+        if {![regexp -line {^figure\s*=\s*"(\w+)\.(\w+)"} $block -> bench figure]} { fail "a \[\[spec\]\] of $path has no figure" }
+        if {$bench ni $benches} continue
+        set limits {}
+        foreach bound {min max} {
+            if {[regexp -line "^$bound\\s*=\\s*(\\S+)" $block -> value]} {
+                if {![string is double -strict $value]} { fail "$bound = $value of $bench.$figure is no number" }
+                dict set limits $bound $value
+            }
+        }
+        if {![dict size $limits]} { fail "$bench.$figure in $path has no limit" }
+        dict set checks $bench $figure $limits
+    }
+    dict for {bench rows} $checks {
+        if {![dict size $rows]} { fail "no row of $path reads the $bench bench" }
+    }
+    return $checks
 }
 
 proc crossing_runs {jobs core} {
-    global root crossings checks
+    global root crossings benches
+    set checks [read_rows [file join $root signoff outcal.toml] $benches]
     set runs {}
     foreach {name process vdd temp vddh extra} $crossings {
         foreach bench [dict keys $checks] {
