@@ -19,7 +19,7 @@ NETLISTS    := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 COSIM       := build/cosim/cal_sar_cosim.so
 RTL         := rtl/cal_sar.sv rtl/cal_sar_cosim.v
 
-.PHONY: all netlist cosim sim test signoff mc crossings layout drc rules lvs pex plot model sweep clean
+.PHONY: all netlist cosim sim test signoff mc crossings layout drc rules lvs pex plot plots model sweep logic flow clean
 
 all: netlist cosim
 
@@ -125,9 +125,37 @@ mc: all lvs
 crossings: all lvs
 	tclsh scripts/batch.tcl crossings $(JOBS) extracted
 
-model sweep:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# The model's parameters at every corner, from block runs on the extracted
+# core, into results/model/; then yield, clock duty and drift from the model,
+# with the supply drift checked on transistors at tt.
+model: all lvs
+	tclsh model/sweep.tcl corners $(JOBS)
+
+sweep: all lvs
+	tclsh model/sweep.tcl sweep $(JOBS)
+	tclsh model/sweep.tcl check $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+
+logic:
+	bash tb/logic/run.sh build/logic
+
+flow:
+	bash flow/run.sh build/flow
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# The ramp and edge plots run their own benches on the extracted core, three
+# at a time. The dead-time plot reads the values of the last sign-off run.
+VALUES      ?= build/signoff/outcal/spec/values.csv
+PLOTS       ?=
+
+plots: all lvs
+	tclsh scripts/plots.tcl --values $(VALUES) $(PLOTS)
 
 clean:
 	rm -rf build

@@ -3,8 +3,9 @@
 * outcal.spice    top level with trim logic and two channels
 * ----------------------------------------------------------------------------
 
-* The including deck brings in the cell netlists, dt_edge.spice and the kit's
-* standard-cell netlist, and builds build/cosim/cal_sar_cosim.so first.
+* The including deck brings in the cell netlists, dt_edge.spice,
+* dt_sarclk.spice and the kit's standard-cell netlist, and builds
+* build/cosim/cal_sar_cosim.so first.
 
 .subckt outcal vdd vddh vss iref clk rst pwm hs ls done
 
@@ -13,12 +14,10 @@
 * ----------------------------------------------------------------------------
 
 * The search is clocked by the falling clock edge, delayed past the settling
-* of dec by two kit delay cells. Each trial code then reaches the DAC while
-* the ramp is held in reset, and the switch-line charge has settled when the
-* next rising edge starts the ramp.
-Xsarinv   clk_n    clk      vdd vss sg13g2_inv_1
-Xsardly1  clk_m    clk_n    vdd vss sg13g2_dlygate4sd3_1
-Xsardly2  clk_sar  clk_m    vdd vss sg13g2_dlygate4sd3_1
+* of dec by dt_sarclk. Each trial code then reaches the DAC while the ramp
+* is held in reset, and the switch-line charge has settled when the next
+* rising edge starts the ramp.
+Xsarclk   vdd vss  clk      clk_sar  dt_sarclk
 
 Ain       [clk_sar rst dec] [clk_d rst_d dec_d] outcal_bridge_in
 .model outcal_bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)

@@ -223,8 +223,42 @@ design carries the fix.
        the transient.
      - high
      - The trim search is clocked by the falling clock edge delayed by two
-       kit delay cells, so each trial code reaches the DAC while the ramp
-       is in reset. The switch lines run only where their units are, and
+       kit delay cells (six since F7), so each trial code reaches the DAC
+       while the ramp is in reset. The switch lines run only where their units are, and
        MIM capacitors over the array decouple vbc.
      - Rows ``core_monotonic`` and ``core_trim_range`` on the extracted
        core (``dtcore.toml`` and ``outcal.toml``), ``whole`` at every corner.
+
+4 Review of the model and the logic
+===================================
+
+The real-number model, the logic testbenches and the OpenROAD flow of
+``cal_sar`` were reviewed against the transistor runs and the timing of the
+top level. The finding is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F7
+     - The search takes dec on the falling clock edge delayed by an
+       inverter and two delay cells, while dec leaves the decision
+       flip-flop on the undelayed edge. The margin between them was
+       0.35 ns at ff_cold (``tb/sarclk.sp``), less than the synthesised
+       path from dec to the code registers with setup, about 0.4 ns at the
+       fast corner. The d_cosim model takes dec after 10 ps, so no
+       transistor bench could show it.
+     - high
+     - ``dt_sarclk`` delays the edge by six delay cells, so the margin is
+       1.28 ns at ff_cold and 2.97 ns at ss_hot, and the code still
+       reaches the DAC 6 ns before the ramp starts. The flow's constraints
+       give dec the period less 1.2 ns.
+     - Row ``sar_clock_margin`` (at least 1.2 ns) at every corner, and the
+       setup slack of ``flow`` (0.17 ns on the dec path at the slow
+       corner).
+

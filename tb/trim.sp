@@ -10,6 +10,7 @@
 .include ../build/netlist/dt_uvlo.spice
 .include ../build/netlist/dt_driver.spice
 .include ../design/dt_edge.spice
+.include ../design/dt_sarclk.spice
 .include ../design/outcal.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

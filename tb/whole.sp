@@ -10,12 +10,15 @@
 .include ../build/netlist/dt_uvlo.spice
 .include ../build/netlist/dt_driver.spice
 .include ../design/dt_edge.spice
+.include ../design/dt_sarclk.spice
 .include ../design/outcal.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 vddh=3.3
+.param wave=0
 .csparam vdd_level={vdd}
 .csparam vddh_level={vddh}
+.csparam wave={wave}
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -70,6 +73,13 @@ Cdone   done    0   10f
 set num_threads=1
 save rst clk done pwm hs ls i(vvdd) xdut.hs_set xdut.hs_reset xdut.ls_set xdut.ls_reset xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
 tran 100p 600n
+
+* waveforms for the datasheet plots, only when asked for
+if wave
+  set wr_singlescale
+  set wr_vecnames
+  wrdata waves.dat v(pwm) v(hs) v(ls)
+end
 
 * ----------------------------------------------------------------------------
 * Figures

@@ -177,16 +177,52 @@ option_refused bad_param    {--param 8u}       {takes NAME=VALUE}
 option_refused bad_core     {--core drawn}     {takes schematic or extracted}
 option_refused bad_option   {--seed 3}         {unknown option}
 
-proc make_refused {target} {
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+proc model_refused {name arguments pattern} {
     global root
-    set status [catch {exec make -C $root -s $target} output]
+    set saved [array get ::env SIGNOFF_*]
+    foreach {key value} $saved { unset ::env($key) }
+    set status [catch {exec tclsh [file join $root model bench.tcl] {*}$arguments} output]
+    array set ::env $saved
     set problems {}
-    if {!$status} { lappend problems "make $target succeeded" }
-    if {![regexp {not built yet} $output]} { lappend problems "no message that it is not built yet" }
-    report make.$target $problems
+    if {!$status} { lappend problems "the model bench accepted $arguments" }
+    if {![regexp -- $pattern $output]} { lappend problems "no clear message: [string range $output 0 200]" }
+    report model.$name $problems
 }
 
-foreach target {model sweep} { make_refused $target }
+model_refused bad_draws  {--draws many}         {--draws takes a count}
+model_refused one_seed   {--seeds 1}            {--seeds takes 0 or a count}
+model_refused no_point   {--out build/tests}    {--point PROCESS}
+model_refused bad_option {--corner tt}          {unknown option --corner}
+
+# The search and the dead-time equations against a hand-set case
+set binary [file join $work trim_tb.vvp]
+set sources [lmap file {model/dt_model.sv model/trim_tb.sv rtl/cal_sar.sv} {file join $root $file}]
+if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
+    report model.compiles [list $message]
+} else {
+    report model.compiles {}
+    set status [catch {exec vvp -n $binary +trim=[file join $root tests cases model_step.params] +draws=200} output]
+    set problems {}
+    foreach {figure expected} {code 16 cycles 8 dead_rise_ns 10.1250 dead_fall_ns 10.1250 yield_pct 100.00} {
+        if {![regexp -line "^$figure = (\\S+)$" $output -> value] || $value != $expected} {
+            lappend problems "$figure is [expr {[info exists value] ? $value : {missing}}], not $expected"
+        }
+        unset -nocomplain value
+    }
+    report model.known_case $problems
+
+    foreach {case name} {model_missing missing_parameter model_duplicate duplicate_parameter} {
+        set status [catch {exec vvp -n $binary +trim=[file join $root tests cases $case.params] +draws=0} output]
+        set problems {}
+        if {!$status} { lappend problems "the model ran on $case.params" }
+        if {![regexp {holds 21 of the 22 parameters} $output]} { lappend problems "no clear message: [string range $output 0 200]" }
+        report model.$name $problems
+    }
+}
 
 set status [catch {exec make -C $root -s sim CORNER=nokit} output]
 report make.sim_nokit [expr {$status && [regexp {neither a process of the kit} $output] ? {} : [list "make sim CORNER=nokit: [string range $output 0 200]"]}]

@@ -15,8 +15,8 @@ The dead-time core (mirror, DAC, ramp and comparator) is one cell, `dtcore`, dra
  clk ──┬─────────────────────► START MUX ◄── (pwm xor q) and ready   │
        │                          │ start      ▲ timed after start   ▼
        ├─► DECISION FLIP-FLOP ◄── trip         falls, cleared by trip
-       │   (falling clk)  │ dec            EDGE GATING (q flip-flop on trip)
-       └─► inverter, two delay cells (falling clk + about 1 ns)
+       │   (falling clk)  │ dec            1.48 ns GATING (q flip-flop on trip)
+       └─► dt_sarclk (inverter, six delay cells, falling clk + 1.4 to 3.4 ns)
            │              ▼                             │ hs_in        │ ls_in
  rst ──► CALIBRATION SAR (d_cosim) ─ code[4:0], cal ─buf─►  LEVEL SHIFTER     LEVEL SHIFTER
                                                     HV LATCH ◄clear─ HV LATCH ◄── UVLO (vdd good)
@@ -45,9 +45,9 @@ The ports of the top level `outcal` are listed below.
 
 ## 2 Results
 
-The figures below were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone, 25 minutes on 8 cores, `signoff/outcal.toml` ending SIGNOFF OPEN on the six rows that wait for the model and the logic, `signoff/dtcore.toml` ending SIGNOFF PASS). Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
+The datasheet, `doc/datasheet.md`, gives every figure with its condition, limit, source and run, the trim sequence, the timing at a PWM edge, the model, the drift after the trim and the plots. Its main figures are repeated below. They were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone, both ending SIGNOFF PASS), by `make model` and by `make sweep`. Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`, and the model runs are recorded in `results/`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
 
-In the Source column, "extracted core" means that the bench simulated the capacitance-only extraction of the drawn `dtcore` together with the schematics of the cells that are not drawn (edge logic, channels, detector and the kit's standard cells). No row comes from a model yet.
+In the Source column, "extracted core" means that the bench simulated the capacitance-only extraction of the drawn `dtcore` together with the schematics of the cells that are not drawn (edge logic, channels, detector and the kit's standard cells). "Model" means the real-number model with its parameters fitted from block runs on the extracted core.
 
 | Row | Condition | Figure | Limit | Source |
 |---|---|---|---|---|
@@ -55,19 +55,25 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 | Trims and switches (`main_corners`) | four corners | 1 at all four | 1 | extracted core, `whole` |
 | Dead time at PWM rise | four corners | 10.18 to 10.29 ns | 8.5 to 11.5 ns | extracted core, `whole` |
 | Dead time at PWM fall | four corners | 10.19 to 10.32 ns | 8.5 to 11.5 ns | extracted core, `whole` |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.19 to 10.43 ns | 8.0 to 12.0 ns | extracted core, `whole` |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.24 to 10.44 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.20 to 10.40 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.24 to 10.48 ns | 8.0 to 12.0 ns | extracted core, `whole` |
 | Shifters flip, mismatch | ss_cold, 30 draws | 1 in every draw | 1 | extracted core, `whole` |
 | Output overlap, mismatch | ss_cold, 30 draws | below 8 nV | 1.5 V at most | extracted core, `whole` |
-| Trim cycles | four corners | 8 | 64 at most | extracted core, `whole` |
+| Trim cycles | four corners | 8 at every corner | 64 at most | extracted core, `whole` |
 | Turn-off delay | ss_hot, ss_cold | 2.42 to 3.18 ns | 4 ns at most | extracted core, `whole` |
 | Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | extracted core, `whole` |
-| Core current while trimming | tt | 116.2 uA | 200 uA at most | extracted core, `whole` |
+| Core current while trimming | tt | 123.7 uA | 200 uA at most | extracted core, `whole` |
 | Trimmed code | tt, ss_hot, ss_cold, ff_cold | 11, 13, 13, 10 | | extracted core, `whole` |
 | Dead time, stretch | four corners | 10.18 to 10.32 ns | 9.2 to 10.8 ns | extracted core, `whole` |
 | Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | extracted core, `whole` |
+| Model against transistors (`model_agreement`) | four corners | 0.024 to 0.041 ns | 0.3 ns at most | model and extracted core, `model` |
+| Trim yield, 2000 draws (`yield`) | four corners | 100 % at every corner | 99 % at least | model, `model` |
+| Logic testbenches (`logic_bench`) | four model corners | 0 failures | 0 | Icarus, `logic` |
+| Flow violations (`flow_violations`) | kit's OpenROAD flow | 0 | 0 | `flow` |
+| Setup and hold slack (`flow_setup_slack`, `flow_hold_slack`) | slow and fast, 5 % derate | 0.17 and 0.13 ns | 0 ns at least | `flow` |
 | Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 21 to 25 and 3 to 5 | 2 to 29 | extracted core, `trim` |
 | Trim cycles, reference 8 uA and 12 uA (`trim_cycles`) | four corners | 8 | 64 at most | extracted core, `trim` |
+| Search clock margin over dec (`sar_clock_margin`) | four corners | 1.28 to 2.97 ns | 1.2 ns at least | schematic, `sarclk` |
 | Code for 10 ns ramp delay (`core_trim_range`) | four corners | 9.25 to 9.78 | 2 to 29 | extracted core, `core` |
 | Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` |
 | Requests settle after PWM pulses (`edge_settled`) | four corners | yes | | extracted core, `edge` |
@@ -81,25 +87,29 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 | Outputs low during supply ramp (`startup_outputs_low`) | four corners | yes | | schematic, `startup` |
 | Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 9.23 to 9.65, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
 | Core layout: DRC, LVS, own rules | | clean, match, 0 violations | | extracted core, `make layout lvs` |
-| Model agreement | | not built yet | 0.3 ns | model |
-| Trim yield, 2000 draws | | not built yet | 99 % | model |
-| Logic bench and OpenROAD flow | | not built yet | | |
+| Dead time after a supply change, model | tt, trim at 1.2 V, run at 1.08 and 1.32 V | 9.64 and 10.90 ns | | model, `make sweep` |
+| Dead time after a supply change, transistors | tt, trim at 1.2 V, run at 1.08 and 1.32 V | 9.67 and 10.91 ns at the rise, 9.69 and 10.92 ns at the fall | | extracted core, `make sweep` |
 
-The rows named in parentheses are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
+Of the rows named in parentheses, `model_agreement`, `yield`, `logic_bench` and the flow rows are the specification's and the others are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
 
-Two runs outside CI are recorded under `results/`. `make mc SEEDS=30` on the extracted core gave works = 1 in all 30 draws, dead times of 10.18 to 10.44 ns and trimmed codes of 12 to 16 (`results/mc_extracted.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at nine crossings of process, supply, temperature and passives (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code at those crossings with a 10 uA reference lies between 4 (ff, 125 C, 1.08 V) and 17 (ff with the worst passives). Both were run before the bias reference of the benches got 2 pF of pin capacitance (`doc/failures/edge-iref-timestep.md`). The 30 mismatch draws of the sign-off run, made after that change, agree with `results/mc_extracted.md` within 0.01 ns.
+The runs outside CI are recorded under `results/`. `make model` ran the model bench at the four corners (`results/model.md`, parameters in `results/model/`). `make sweep` recorded from the model the yield and trimmed code at every corner, the dead time against the clock's high time, and the dead time when the supply or the temperature moves after the trim (`results/sweep.md`), and checked the supply drift on transistors at tt (`results/drift_check.md`). `make mc SEEDS=30` on the extracted core gave works = 1 in all 30 draws, dead times of 10.18 to 10.44 ns and trimmed codes of 12 to 16 (`results/mc_extracted.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at nine crossings of process, supply, temperature and passives (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code at those crossings with a 10 uA reference lies between 4 (ff, 125 C, 1.08 V) and 17 (ff with the worst passives). The mismatch and crossing runs were made before the bias reference of the benches got 2 pF of pin capacitance (`doc/failures/edge-iref-timestep.md`) and before the search clock got six delay cells (`doc/failures/sar-clock-margin.md`). The 30 mismatch draws of the sign-off run, made after both changes, agree with `results/mc_extracted.md` within 0.04 ns.
 
-The CPU time of each testbench at the typical corner, one ngspice thread, is listed below. Each was measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain` and `sar`) on this revision, with the seven benches run side by side on an 8-core machine.
+The CPU time of each testbench at the typical corner, one ngspice thread, is listed below. The ngspice benches were measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain`, `sar` and `sarclk`), with the seven first benches run side by side on an 8-core machine before the search clock got its six delay cells, which add four kit cells to `whole` and `trim`. The command benches were measured as the user time of their own commands on the same machine while other runs shared it.
 
 | Testbench | What it runs | CPU time |
 |---|---|---|
+| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.34 us | 307 s |
 | `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us | 314 s |
 | `whole` | reset, trim, one PWM rise and fall, 0.6 us | 162 s |
 | `core` | ramp delay at all 32 codes | 91 s |
+| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at two corners and the kit's DRC (wall time) | 81 s |
 | `trim` | reset and trim of the whole circuit, 0.24 us | 80 s |
+| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 19 s |
 | `startup` | supply ramp and dip with the driver supply up | 8.8 s |
 | `chain` | each output channel alone | 4.5 s |
+| `sarclk` | search clock against dec | 4 s |
 | `sar` | trim search through d_cosim with a stand-in decision | 2.0 s |
+
 ## 3 Use
 
 Two commands set up and run a fresh machine of this project's kind (Debian with the chip tools, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command):
@@ -121,14 +131,19 @@ The layout and the runs outside CI have targets of their own, listed below.
 | `make mc SEEDS=30` | runs `whole` on the extracted core at ss, 1.08 V, -40 C with seeds 1 to 30, `JOBS` runs side by side, into `results/mc_extracted.md` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `results/crossings_extracted.md` |
 | `make plot` | writes the layout picture `doc/dtcore_layout.png` |
+| `make model JOBS=4` | fits the model at every corner from block runs on the extracted core, trims it, runs 2000 mismatch draws and compares it with a whole-circuit run, into `results/model.md` and `results/model/CORNER.params` |
+| `make sweep JOBS=3` | from the model, yield and trimmed code at the corners, dead time against the clock's high time and after a supply or temperature change, into `results/sweep.md` and `results/drift_*.dat`, then the transistor check of the supply drift at tt, into `results/drift_check.md` |
+| `make logic` | the logic testbenches of `cal_sar` in Icarus against the model at every corner, and the reset test |
+| `make flow` | `cal_sar` through the kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate, with the kit's KLayout DRC on its GDS |
+| `make plots` | the datasheet plots `doc/ramp_delay.png`, `doc/output_edges.png`, `doc/dead_time.png` and `doc/drift.png`, from their own runs on the extracted core, the values of the last sign-off run and the sweep files |
 
-`make model` and `make sweep` are not built yet and fail with a message that says so. `.ci/run` installs the Debian packages that the build uses, builds the netlists, the Verilator model and the core layout from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs the Debian packages that the build uses, builds the netlists, the Verilator model and the core layout from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## 4 Sign-off
 
 The project needs the machine's `signoff` command, which judges every row of the specification from the project's benches (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, the one list of what is not met or not built yet, which CI prints.
 
-There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Density and antenna rules are not run on the core.
+There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Three of its benches are commands. `model` (`tclsh model/bench.tcl`) fits the model from its own block runs at each corner, compares its trimmed dead time with its own whole-circuit run and runs 2000 draws. `logic` (`tb/logic/run.sh`) runs the logic testbenches and `flow` (`flow/run.sh`) the OpenROAD flow, once each, since no process corner bears on them. Its planted faults are the reset-side pull-down of the level shifter entered with one finger instead of two, caught by `chain_skew`, which moves the channel delays that the model takes from `chain`, and `done` raised one cycle early in `cal_sar`, caught by `logic_bench`. Density and antenna rules are not run on the core.
 
 ## 5 Files
 
@@ -137,12 +152,14 @@ The sources are arranged as listed below.
 | Path | Contents |
 |---|---|
 | `design/*.sch`, `*.sym` | xschem leaf cells, the size of each device with its reason beside it |
-| `design/dt_edge.spice`, `outcal.spice` | hand-written edge logic and top level |
+| `design/dt_edge.spice`, `dt_sarclk.spice`, `outcal.spice` | hand-written edge logic, search clock delay and top level |
 | `layout/` | Magic script of the core, EXTBlock step, own rule script, layout picture script |
 | `rtl/` | SystemVerilog calibration search and its d_cosim wrapper |
-| `tb/` | ngspice testbenches and the shared measurement include `measure.inc` |
-| `scripts/` | simulation runner and the batch runner of `make mc` and `make crossings` |
-| `results/` | recorded results of the mismatch and crossing runs |
-| `tests/` | tests of the measurements, runner, netlists and layout rules, cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `model/` | real-number model `dt_model.sv`, its trim testbench, block decks of the fit, the model bench and the sweep script |
+| `flow/` | configuration, constraints and script of the OpenROAD flow of `cal_sar` |
+| `tb/` | ngspice testbenches, the shared measurement include `measure.inc`, and the logic testbenches in `tb/logic/` |
+| `scripts/` | simulation runner, the batch runner of `make mc` and `make crossings`, the plot script |
+| `results/` | recorded results of the model, sweep, mismatch and crossing runs |
+| `tests/` | tests of the measurements, runner, model, netlists and layout rules, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the copy of the locked limits, the pending list |
-| `doc/` | design review table, notes on design failures, layout picture |
+| `doc/` | datasheet, design review table, notes on design failures, plots and their gnuplot scripts |
