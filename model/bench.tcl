@@ -66,17 +66,8 @@ if {[info exists ::env(SIGNOFF_HEADER)]} {
 } else {
     if {$out eq "" || [llength $point] != 6} { fail "outside signoff, --out DIR and --point PROCESS VDD TEMP VDDH RES CAP are needed" }
     lassign $point process vdd temp vddh res cap
-    set models [file join $pdk libs.tech ngspice models]
-    set diode  [expr {$process in {ss ff} ? $process : "tt"}]
-    set header [join [list \
-        ".lib $models/cornerMOSlv.lib mos_$process" \
-        ".lib $models/cornerMOShv.lib mos_$process" \
-        ".lib $models/cornerRES.lib res_$res" \
-        ".lib $models/cornerCAP.lib cap_$cap" \
-        ".lib $models/cornerHBT.lib hbt_typ" \
-        ".lib $models/cornerDIO.lib dio_$diode" \
-        ".option seed=1" \
-        ".temp $temp"] \n]
+    source [file join $root scripts limits.tcl]
+    set header [kit_header $process $res $cap $temp]
     set work [file normalize $out]
     file mkdir $work
 
@@ -256,7 +247,6 @@ foreach row [rows $log current 5 2] {
     set units [expr {32 + $code}]
     set numerator [expr {$numerator + abs($current) * $units}]
     set denominator [expr {$denominator + $units * $units}]
-    set dac($code) [expr {abs($current)}]
 }
 set unit_current [expr {$numerator / $denominator}]
 

@@ -84,10 +84,16 @@ proc value {name figure} {
     return $value
 }
 
+# The model is compiled afresh by the first call of each run, so that a
+# binary of older sources is never used.
 proc trim_model {trim run options} {
+    global compiled
     set binary build/model/trim_tb.vvp
-    if {![file exists $binary]} {
-        exec iverilog -g2012 -o $binary model/dt_model.sv model/trim_tb.sv rtl/cal_sar.sv
+    if {![info exists compiled]} {
+        if {[catch {exec iverilog -g2012 -o $binary model/dt_model.sv model/trim_tb.sv rtl/cal_sar.sv} message]} {
+            fail "iverilog: $message"
+        }
+        set compiled 1
     }
     if {[catch {exec vvp -n $binary +trim=$trim +run=$run {*}$options} text]} { fail "vvp: $text" }
     set figures {}

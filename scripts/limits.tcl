@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# limits.tcl    corners of the locked limits
+# limits.tcl    corners of the locked limits, kit model header
 # ----------------------------------------------------------------------------
 
 # read_corners PATH gives a dict from corner name to its keys (process, vdd,
@@ -33,4 +33,21 @@ proc read_corners {path} {
     }
     close $handle
     return $corners
+}
+
+# kit_header PROCESS RES CAP TEMP ?SEED? gives the kit's model sections of a
+# point as deck lines, with the mismatch sections when a seed is given.
+proc kit_header {process res cap temp {seed ""}} {
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set mismatch [expr {$seed eq "" ? "" : "_mismatch"}]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    return [join [list \
+        ".lib $models/cornerMOSlv.lib mos_$process$mismatch" \
+        ".lib $models/cornerMOShv.lib mos_$process$mismatch" \
+        ".lib $models/cornerRES.lib res_$res$mismatch" \
+        ".lib $models/cornerCAP.lib cap_$cap$mismatch" \
+        ".lib $models/cornerHBT.lib hbt_typ" \
+        ".lib $models/cornerDIO.lib dio_$diode" \
+        ".option seed=[expr {$seed eq "" ? 1 : $seed}]" \
+        ".temp $temp"] \n]
 }

@@ -106,12 +106,6 @@ puts $spice "set numdgt=10"
 foreach model [lsort [glob $pdk/libs.tech/ngspice/osdi/*.osdi]] { puts $spice "osdi $model" }
 close $spice
 
-set models $pdk/libs.tech/ngspice/models
-set mismatch [expr {$seed eq "" ? "" : "_mismatch"}]
-set process [dict get $point process]
-set diode [expr {$process in {ss ff} ? $process : "tt"}]
-set res [dict get $point res]
-set cap [dict get $point cap]
 
 # Project includes are read in, with $ROOT set, as sign-off reads them. The
 # extracted core stands in for the schematic one where it is asked for.
@@ -148,14 +142,7 @@ set lines [expand [file normalize $deck] $root]
 
 set run [open [file join $folder run.sp] w]
 puts $run "* $bench at $tag"
-puts $run ".lib $models/cornerMOSlv.lib mos_$process$mismatch"
-puts $run ".lib $models/cornerMOShv.lib mos_$process$mismatch"
-puts $run ".lib $models/cornerRES.lib res_$res$mismatch"
-puts $run ".lib $models/cornerCAP.lib cap_$cap$mismatch"
-puts $run ".lib $models/cornerHBT.lib hbt_typ"
-puts $run ".lib $models/cornerDIO.lib dio_$diode"
-puts $run ".option seed=[expr {$seed eq "" ? 1 : $seed}]"
-puts $run ".temp [dict get $point temp]"
+puts $run [kit_header [dict get $point process] [dict get $point res] [dict get $point cap] [dict get $point temp] $seed]
 puts $run [join [lrange $lines 1 end] \n]
 puts $run ".param vdd=[dict get $point vdd] vddh=[dict get $point vddh]"
 foreach param [dict get $options params] { puts $run ".param $param" }
