@@ -16,10 +16,11 @@ BENCH       ?= whole
 SCHEMATICS  := $(wildcard design/*.sch)
 SYMBOLS     := $(wildcard design/*.sym)
 NETLISTS    := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+LOADED      := build/netlist/dtcore_loaded.spice
 COSIM       := build/cosim/cal_sar_cosim.so
 RTL         := rtl/cal_sar.sv rtl/cal_sar_cosim.v
 
-.PHONY: all netlist cosim sim test signoff mc crossings layout drc rules lvs pex plot plots model sweep logic flow clean
+.PHONY: all netlist cosim sim test signoff mc crossings layout drc rules lvs loads pex plot plots model sweep noise logic flow clean
 
 all: netlist cosim
 
@@ -27,13 +28,18 @@ all: netlist cosim
 # Netlists
 # ----------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LOADED)
 
 # xschem exits 0 on a missing symbol, so the netlist is searched for one
 build/netlist/%.spice: design/%.sch $(SCHEMATICS) $(SYMBOLS) scripts/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile scripts/xschemrc -o $(CURDIR)/build/netlist --netlist_filename $*.spice $<
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
+
+# The schematic view of the drawn core: its schematic with the wire loads of
+# the last extraction, from the committed table design/dtcore_loads.txt
+$(LOADED): build/netlist/dtcore.spice design/dtcore_loads.txt scripts/loads.tcl
+	tclsh scripts/loads.tcl netlist
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -90,6 +96,10 @@ lvs: $(LAYOUT) netlist
 	signoff extract signoff/dtcore.toml dtcore
 	@test -f $(EXTRACTED) || (echo "no $(EXTRACTED)"; exit 1)
 
+# rewrites the committed wire-load table from the extraction
+loads: lvs
+	tclsh scripts/loads.tcl table
+
 # layout picture for the documents
 plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/dtcore_layout.png
@@ -134,6 +144,11 @@ model: all lvs
 sweep: all lvs
 	tclsh model/sweep.tcl sweep $(JOBS)
 	tclsh model/sweep.tcl check $(JOBS)
+
+# Dead-time jitter estimate from .noise of the comparator, the reference
+# divider and the ramp reset at the four corners, into results/noise.md
+noise: all
+	tclsh scripts/noise.tcl
 
 # ----------------------------------------------------------------------------
 # Calibration logic

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-dt_dac.sch    5-bit steered current DAC, 32 base units
+dt_dac.sch    5-bit steered current DAC, 16 base units
 ------------------------------------------------------------} -320 -420 0 0 0.4 0.4 {}
 T {bit switches, one set per code bit} -40 -40 0 0 0.3 0.3 {}
 T {code inverter} -40 0 0 0 0.25 0.25 {}
@@ -21,8 +21,8 @@ T {code[3], 8 units} 920 170 0 0 0.25 0.25 {}
 T {code[2], 4 units} 920 370 0 0 0.25 0.25 {}
 T {code[1], 2 units} 920 570 0 0 0.25 0.25 {}
 T {code[0], 1 unit} 920 770 0 0 0.25 0.25 {}
-T {dummies tied off, the ring around
-the 9 x 7 array of 63 units} 920 970 0 0 0.25 0.25 {}
+T {dummies tied off: the ring around the
+9 x 7 array and 16 unused sites inside it} 920 970 0 0 0.25 0.25 {}
 
 C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 420 170 0 1 {name=l22 sig_type=std_logic lab=onb[4:0]}
 C {lab_pin.sym} 420 200 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l24 sig_type=std_logic lab=vbc}
 
-C {dt_dac_unit.sym} 800 -200 0 0 {name=xbase[31:0]}
+C {dt_dac_unit.sym} 800 -200 0 0 {name=xbase[15:0]}
 C {lab_pin.sym} 720 -240 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -220 0 0 {name=l31 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 -200 0 0 {name=l32 sig_type=std_logic lab=vbc}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 720 840 0 0 {name=l84 sig_type=std_logic lab=onb[0]}
 C {lab_pin.sym} 880 780 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 880 820 0 1 {name=l86 sig_type=std_logic lab=dump}
 
-C {dt_dac_unit.sym} 800 1000 0 0 {name=xdummy[35:0]}
+C {dt_dac_unit.sym} 800 1000 0 0 {name=xdummy[51:0]}
 C {lab_pin.sym} 720 960 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 980 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1000 0 0 {name=l92 sig_type=std_logic lab=vbc}

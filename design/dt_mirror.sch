@@ -10,9 +10,12 @@ dt_mirror.sch    PMOS cascode mirror and cascode gate rail
 T {reference, 20 unit sources} 60 -260 0 0 0.3 0.3 {}
 T {same 1u/4u device as the DAC unit,
 repeated so that each has its own draw} 60 -220 0 0 0.25 0.25 {}
-T {cascode, 20 unit cascodes wide} 60 -100 0 0 0.3 0.3 {}
-T {R1 drops 0.25 V between vbp and the cascode gate,
-so the reference sources sit above saturation.} 60 20 0 0 0.25 0.25 {}
+T {cascode, wide so that it sits in weak inversion} 60 -100 0 0 0.3 0.3 {}
+T {64 um lowers its Vsg by about 60 mV at 125 C, which gives
+the reference sources their headroom with the short R1} 60 -60 0 0 0.25 0.25 {}
+T {R1 leaves the pin at 0.32 V at ss, -40 C, 1.08 V, 12 uA and wcs
+resistors, and keeps the reference sources 22 mV into saturation
+at ff, 125 C, 1.32 V, 8 uA and bcs resistors.} 60 20 0 0 0.25 0.25 {}
 T {R2 keeps the pin off the cascode gate} -200 170 0 0 0.25 0.25 {}
 T {cascode gate rail, vdd / 6} 360 -300 0 0 0.3 0.3 {}
 T {The DAC switches pull cascode gates down to vbc at every code
@@ -20,7 +23,9 @@ change. The rail is kept apart from the bias loop, so that this
 charge never reaches vbp. Its level is not critical, because the
 cascodes only need to keep the unit sources saturated.} 360 -260 0 0 0.25 0.25 {}
 T {six equal 20 kohm segments, 10 uA at 1.2 V} 480 130 0 0 0.25 0.25 {}
-T {absorbs about 30 fC per code change} 680 -120 0 0 0.25 0.25 {}
+T {C1 to vdd and C2 to C7 to vss divide as the resistors do,
+5 : 1 with the rail's own load counted, so vbc follows vdd / 6
+at every frequency. Each bottom plate is on its supply.} 680 -160 0 0 0.25 0.25 {}
 
 C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
@@ -29,19 +34,19 @@ C {opin.sym} -260 -200 0 0 {name=p4 lab=vbp}
 C {opin.sym} -260 -160 0 0 {name=p5 lab=vbc}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1[19:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -170 0 1 {name=l4 sig_type=std_logic lab=x}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.2u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M2 l=0.2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=l5 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 20 -90 0 1 {name=l6 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 -60 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=vbpd}
 
-C {sg13g2_pr/rppd.sym} 0 60 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 30 0 1 {name=l9 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/rppd.sym} 0 60 0 0 {name=R1 w=0.5e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 30 0 1 {name=l9 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 0 90 0 1 {name=l10 sig_type=std_logic lab=cascode}
 
 C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R2 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -67,9 +72,9 @@ C {sg13g2_pr/rppd.sym} 540 0 0 0 {name=R8 w=0.5e-6 l=38.6e-6 model=rppd body=vss
 C {lab_pin.sym} 540 -30 0 1 {name=l23 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 540 30 0 1 {name=l24 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 700 -80 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -80 0 0 {name=C1 model=cap_cmim w=32.55e-6 l=32.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -110 0 1 {name=l25 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 700 -50 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 -50 0 1 {name=l26 sig_type=std_logic lab=vdd}
 
 T {C2 to C7 lie over the DAC array and decouple vbc
 against the charge of the switch lines} 820 -200 0 0 0.25 0.25 {}
@@ -91,6 +96,20 @@ C {lab_pin.sym} 1300 -50 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1420 -80 0 0 {name=C7 model=cap_cmim w=29e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -110 0 1 {name=l110 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1420 -50 0 1 {name=l111 sig_type=std_logic lab=vss}
+
+T {bias rail filter} 360 200 0 0 0.3 0.3 {}
+T {24 units of the divider strip in series, 474 kohm, with the
+3.8 pF of C8 give 1.8 us (1.4 us with bcs passives), so a
+disturbance of the diode node by the pin capacitance reaches vbp
+at least five times smaller. vbp settles to 0.1 % about 15 us
+after power-on with wcs passives, and reset must be held that long.
+Wiring from vbp to vss must stay below 2 % of C8.} 360 220 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=RF[23:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 330 0 1 {name=l50 sig_type=std_logic lab=vbpd,filter[22:0]}
+C {lab_pin.sym} 400 390 0 1 {name=l51 sig_type=std_logic lab=filter[22:0],vbp}
+C {sg13g2_pr/cap_cmim.sym} 560 360 0 0 {name=C8 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 560 330 0 1 {name=l52 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 560 390 0 1 {name=l53 sig_type=std_logic lab=vdd}
 
 T {layout dummies, tied off: the switch pair of each
 reference unit, and the units around the reference} -200 240 0 0 0.25 0.25 {}

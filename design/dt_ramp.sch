@@ -12,15 +12,17 @@ T {The DAC current keeps flowing into the switch during reset.
 At 4u the switch holds the ramp within about 6 mV of ground
 at 31.5 uA.} -40 100 0 0 0.25 0.25 {}
 T {ramp capacitor} 260 -300 0 0 0.3 0.3 {}
-T {centres the trim with the drawn wiring:
-code 13 at ss_cold and 10 at ff_cold, so a
-bias reference within 20 % still trims} 300 -200 0 0 0.25 0.25 {}
+T {with the drawn wiring, the 10 ns code lies at
+the log middle of the operating space: 25.9 with
+worst passives, 1.32 V and 8 uA, 3.5 with best
+passives, 1.08 V and 12 uA, 12.0 at tt} 300 -200 0 0 0.25 0.25 {}
 T {reference, vdd / 4} 560 -300 0 0 0.3 0.3 {}
 T {dummy strips, two at each end of the strip} 860 -300 0 0 0.3 0.3 {}
 T {twelve 20 kohm segments, the unit of the cascode rail,
 interleaved with it in one strip for ratio matching,
 240 kohm in all for 5 uA at 1.2 V} 600 160 0 0 0.25 0.25 {}
-T {filter, about 40 ns with the divider} 1000 -120 0 0 0.25 0.25 {}
+T {filter, C3 to vdd and C2 to vss in the divider's 1 : 3,
+so vref follows vdd / 4 at every frequency} 1000 -160 0 0 0.25 0.25 {}
 
 C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
@@ -45,7 +47,7 @@ C {lab_pin.sym} 120 -10 0 1 {name=l10 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 120 20 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 50 0 1 {name=l12 sig_type=std_logic lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=C1 model=cap_cmim w=17.1e-6 l=17.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=C1 model=cap_cmim w=14.6e-6 l=11.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -150 0 1 {name=l13 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 300 -90 0 1 {name=l14 sig_type=std_logic lab=vss}
 
@@ -102,3 +104,6 @@ C {lab_pin.sym} 880 50 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 -20 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -50 0 1 {name=l23 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1000 10 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1120 -20 0 0 {name=C3 model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -50 0 1 {name=l25 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1120 10 0 1 {name=l26 sig_type=std_logic lab=vdd}

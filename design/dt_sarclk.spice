@@ -8,9 +8,12 @@
 * 0.4 ns of the edge, so the search logic gets more than 1 ns to take it,
 * and the trial code still reaches the DAC some 6 ns before the ramp starts.
 
-.subckt dt_sarclk vdd vss clk clk_sar
+.subckt dt_sarclk vdd vss clk cal clk_sar
 
-Xinv      clk_n    clk      vdd vss sg13g2_inv_1
+* The chain runs only while cal is high. done rises a few ns after a
+* falling clock edge, while clk is low, so the gate closes without a
+* glitch and the chain stays still through PWM.
+Xgate     clk_n    clk      cal      vdd vss sg13g2_nand2_1
 Xdly1     dly1     clk_n    vdd vss sg13g2_dlygate4sd3_1
 Xdly2     dly2     dly1     vdd vss sg13g2_dlygate4sd3_1
 Xdly3     dly3     dly2     vdd vss sg13g2_dlygate4sd3_1

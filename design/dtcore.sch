@@ -8,7 +8,7 @@ T {------------------------------------------------------------
 dtcore.sch    dead-time core: mirror, DAC, ramp and comparator
 ------------------------------------------------------------} -320 -520 0 0 0.4 0.4 {}
 T {bias} -60 -380 0 0 0.3 0.3 {}
-T {DAC, (32 + code) x 0.5 uA into the ramp} 220 -400 0 0 0.3 0.3 {}
+T {DAC, (16 + code) x 0.5 uA into the ramp} 220 -400 0 0 0.3 0.3 {}
 T {ramp and reference} -60 -80 0 0 0.3 0.3 {}
 T {comparator, trip high while ramp > vref} 220 -100 0 0 0.3 0.3 {}
 T {The core is drawn, so its wire loads come from the extracted layout.} 560 -400 0 0 0.3 0.3 {}

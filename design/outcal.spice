@@ -7,7 +7,7 @@
 * dt_sarclk.spice and the kit's standard-cell netlist, and builds
 * build/cosim/cal_sar_cosim.so first.
 
-.subckt outcal vdd vddh vss iref clk rst pwm hs ls done
+.subckt outcal vdd vddh vss iref clk rst pwm hs ls done at_limit
 
 * ----------------------------------------------------------------------------
 * Calibration logic
@@ -17,18 +17,18 @@
 * of dec by dt_sarclk. Each trial code then reaches the DAC while the ramp
 * is held in reset, and the switch-line charge has settled when the next
 * rising edge starts the ramp.
-Xsarclk   vdd vss  clk      clk_sar  dt_sarclk
+Xsarclk   vdd vss  clk      cal      clk_sar  dt_sarclk
 
 Ain       [clk_sar rst dec] [clk_d rst_d dec_d] outcal_bridge_in
 .model outcal_bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 
 * pins follow the vectors of cal_sar_cosim, MSB first
-Asar      [clk_d rst_d dec_d] [code4_d code3_d code2_d code1_d code0_d cal_d done_d] null outcal_sar
+Asar      [clk_d rst_d dec_d] [code4_d code3_d code2_d code1_d code0_d cal_d done_d limit_d] null outcal_sar
 .model outcal_sar d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=10p
 
 * The bridge drives at 1.2 V whatever the corner, so every output is
 * restored to vdd by a kit buffer before it reaches an analog block.
-Aout      [code4_d code3_d code2_d code1_d code0_d cal_d done_d] [code4_a code3_a code2_a code1_a code0_a cal_a done_a] outcal_bridge_out
+Aout      [code4_d code3_d code2_d code1_d code0_d cal_d done_d limit_d] [code4_a code3_a code2_a code1_a code0_a cal_a done_a limit_a] outcal_bridge_out
 .model outcal_bridge_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=100p t_fall=100p)
 
 Xbuf4     code4    code4_a  vdd vss sg13g2_buf_2
@@ -38,6 +38,7 @@ Xbuf1     code1    code1_a  vdd vss sg13g2_buf_2
 Xbuf0     code0    code0_a  vdd vss sg13g2_buf_2
 Xbufcal   cal_b    cal_a    vdd vss sg13g2_buf_2
 Xbufdone  done     done_a   vdd vss sg13g2_buf_2
+Xbuflimit at_limit limit_a  vdd vss sg13g2_buf_2
 
 * Reset holds cal high on the analog side as well. The bridge output is not
 * settled while the operating point is found with reset asserted, and a

@@ -262,3 +262,167 @@ top level. The finding is listed below.
        setup slack of ``flow`` (0.17 ns on the dec path at the slow
        corner).
 
+
+5 Review of the supply, the bias and the trim range
+===================================================
+
+The signed-off design was run with the core supply stepped and rippled, at
+pairings of supply, passives, temperature and bias reference that no corner
+holds, and with the bias reference fed from a transistor sink. Those runs
+gave G1 to G8. A separate reading of the mends, which had only the
+specification, the plan and the failing runs, worked cases at the worst
+corner and gave S1 to S7. Each line names the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Core supply ramped 5 % lower in 30 ns, ending 20 ns before a PWM
+       edge: dead time 10.98 ns at tt and 11.11 ns at ss_cold against
+       10.25 and 10.29 ns settled, and 11.9 ns after a 10 % step. A run of
+       the core alone showed the cause: the bias reference pin follows vdd
+       through the mirror, its 2 pF takes C dV/dt from the reference
+       branch, and vdd - vbp dipped by 10 mV for a few hundred ns. vref
+       and vbc, dividers decoupled to vss only, lagged vdd as well
+       (``doc/failures/core-supply-step-bias.md``).
+     - high
+     - The mirror's diode node feeds vbp through 474 kohm of rppd with
+       3.8 pF of MIM from vbp to vdd (1.8 us). vref and vbc are
+       compensated dividers, C to vdd times the upper resistance equal to
+       C to vss times the lower one. Every MIM has its bottom plate on its
+       supply.
+     - ``supply`` bench, cases 1 and 2 (steps to 1.08 and 1.32 V with
+       edges 20 ns, 100 ns and 1 us after them), rows
+       ``supply_dead_min`` and ``supply_dead_max`` at tt and ss_cold.
+   * - G2
+     - 3.3 MHz ripple of 3 % through trim and PWM moved the dead time by
+       0.6 ns and the trimmed code by two.
+     - high
+     - As G1. The rails now follow vdd at every frequency, so the ripple
+       acts through the settled sensitivity alone.
+     - ``supply`` case 3 (60 mV peak to peak at 5 MHz, then 1 MHz,
+       through trim and PWM), row ``supply_ripple_shift`` (at most 0.8 ns).
+   * - G3
+     - The trim ran out of code at pairings of supply, passives and bias
+       reference that the corners do not hold: code 31 at 1.32 V, worst
+       passives and 8 uA, code 0 at 1.08 V, best passives and 12 uA. The
+       corners pair the worst capacitor with the lowest supply, so C times
+       vref hardly moves across them.
+     - high
+     - 16 base units instead of 32, so the DAC spans 2.5 to 1 between
+       codes 2 and 29, and a smaller ramp capacitor that puts the code of
+       a 10 ns ramp delay in the log middle of the needed span
+       (``doc/failures/trim-range-operating-space.md``).
+     - ``make crossings`` with the extreme pairings
+       (``results/crossings_extracted.md``), rows ``trim_code_range``,
+       ``core_trim_range``.
+   * - G4
+     - The bias reference pin sat at 0.19 V at ss, -40 C, 1.08 V and at
+       0.11 V with 12 uA and worst resistors, below the compliance of a
+       cascoded NMOS sink.
+     - medium
+     - R1 of the mirror shortened from 48 to 16 um and the reference
+       cascode widened from 6 to 64 um. Every bench feeds the pin from a
+       cascoded sink of the kit's NMOS (``tb/iref_sink.inc``).
+     - Row ``iref_pin_level`` (at least 0.3 V) at every corner with 8 and
+       12 uA.
+   * - G5
+     - ``make sim CORNER=tt`` simulated the schematic core, which trimmed
+       to code 1 against 11 on the extracted core, because the schematic
+       carried no wire loads.
+     - medium
+     - The schematic view carries the net capacitances of the extraction
+       from a committed table, outside the netlist that LVS reads, and
+       ``make sim`` runs the extracted core where it is newer than the
+       layout script, saying which view it ran
+       (``doc/failures/sim-schematic-wire-loads.md``).
+     - Runner tests in ``tests/run.tcl``. ``trim`` gave code 13 on both
+       views at tt, and 12 extracted against 14 schematic at ff_cold.
+   * - G6
+     - CI took 258 CPU-minutes, two thirds of it in ``whole``, past the
+       120 CPU-minutes that a 2-core machine can finish in CI's time.
+     - medium
+     - PWM edges right after the trim, the search clock's delay chain
+       gated by cal so that it stands still through PWM, and a maximum
+       step of 1 ns in ``supply``, where the rows compare edges of one
+       run. A coarser step or looser tolerances in ``whole`` changed trim
+       decisions (``doc/failures/whole-coarse-step.md``).
+     - The CPU time of the CI run in the README. The figure is above 120
+       CPU-minutes and stands in ``signoff/pending``.
+   * - G7
+     - ``idd_cal_ua`` holds no current of the search logic, since the
+       d_cosim block has no supply.
+     - low
+     - The flow reports the power of ``cal_sar`` at 50 MHz with the
+       typical Liberty, and the datasheet adds it to the core current.
+     - ``flow`` prints ``power_typ_uw``.
+   * - G8
+     - No estimate of the dead-time jitter existed.
+     - low
+     - ``tb/noise.sp`` takes the comparator's noise at its trip point from
+       ``.noise``, with the divider's noise on vref (the rppd resistors make
+       noise there) and the reset noise of the ramp capacitor, over the
+       ramp slope.
+     - ``make noise`` (``results/noise.md``), an estimate.
+   * - S1
+     - The settled drift, 0.055 ns per % of vdd, moves the dead time by
+       0.55 ns after a 10 % step, whatever the filters do, and adds to the
+       budget of the plan's section 4.1.
+     - high
+     - None in this revision: the specification makes vref a divider of
+       the core supply. The steps of ``supply`` keep every edge inside
+       8.5 to 11.5 ns with it.
+     - ``supply`` cases 1 and 2, edges 1 us after the step.
+   * - S2
+     - A cap to vdd alone does not flatten a divider rail: vbc would then
+       follow vdd fully above about 1 MHz.
+     - high
+     - vbc and vref are compensated dividers (G1).
+     - ``.ac`` from vdd to each rail, listed in
+       ``doc/failures/core-supply-step-bias.md``.
+   * - S3
+     - A MIM with its bottom plate on vbp over a vss route would make a
+       4.5 % capacitive divider on vbp, about 0.7 ns after a 10 % step.
+     - high
+     - Every bias MIM has its bottom plate on its supply. The new MIMs
+       to vdd sit in a column of their own with nothing under them. The
+       older MIMs over the DAC array (vbc to vss) and the divider strip
+       (vref to vss) still have signal lines under them. vbp's wiring to
+       vss is 51 fF on the extracted core, 1.4 % of the filter MIM.
+     - ``supply`` on the extracted core, rows of G1.
+   * - S4
+     - With fewer base units the code step at code 2 grows to about
+       0.45 ns against the 0.25 ns of the plan's section 4.1.
+     - high
+     - None in this revision. A half unit switched on during the trim
+       alone would centre the step. The dead-time rows hold with the
+       larger step at every corner, and the step is one-sided.
+     - Rows ``dead_time_rise`` and ``dead_time_fall``, ``make crossings``.
+   * - S5
+     - The pin level of G4 was taken at 10 uA with typical resistors. At
+       12 uA and worst resistors it is lower.
+     - medium
+     - R1 and the cascode were sized at ss, -40 C, 1.08 V, 12 uA, wcs
+       (0.325 V) and checked at ff, 125 C, 1.32 V, 8 uA, bcs.
+     - Row ``iref_pin_level`` at 8 and 12 uA.
+   * - S6
+     - A trim that ends on code 0 or 31 cannot tell a correct end code
+       from a range that ran out.
+     - low
+     - None: with two codes to spare at each end over the operating space
+       (G3), a trim inside the specification never ends there, so
+       ``at_limit`` marks a missing bias or a wrong clock.
+     - Logic bench (flag against the code in every search), rows
+       ``trim_limit_clear`` and ``trim_limit_no_bias``.
+   * - S7
+     - The stretch dead-time row (9.2 to 10.8 ns) cannot be met for every
+       part once the code step and the drift are counted.
+     - low
+     - None. The stretch rows are printed and gate nothing.
+     - Stretch rows ``dead_tight_rise`` and ``dead_tight_fall``.

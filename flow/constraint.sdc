@@ -22,8 +22,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Drivers and loads
 # ----------------------------------------------------------------------------
 
-# Every input, the clock too, comes from a buffer of drive 4. code, cal and
-# done each drive the input of a buffer outside and its wire, 10 fF at most.
+# Every input, the clock too, comes from a buffer of drive 4. code, cal, done
+# and at_limit each drive the input of a buffer outside and its wire, 10 fF
+# at most.
 # The fanout limit is Liberty's own, stated here for the clock tree too.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
@@ -46,10 +47,11 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {$clk_period - 1.2}] [get_ports dec]
 set_input_delay {*}$outside -min 17.0 [get_ports dec]
 
-# code, cal and done feed the DAC switches and the edge logic through buffers
-# outside: 2 ns of the 20 ns period for those buffers and their wires. They
-# are read long after they settle, so the hold budget is zero.
-set outputs [get_ports {code[*] cal done}]
+# code, cal, done and at_limit feed the DAC switches, the edge logic and the
+# pins through buffers outside: 2 ns of the 20 ns period for those buffers
+# and their wires. They are read long after they settle, so the hold budget
+# is zero.
+set outputs [get_ports {code[*] cal done at_limit}]
 set_output_delay {*}$outside -max 2.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 

@@ -96,6 +96,12 @@ foreach {name value} [list setup $setup hold $hold] {
 puts [format "setup_slack = %.4f" $setup]
 puts [format "hold_slack = %.4f" $hold]
 
+# Power at the 50 MHz clock with the tool's default activity (0.1 on every
+# input), the figure that the datasheet adds to the core current
+set power [lindex [sta::design_power [sta::cmd_scene]] 3]
+if {![string is double -strict $power] || $power <= 0} { fail "no power at the $corner corner ($power)" }
+puts [format "power_uw = %.3f" [expr {$power * 1e6}]]
+
 if {$antenna} {
     set nets [check_antennas -report_file [file join $reports final_antennas.rpt]]
     if {![string is integer -strict $nets]} { fail "check_antennas gave no count ($nets)" }

@@ -13,6 +13,7 @@
 #     violations = N        detailed-route DRC + antenna + KLayout DRC
 #     setup_slack_ns = X    worst over both corners
 #     hold_slack_ns = Y     worst over both corners
+#     power_typ_uw = P      power at 50 MHz, typical Liberty
 #
 # on stdout; everything else goes to stderr and to logs in WORK. It exits
 # non-zero when a step fails or a figure can't be read. A negative slack or a
@@ -93,13 +94,15 @@ figure() {
 declare -A lib=(
     [slow]=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
     [fast]=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+    [typ]=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 )
 # Interconnect 11 % above nominal at the slow corner and below at the fast
 # one (report.tcl).
-declare -A rc_scale=([slow]=1.11 [fast]=0.89)
-declare -A setup hold
+declare -A rc_scale=([slow]=1.11 [fast]=0.89 [typ]=1.00)
+declare -A setup hold power
 
-for corner in slow fast; do
+# The typical corner gives the power alone, and its slack is not judged.
+for corner in slow fast typ; do
     say "timing at the $corner corner"
     log=$checks/timing_$corner.log
     if ! CAL_SAR_CORNER=$corner \
@@ -117,6 +120,7 @@ for corner in slow fast; do
     fi
     setup[$corner]=$(figure setup_slack "$log")
     hold[$corner]=$(figure hold_slack "$log")
+    power[$corner]=$(figure power_uw "$log")
     say "$corner: setup slack ${setup[$corner]} ns, hold slack ${hold[$corner]} ns"
 done
 antenna_violations=$(figure antenna_nets "$checks/timing_slow.log")
@@ -189,3 +193,4 @@ say "done in $((SECONDS - start)) s"
 echo "violations = $((route_violations + antenna_violations + klayout_violations))"
 echo "setup_slack_ns = $setup_worst"
 echo "hold_slack_ns = $hold_worst"
+echo "power_typ_uw = ${power[typ]}"

@@ -26,22 +26,24 @@ set array_slice_h  5.1
 
 # Unit plan, top row first. Columns 0 and 10 and rows 0, 8 and 12
 # are dummies (D). Rows 1 to 7 hold the DAC: B is a base unit, a
-# digit is the code bit of a binary unit. Every group is point
-# symmetric about the LSB unit in the centre, so each centroid
-# sits there. Rows 9 to 11 hold the 20 mirror units (R).
+# digit is the code bit of a binary unit, and the 16 sites that the
+# base leaves free are dummies too. Every group, the base and the
+# inner dummies are point symmetric about the LSB unit in the
+# centre, so each centroid sits there. Rows 9 to 11 hold the 20
+# mirror units (R).
 set array_plan {
     {D D D D D D D D D D D}
     {D D R R R R R R R D D}
     {D R R R D D D R R R D}
     {D D R R R R R R R D D}
     {D D D D D D D D D D D}
-    {D B 2 B 4 B 3 B 4 B D}
-    {D 4 B 1 B 4 B 3 B 4 D}
-    {D B 4 B 2 B 4 B 3 B D}
-    {D 3 B 4 B 0 B 4 B 3 D}
-    {D B 3 B 4 B 2 B 4 B D}
-    {D 4 B 3 B 4 B 1 B 4 D}
-    {D B 4 B 3 B 4 B 2 B D}
+    {D B 2 D 4 B 3 D 4 B D}
+    {D 4 D 1 B 4 D 3 B 4 D}
+    {D D 4 B 2 D 4 B 3 D D}
+    {D 3 B 4 D 0 D 4 B 3 D}
+    {D D 3 B 4 D 2 B 4 D D}
+    {D 4 B 3 D 4 B 1 D 4 D}
+    {D B 4 D 3 B 4 D 2 B D}
     {D D D D D D D D D D D}
 }
 
@@ -71,6 +73,15 @@ set array_bus_pitch 0.65
 set array_slots    {1.15 2.45 3.75 5.05}
 set array_slots6   {1.15 2.1 3.05 4.0 4.95 5.9}
 set array_vbc_x    0.0
+
+# Bias block above the array: cascode M2 of 16 fingers of 4 um, R1,
+# and the vbp filter resistor RF of 24 divider units in two columns
+set array_cascode_fingers    16
+set array_cascode_w          4.0
+set array_r1_l               16.0
+set array_filter_per_column  12
+set array_filter_a           39.0
+set array_filter_b           79.2
 
 # Decoupling MIMs over the whole cell, 3 x 2, bottom plates abutting
 # across 0.6 um gaps of Metal5
@@ -407,7 +418,10 @@ proc array_routing {} {
     set top11 [expr {[array_row_y 11] + 3.67}]
     array_rect metal3 [expr {$out_x - 0.15}] [expr {[array_row_y 1] + 1.15}] [expr {$out_x + 0.15}] [expr {[array_row_y 7] + 1.45}]
     array_rect metal3 [expr {$vss_x - 0.2}] [expr {$array_y0 - 1.0}] [expr {$vss_x + 0.2}] $top7
-    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {[array_row_y 1] + 3.2}] [expr {$vbp_x + 0.2}] $top11
+    # The DAC rows take vbp and the mirror rows vbpd, so the spine breaks
+    # between rows 7 and 9.
+    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {[array_row_y 1] + 3.2}] [expr {$vbp_x + 0.2}] $top7
+    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {[array_row_y 9] + 3.2}] [expr {$vbp_x + 0.2}] $top11
 
     # gate tracks, each from its bus line up to its top unit
     foreach {net layer riser} $array_bus {
@@ -626,15 +640,16 @@ proc array_drivers {} {
 }
 
 # ===============================================================
-# Reference mirror: cascode M2, R1 and R2
+# Reference mirror: cascode M2, R1, R2 and the vbp filter RF
 # ===============================================================
 
-# rppd strip laid along x with its centre at x, y
-proc array_resistor {name length x y} {
+# rppd strip with its centre at x, y, laid along x unless along_x is 0.
+# Returns the two head positions along its length.
+proc array_resistor {name length x y {along_x 1}} {
     box 0 0 0 0
     magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0 guard 0
     select cell $name
-    rotate 90
+    if {$along_x} { rotate 90 }
     select cell $name
     set bbox [box values]
     set width  [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
@@ -642,6 +657,11 @@ proc array_resistor {name length x y} {
     move to [format %.3fum [expr {$x - $width / 2.0}]] [format %.3fum [expr {$y - $height / 2.0}]]
     select clear
     set head [expr {$length / 2.0 + 0.24}]
+    if {!$along_x} {
+        array_via via1 $x [expr {$y - $head}]
+        array_via via1 $x [expr {$y + $head}]
+        return [list [expr {$y - $head}] [expr {$y + $head}]]
+    }
     array_via via1 [expr {$x - $head}] $y
     array_via via1 [expr {$x + $head}] $y
     return [list [expr {$x - $head}] [expr {$x + $head}]]
@@ -649,77 +669,145 @@ proc array_resistor {name length x y} {
 
 proc array_mirror {} {
     global array_ox array_oy array_x0 array_y0 array_unit_w array_unit_h array_columns
-    global array_driver_x
+    global array_driver_x array_cascode_fingers array_cascode_w array_r1_l
+    global array_filter_a array_filter_b array_filter_per_column
     set mx [expr {$array_x0 - 8.0}]
-    set my [expr {$array_y0 + 35.0}]
+    set top [expr {$array_y0 + 13 * $array_unit_h + 1.0}]
+    set line_y [expr {$top + 1.49}]
+    set strap_y [expr {$top + 3.1}]
+    set vbpd_y [expr {$strap_y + 1.8}]
+    set vbp_x [expr {$array_x0 + $array_columns * $array_unit_w + 4.0}]
+    set cx [expr {$array_driver_x + 0.5}]
+    set cy [expr {$strap_y + 2.5}]
+    set w $array_cascode_w
+    set n $array_cascode_fingers
+    set width [expr {$n * 0.58 + 0.3}]
 
-    # mirror node x on the middle track of rows 9 to 11
+    # mirror node x on the middle track of rows 9 to 11, up to the cascode
     set join_x [expr {$mx + 4.3}]
     foreach row {9 10 11} {
         set y [expr {$array_y0 + $row * $array_unit_h + 2.25}]
-        set x1 [expr {$row == 9 ? $mx : $join_x - 0.15}]
-        array_rect metal2 $x1 [expr {$y - 0.1}] [expr {$array_x0 + 10 * $array_unit_w}] [expr {$y + 0.1}]
+        array_rect metal2 [expr {$join_x - 0.15}] [expr {$y - 0.1}] [expr {$array_x0 + 10 * $array_unit_w}] [expr {$y + 0.1}]
         array_via via2 $join_x $y
     }
+    set source_y [expr {$cy + 1.0}]
     array_rect metal3 [expr {$join_x - 0.1}] [expr {$array_y0 + 9 * $array_unit_h + 2.1}] \
-        [expr {$join_x + 0.1}] [expr {$array_y0 + 11 * $array_unit_h + 2.4}]
-    set vbp_y [expr {$array_y0 + 9 * $array_unit_h + 3.57}]
-    array_rect metal2 [expr {$mx + 0.58}] [expr {$vbp_y - 0.1}] $array_x0 [expr {$vbp_y + 0.1}]
+        [expr {$join_x + 0.1}] [expr {$source_y + 0.15}]
+    array_via via2 $join_x $source_y
 
-    # cascode M2, two fingers of 3 um
-    set array_ox $mx
-    set array_oy $my
-    array_u pdiff 0 0 1.46 3.0
-    array_u poly 0.34 -0.18 0.54 3.2
-    array_u poly 0.92 -0.18 1.12 3.2
-    array_u poly 0.29 3.2 1.17 3.5
-    array_u pc 0.65 3.27 0.81 3.43
-    array_u metal1 0.58 3.2 0.88 3.5
-    foreach x {0.07 0.65 1.23} {
-        for {set i 0} {$i < 8} {incr i} {
-            set y [expr {0.07 + 0.36 * $i}]
+    # cascode M2 above the vdd strap, sources on even contact columns
+    set array_ox $cx
+    set array_oy $cy
+    array_u pdiff 0 0 $width $w
+    for {set j 0} {$j < $n} {incr j} {
+        set x [expr {0.34 + 0.58 * $j}]
+        array_u poly $x -0.18 [expr {$x + 0.2}] [expr {$w + 0.2}]
+    }
+    array_u poly 0.29 [expr {$w + 0.2}] [expr {0.59 + 0.58 * ($n - 1)}] [expr {$w + 0.5}]
+    set gate_x [expr {0.65 + 0.58 * ($n / 2 - 1)}]
+    array_u pc $gate_x [expr {$w + 0.27}] [expr {$gate_x + 0.16}] [expr {$w + 0.43}]
+    array_u metal1 [expr {$gate_x - 0.07}] [expr {$w + 0.2}] [expr {$gate_x + 0.23}] [expr {$w + 0.5}]
+    array_v via1 [expr {$gate_x + 0.08}] [expr {$w + 0.35}]
+    for {set i 0} {$i <= $n} {incr i} {
+        set x [expr {0.07 + 0.58 * $i}]
+        for {set y 0.07} {$y + 0.16 <= $w - 0.07} {set y [expr {$y + 0.36}]} {
             array_u pdc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
         }
-        array_u metal1 [expr {$x - 0.03}] 0.02 [expr {$x + 0.19}] 2.98
+        array_u metal1 [expr {$x - 0.03}] 0.02 [expr {$x + 0.19}] [expr {$w - 0.02}]
+        array_v via1 [expr {$x + 0.08}] [expr {$i % 2 ? $w - 1.0 : 1.0}]
     }
-    array_u nwell -1.0 -0.5 1.8 3.55
-    array_u ntap -0.75 0 -0.39 3.0
-    for {set y 0.1} {$y < 2.9} {set y [expr {$y + 0.5}]} {
+    array_u nwell -1.0 -0.5 [expr {$width + 0.4}] [expr {$w + 0.55}]
+    array_u ntap -0.75 0 -0.39 $w
+    for {set y 0.1} {$y < $w - 0.1} {set y [expr {$y + 0.5}]} {
         array_u nsc -0.65 $y -0.49 [expr {$y + 0.16}]
     }
-    array_u metal1 -0.75 -0.7 -0.39 3.0
-    array_v via1 0.15 1.45
-    array_v via1 1.31 1.45
-    array_v via1 0.73 2.77
-    array_v via1 0.73 3.35
+    array_u metal1 -0.75 -2.2 -0.39 $w
+    array_stack [expr {$cx - 0.57}] [expr {$strap_y + 0.5}]
 
-    # well tie to the array's vdd strap
-    set y [expr {$array_y0 + 9 * $array_unit_h + 0.28}]
-    array_via via1 [expr {$mx - 0.57}] $y
-    array_via via1 [expr {$array_x0 - 0.7}] $y
-    array_rect metal2 [expr {$mx - 0.72}] [expr {$y - 0.1}] [expr {$array_x0 - 0.55}] [expr {$y + 0.1}]
+    # source and drain straps
+    array_rect metal2 $cx [expr {$source_y - 0.1}] [expr {$join_x + 0.15}] [expr {$source_y + 0.1}]
+    set drain_y [expr {$cy + $w - 1.0}]
+    set drain_x [expr {$join_x + 1.2}]
+    array_rect metal2 $cx [expr {$drain_y - 0.1}] [expr {$drain_x + 0.15}] [expr {$drain_y + 0.1}]
+    array_rect metal2 [expr {$drain_x - 0.15}] [expr {$vbpd_y - 0.15}] [expr {$drain_x + 0.15}] [expr {$drain_y + 0.1}]
 
-    # R2 (iref to cascode) and R1 (cascode to vbp) above the ring,
-    # without guard rings so that EXTBlock clears every tie contact
-    set top [expr {$array_y0 + 13 * $array_unit_h + 1.0}]
-    set y [expr {$top + 1.49}]
-    set r2 [array_resistor array_r2 3.6 [expr {$mx + 4.5}] $y]
-    set r1 [array_resistor array_r1 48.0 [expr {$mx + 34.24}] $y]
-    set gate_y [expr {$my + 3.35}]
-    array_rect metal2 [expr {$mx + 0.58}] [expr {$gate_y - 0.1}] [expr {$mx + 3.75}] [expr {$gate_y + 0.1}]
-    array_via via2 [expr {$mx + 3.6}] $gate_y
-    array_rect metal3 [expr {$mx + 3.5}] [expr {$gate_y - 0.15}] [expr {$mx + 3.7}] [expr {$y + 0.15}]
-    array_via via2 [expr {$mx + 3.6}] $y
-    array_rect metal2 [expr {$mx + 3.45}] [expr {$y - 0.1}] [expr {[lindex $r1 0] + 0.15}] [expr {$y + 0.1}]
-    array_rect metal2 [expr {$array_driver_x - 2.0}] [expr {$y - 0.1}] [expr {[lindex $r2 0] + 0.15}] [expr {$y + 0.1}]
-    set vbp_x [expr {$array_x0 + $array_columns * $array_unit_w + 4.0}]
-    array_rect metal2 [expr {[lindex $r1 1] - 0.15}] [expr {$y - 0.1}] [expr {$vbp_x + 0.2}] [expr {$y + 0.1}]
-    array_via via2 [expr {$vbp_x + 0.05}] $y
-    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {$array_y0 + 11 * $array_unit_h + 3.2}] [expr {$vbp_x + 0.2}] [expr {$y + 0.15}]
-
-    box [format %.3fum [expr {$array_driver_x - 2.0}]] [format %.3fum [expr {$y - 0.1}]] \
-        [format %.3fum [expr {$array_driver_x - 1.8}]] [format %.3fum [expr {$y + 0.1}]]
+    # R2 (iref to cascode) on the line above the ring, without guard
+    # rings so that EXTBlock clears every tie contact
+    set r2 [array_resistor array_r2 3.6 [expr {$mx + 4.5}] $line_y]
+    array_rect metal2 [expr {$array_driver_x - 2.0}] [expr {$line_y - 0.1}] [expr {[lindex $r2 0] + 0.15}] [expr {$line_y + 0.1}]
+    box [format %.3fum [expr {$array_driver_x - 2.0}]] [format %.3fum [expr {$line_y - 0.1}]] \
+        [format %.3fum [expr {$array_driver_x - 1.8}]] [format %.3fum [expr {$line_y + 0.1}]]
     label iref FreeSans 0.2 0 0 0 c metal2
+
+    # R1 (cascode to vbpd) upright beside the cascode
+    set r1_x [expr {$drain_x + 1.0}]
+    set r1_bottom [expr {$vbpd_y + 1.5}]
+    set r1 [array_resistor array_r1 $array_r1_l $r1_x [expr {$r1_bottom + $array_r1_l / 2.0 + 0.24}] 0]
+    array_rect metal2 [expr {$r1_x - 0.15}] [expr {$vbpd_y - 0.15}] [expr {$r1_x + 0.15}] [expr {[lindex $r1 0] + 0.15}]
+
+    # cascode gate: R2, M2 and the top of R1 on one Metal3 riser
+    set riser_x [expr {$mx + 3.6}]
+    set gate_y [expr {$cy + $w + 0.35}]
+    array_rect metal2 [expr {$mx + 3.45}] [expr {$line_y - 0.1}] [expr {[lindex $r2 1] + 0.15}] [expr {$line_y + 0.1}]
+    array_via via2 $riser_x $line_y
+    array_rect metal3 [expr {$riser_x - 0.1}] [expr {$line_y - 0.15}] [expr {$riser_x + 0.1}] [expr {[lindex $r1 1] + 0.15}]
+    array_rect metal2 [expr {$cx + $gate_x - 0.07}] [expr {$gate_y - 0.1}] [expr {$riser_x + 0.15}] [expr {$gate_y + 0.1}]
+    array_via via2 $riser_x $gate_y
+    array_rect metal2 [expr {$riser_x - 0.15}] [expr {[lindex $r1 1] - 0.1}] [expr {$r1_x + 0.15}] [expr {[lindex $r1 1] + 0.1}]
+    array_via via2 $riser_x [lindex $r1 1]
+
+    # vbpd to the mirror rows through the right spine
+    array_rect metal2 [expr {[lindex $r2 1] + 0.66}] [expr {$line_y - 0.1}] [expr {$vbp_x + 0.2}] [expr {$line_y + 0.1}]
+    array_via via2 [expr {$vbp_x + 0.05}] $line_y
+    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {$array_y0 + 11 * $array_unit_h + 3.2}] [expr {$vbp_x + 0.2}] [expr {$line_y + 0.15}]
+    set tap_x [expr {$array_filter_a - 9.0}]
+    array_rect metal2 [expr {$tap_x - 0.15}] [expr {$line_y - 0.1}] [expr {$tap_x + 0.15}] [expr {$vbpd_y + 0.15}]
+
+    # Filter resistor RF from vbpd to vbp: two columns of units laid
+    # along x, up column A from its lower right end and down column B
+    # to its lower left end.
+    set half [expr {38.6 / 2.0 + 0.24}]
+    set first_y [expr {$vbpd_y + 1.2}]
+    set units [expr {2 * $array_filter_per_column}]
+    for {set u 0} {$u < $units} {incr u} {
+        if {$u < $array_filter_per_column} {
+            set x $array_filter_a
+            set y [expr {$first_y + 1.5 * $u}]
+        } else {
+            set x $array_filter_b
+            set y [expr {$first_y + 1.5 * ($units - 1 - $u)}]
+        }
+        array_resistor array_rf$u 38.6 $x $y
+        set head_y($u) $y
+    }
+    for {set u 0} {$u < $units - 1} {incr u} {
+        set next [expr {$u + 1}]
+        if {$u == $array_filter_per_column - 1} {
+            set y $head_y($u)
+            array_rect metal2 [expr {$array_filter_a + $half - 0.15}] [expr {$y - 0.15}] \
+                [expr {$array_filter_b - $half + 0.15}] [expr {$y + 0.15}]
+            continue
+        }
+        if {$u < $array_filter_per_column} {
+            set x [expr {$u % 2 ? $array_filter_a + $half : $array_filter_a - $half}]
+        } else {
+            set k [expr {$u - $array_filter_per_column}]
+            set x [expr {$k % 2 ? $array_filter_b - $half : $array_filter_b + $half}]
+        }
+        array_rect metal2 [expr {$x - 0.15}] [expr {min($head_y($u), $head_y($next)) - 0.15}] \
+            [expr {$x + 0.15}] [expr {max($head_y($u), $head_y($next)) + 0.15}]
+    }
+
+    # vbpd into column A, vbp out of column B on Metal3 below the units
+    set start_x [expr {$array_filter_a + $half}]
+    array_rect metal2 [expr {$drain_x - 0.15}] [expr {$vbpd_y - 0.15}] [expr {$start_x + 0.15}] [expr {$vbpd_y + 0.15}]
+    array_rect metal2 [expr {$start_x - 0.15}] [expr {$vbpd_y - 0.15}] [expr {$start_x + 0.15}] [expr {$first_y + 0.15}]
+    set end_x [expr {$array_filter_b - $half}]
+    set exit_y [expr {$strap_y - 0.5}]
+    array_via via2 $end_x $first_y
+    array_rect metal2 [expr {$end_x - 0.2}] [expr {$first_y - 0.2}] [expr {$end_x + 0.2}] [expr {$first_y + 0.2}]
+    array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$end_x + 0.15}] [expr {$first_y + 0.15}]
+    array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$vbp_x + 1.0}] [expr {$exit_y + 0.15}]
 }
 
 # ===============================================================
@@ -821,6 +909,12 @@ set analog_top_y      26.6
 set analog_strip_lo_y 30.6
 set analog_strip_y    36.8
 set analog_strip_hi_y 77.0
+
+# Ramp capacitor left of the input pair, between the cell's lower edge
+# and the vbp track, right edge fixed beside the ramp riser
+set analog_ramp_w     14.6
+set analog_ramp_l     11.8
+set analog_ramp_right 21.9
 
 # Channel tracks, bottom first. ramp and vref lie at the PMOS side
 # of the gate channel, start and startb at the NMOS side below a
@@ -1175,11 +1269,13 @@ proc analog_riser {net x channels rail} {
 # MIM capacitors
 # ===============================================================
 
-# Draws a cap_cmim with its lower left Metal5 corner at (x, y). No
-# guard ring: with one the generator makes a cap_rfcmim.
-proc analog_mim {name size x y} {
+# Draws a cap_cmim with its lower left Metal5 corner at (x, y), width
+# along x. No guard ring: with one the generator makes a cap_rfcmim.
+# The generator stops at 30 um a side, the kit's rules at 5625 um2 (MIM.g),
+# so its limit is raised to 75 um.
+proc analog_mim {name width length x y} {
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    magic::gencell sg13g2::cap_cmim $name w $width l $length wmax 75.0 lmax 75.0
 }
 
 # Top plate tab: TopMetal1 from the plate onto a Metal5 island, then
@@ -1208,7 +1304,7 @@ proc analog_draw {} {
     global analog_channels analog_risers analog_pin_list analog_extra analog_track
     global analog_block_x analog_width
     global analog_bottom_y analog_gate_y analog_top_y analog_strip_lo_y analog_strip_hi_y
-    global analog_vss_y analog_vdd_y
+    global analog_vss_y analog_vdd_y analog_ramp_w analog_ramp_l analog_ramp_right
     array unset analog_pin_list
     array unset analog_extra
     array unset analog_track
@@ -1222,33 +1318,36 @@ proc analog_draw {} {
     analog_transistors
     analog_strip
 
-    # Capacitors: C1 and C2 of dt_ramp, C1 of dt_mirror. The ramp
-    # capacitor sits left of the input pair, the other two over the
-    # strip, with their grounded bottom plates as a shield.
-    analog_mim C1r 17.1 3.6 4.0
-    analog_mim C2r 26.0 1.0 38.2
-    analog_mim C1m 30.0 28.8 38.2
+    # Capacitors to vss: C1 and C2 of dt_ramp. The ramp capacitor sits
+    # left of the input pair, and only vss and the ramp itself run under
+    # it. C2 lies over the strip. The MIMs to vdd stand right of the cell.
+    set ramp_x [expr {$analog_ramp_right - $analog_ramp_w - 1.2}]
+    set ramp_y 0.3
+    analog_mim C1r $analog_ramp_w $analog_ramp_l $ramp_x $ramp_y
+    analog_mim C2r 26.0 26.0 1.0 38.2
 
-    # top plate tabs
-    analog_mim_tab 20.5 15.4 22.61 15.4 23.6 16.0
+    # top plate tabs, the ramp's onto its riser
+    set tab_y [expr {$ramp_y + 0.6 + $analog_ramp_l / 2.0}]
+    analog_mim_tab [expr {$analog_ramp_right - 1.4}] $tab_y \
+        [expr {$analog_ramp_right + 0.71}] $tab_y 23.6 $tab_y
     analog_mim_tab 14.0 39.5 14.0 37.51 14.0 36.6
-    analog_mim_tab 44.4 39.5 44.4 37.51 44.4 36.6
     analog_extend strip_lo vref 14.0
-    analog_extend strip_lo vbc 44.4
 
     # bottom plates to vss
-    analog_rail_stack 5.0 [expr {$analog_vss_y + 1.1}]
-    analog_via via4 5.0 [expr {$analog_vss_y + 1.1}]
-    foreach x {20.0 45.0} {
-        analog_via via4 $x 60.0
-        analog_extend strip_hi vss $x
-    }
+    set x [expr {$ramp_x + 1.4}]
+    analog_rail_stack $x [expr {$analog_vss_y + 1.1}]
+    analog_via via4 $x [expr {$analog_vss_y + 1.1}]
+    analog_via via4 20.0 60.0
+    analog_extend strip_hi vss 20.0
 
     # ports and shields reach the cell edges
     analog_extend gate ramp 0.0
     analog_extend gate vbp 0.0
     analog_extend strip_lo vbc 0.0
     analog_extend gate start $analog_width
+    analog_extend gate vbp $analog_width
+    analog_extend strip_lo vref $analog_width
+    analog_extend strip_lo vbc $analog_width
     analog_extend bottom trip $analog_width
     analog_extend gate vss [expr {$analog_block_x - 0.5}]
     foreach {net x channels rail} $analog_risers {
@@ -1269,19 +1368,13 @@ proc analog_draw {} {
         analog_riser $net $x $channels $rail
     }
 
-    analog_wire metal4 23.6 $analog_track(gate,ramp) 23.6 16.15
-
     # Metal4 from the tabs and bottom plates to their tracks
-    foreach x {14.0 44.4} net {vref vbc} {
-        set y $analog_track(strip_lo,$net)
-        analog_via via3 $x $y
-        analog_wire metal4 $x [expr {$y - 0.15}] $x 36.75
-    }
-    foreach x {20.0 45.0} {
-        set y $analog_track(strip_hi,vss)
-        analog_via via3 $x $y
-        analog_wire metal4 $x 59.85 $x [expr {$y + 0.15}]
-    }
+    set y $analog_track(strip_lo,vref)
+    analog_via via3 14.0 $y
+    analog_wire metal4 14.0 [expr {$y - 0.15}] 14.0 36.75
+    set y $analog_track(strip_hi,vss)
+    analog_via via3 20.0 $y
+    analog_wire metal4 20.0 59.85 20.0 [expr {$y + 0.15}]
 
     # ports
     set edge [expr {$analog_width - 0.3}]
@@ -1312,6 +1405,14 @@ proc analog_draw {} {
 set top_gap        6.0
 set top_analog_x   99.4
 set top_analog_y   12.0
+
+# MIMs to vdd right of the analog cell, bottom to top: C8 of dt_mirror
+# (vbp), C1 of dt_mirror (vbc) and C3 of dt_ramp (vref). Their bottom
+# plates are joined into one vdd plate and no other net runs under them.
+set top_mim_x      162.0
+set top_mim_vbp    50.0
+set top_mim_vbc    32.55
+set top_mim_vref   15.5
 
 proc top_rect {layer x1 y1 x2 y2} {
     array_rect $layer $x1 $y1 $x2 $y2
@@ -1348,6 +1449,46 @@ proc top_label {name layer x1 y1 x2 y2} {
     array_label $name $layer $x1 $y1 $x2 $y2
 }
 
+proc top_mims {} {
+    global top_analog_x top_analog_y top_mim_x top_mim_vbp top_mim_vbc top_mim_vref
+    set dy $top_analog_y
+    set edge [expr {$top_analog_x + 60.5}]
+    set x $top_mim_x
+    set y 0.3
+    set plates {}
+    foreach name {C8m C1m C3r} size [list $top_mim_vbp $top_mim_vbc $top_mim_vref] {
+        analog_mim $name $size $size $x $y
+        lappend plates $y [expr {$y + $size + 1.2}] $size
+        set y [expr {$y + $size + 1.8}]
+    }
+
+    # bottom plates joined across the gaps
+    foreach {low high size} [lrange $plates 0 end-3] {next_low next_high next_size} [lrange $plates 3 end] {
+        top_rect metal5 $x $high [expr {$x + min($size, $next_size) + 1.2}] $next_low
+    }
+
+    # Top plate tabs at mid height, each reached from the analog cell's
+    # track up a Metal4 riser
+    foreach {low high size} $plates y_track [list [expr {$dy + 13.6}] [expr {$dy + 35.4}] [expr {$dy + 34.8}]] \
+        riser [list [expr {$edge + 0.5}] [expr {$edge + 0.5}] [expr {$edge + 1.1}]] {
+        set y_tab [expr {($low + $high) / 2.0}]
+        analog_mim_tab [expr {$x + 1.4}] $y_tab [expr {$x - 0.71}] $y_tab $riser $y_tab
+        analog_via via3 $riser $y_track
+        top_rect metal3 $edge [expr {$y_track - 0.15}] [expr {$riser + 0.15}] [expr {$y_track + 0.15}]
+        top_rect metal4 [expr {$riser - 0.15}] [expr {min($y_track, $y_tab) - 0.25}] \
+            [expr {$riser + 0.15}] [expr {max($y_track, $y_tab) + 0.25}]
+    }
+
+    # vdd from the analog cell's rail onto the plate
+    set y_rail [expr {$dy + 24.9}]
+    top_rect metal1 $edge [expr {$dy + 24.2}] [expr {$edge + 1.0}] [expr {$dy + 25.6}]
+    top_stack [expr {$edge + 0.6}] $y_rail 1 4 1
+    top_rect metal4 [expr {$edge + 0.15}] [expr {$y_rail - 0.5}] [expr {$x + 0.6}] [expr {$y_rail + 0.5}]
+    foreach offset {-0.3 0.3} {
+        analog_via via4 [expr {$x + 0.3}] [expr {$y_rail + $offset}]
+    }
+}
+
 proc top_draw {} {
     global top_analog_x top_analog_y
 
@@ -1375,6 +1516,13 @@ proc top_draw {} {
     top_rect metal4 97.5 [expr {$dy + 24.2}] 98.5 64.0
     top_stack 98.0 [expr {$dy + 24.9}] 1 4 1
     top_rect metal1 97.5 [expr {$dy + 24.2}] $top_analog_x [expr {$dy + 25.6}]
+
+    # vbp from the filter resistor down to its crossing
+    top_rect metal3 93.4 62.35 96.95 62.65
+    top_stack 96.8 62.5 2 3
+    top_rect metal2 96.7 32.07 96.9 62.5
+
+    top_mims
 
     # ports
     top_label vdd   metal4 1.0 63.0 3.0 64.0

@@ -201,20 +201,20 @@ proc sigma {values} {
 # Transistors: reset, trim and one PWM pulse of the whole circuit
 # ----------------------------------------------------------------------------
 
-# The whole testbench with its PWM pulse moved up to 220 ns and 80 ns long,
-# so that the run ends at 340 ns. With a supply after the trim, the clock
-# stops after ten cycles, vdd moves to the new supply from 210 to 220 ns,
-# and the PWM pulse waits until 4.2 us, because the bias rails take some
-# 0.5 us to settle after the step (0.1 us time constant). The clock and PWM
-# sources keep their swing.
+# The whole testbench with its PWM pulse 80 ns long, so that the run ends
+# at 320 ns. With a supply after the trim, the clock stops after ten
+# cycles, vdd moves to the new supply from 210 to 220 ns, and the PWM pulse
+# waits until 4.2 us, because the bias rails take some 0.5 us to settle
+# after the step (0.1 us time constant). The clock and PWM sources keep
+# their swing.
 proc whole_run {name {supply ""}} {
     global root
     set handle [open [file join $root tb whole.sp]]
     set text [read $handle]
     close $handle
-    lassign [expr {$supply eq "" ? {220 300 340} : {4200 4280 4320}}] rise fall stop
+    lassign [expr {$supply eq "" ? {200 280 320} : {4200 4280 4320}}] rise fall stop
     set count [regsub -line {^(Vpwm\s+pwm_src\s+0\s+)pwl\(.*\)$} $text "\\1pwl(0 0 ${rise}n 0 ${rise}.15n {vdd} ${fall}n {vdd} ${fall}.15n 0)" text]
-    incr count [regsub -line {^tran 100p 600n$} $text "tran 100p ${stop}n" text]
+    incr count [regsub -line {^(tran \S+ )\S+(.*)$} $text "\\1${stop}n\\2" text]
     if {$supply ne ""} {
         incr count [regsub -line {^(Vvdd\s+vdd\s+0\s+)\{vdd\}$} $text "\\1pwl(0 {vdd} 210n {vdd} 220n $supply)" text]
         incr count [regsub -line {^(Vclk\s+clk_src\s+0\s+pulse\(0 \{vdd\} 5n 100p 100p 9.9n 20n)\)$} $text {\1 10)} text]
@@ -244,7 +244,7 @@ set numerator 0.0
 set denominator 0.0
 foreach row [rows $log current 5 2] {
     lassign $row code current
-    set units [expr {32 + $code}]
+    set units [expr {16 + $code}]
     set numerator [expr {$numerator + abs($current) * $units}]
     set denominator [expr {$denominator + $units * $units}]
 }
@@ -298,7 +298,7 @@ set rows [rows $log ramp 5 4]
 foreach row $rows {
     lassign $row code t_start t_cross t_trip
     if {$t_start <= 0 || $t_cross <= $t_start || $t_trip <= $t_cross} { fail "no ramp crossing at code $code" }
-    lappend inverse [expr {1.0 / ($unit_current * (32 + $code))}]
+    lappend inverse [expr {1.0 / ($unit_current * (16 + $code))}]
     lappend crossing [expr {$t_cross - $t_start}]
     set delay($code) [expr {$t_trip - $t_start}]
 }
@@ -310,14 +310,14 @@ set root_slope {}
 set comparator {}
 foreach row $rows {
     lassign $row code t_start t_cross t_trip
-    lappend root_slope [expr {1.0 / sqrt($unit_current * (32 + $code) / $ramp_capacitance)}]
+    lappend root_slope [expr {1.0 / sqrt($unit_current * (16 + $code) / $ramp_capacitance)}]
     lappend comparator [expr {$t_trip - $t_cross}]
 }
 lassign [line $root_slope $comparator] comp_delay comp_overdrive
 
 proc modelled {code} {
     global ramp_offset ramp_capacitance vref unit_current comp_delay comp_overdrive
-    set current [expr {$unit_current * (32 + $code)}]
+    set current [expr {$unit_current * (16 + $code)}]
     expr {$ramp_offset + $ramp_capacitance * $vref / $current + $comp_delay + $comp_overdrive / sqrt($current / $ramp_capacitance)}
 }
 set fit_residual 0.0

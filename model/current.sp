@@ -12,8 +12,8 @@
 * Start is held high, so the reset switch is open and the DAC feeds the
 * ramp pin, which is held at the middle of its swing to vref.
 Vdd    vdd   0  {vdd}
-Iref   iref  0  10u
-Rref   iref  0  20meg
+.param iref=10u
+.include ../tb/iref_sink.inc
 Vstart start 0  {vdd}
 Vramp  ramp  0  {vdd/8}
 Vcode4 code4 0  0

@@ -17,7 +17,7 @@ module dt_model;
     // Parameters of one point
     // ------------------------------------------------------------------------
 
-    localparam int BASE_UNITS = 32;
+    localparam int BASE_UNITS = 16;
     localparam int POINTS     = 2;
     localparam int TRIM       = 0;
     localparam int RUN        = 1;
@@ -62,8 +62,8 @@ module dt_model;
     // One mismatch draw
     // ------------------------------------------------------------------------
 
-    // unit k of the code groups: 32 + k, group 16 holds units 32 to 47,
-    // group 8 units 48 to 55, and so on down to group 1 at unit 62
+    // unit k of the code groups: 16 + k, group 16 holds units 16 to 31,
+    // group 8 units 32 to 39, and so on down to group 1 at unit 46
     real unit  [BASE_UNITS + 31];
     real offset;
     real hs_on, hs_off, ls_on, ls_off;

@@ -10,8 +10,8 @@
 .option method=gear
 
 Vdd    vdd   0  {vdd}
-Iref   iref  0  10u
-Rref   iref  0  20meg
+.param iref=10u
+.include ../tb/iref_sink.inc
 Vstart start 0  {vdd}
 Vramp  ramp  0  0
 Vcode4 code4 0  {vdd}

@@ -19,9 +19,8 @@
 
 Vdd    vdd   0  {vdd}
 Vlogic vlog  0  {vdd}
-Iref   iref  0  10u
-Rref   iref  0  20meg
-Cref   iref  0  2p
+.param iref=10u
+.include ../tb/iref_sink.inc
 
 * One start pulse a code, 20 ns high so that code 0 trips at every corner.
 * Codes 0, 8, 16, 24 and 31 follow, each set 8 ns before its start edge

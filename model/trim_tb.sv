@@ -31,12 +31,13 @@ module trim_tb;
     assign #1 sar_clk = ~clk;
 
     cal_sar sar (
-        .clk  (sar_clk),
-        .rst  (rst),
-        .dec  (dec),
-        .code (code),
-        .cal  (cal),
-        .done (done)
+        .clk      (sar_clk),
+        .rst      (rst),
+        .dec      (dec),
+        .code     (code),
+        .cal      (cal),
+        .done     (done),
+        .at_limit ()
     );
 
     initial begin

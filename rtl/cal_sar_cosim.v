@@ -6,16 +6,17 @@
 // packing them into one input and one output vector, MSB first.
 module cal_sar_cosim (
     input  wire [2:0] inputs,    // clk rst dec
-    output wire [6:0] outputs    // code[4:0] cal done
+    output wire [7:0] outputs    // code[4:0] cal done at_limit
 );
 
     cal_sar sar (
-        .clk  (inputs[2]),
-        .rst  (inputs[1]),
-        .dec  (inputs[0]),
-        .code (outputs[6:2]),
-        .cal  (outputs[1]),
-        .done (outputs[0])
+        .clk      (inputs[2]),
+        .rst      (inputs[1]),
+        .dec      (inputs[0]),
+        .code     (outputs[7:3]),
+        .cal      (outputs[2]),
+        .done     (outputs[1]),
+        .at_limit (outputs[0])
     );
 
 endmodule

@@ -137,17 +137,58 @@ proc mismatch {seeds jobs core} {
 # Crossings of the ranges
 # ----------------------------------------------------------------------------
 
-# name, process, vdd, temp, vddh, extra options
+# name, process, vdd, temp, vddh, extra options. The pairings of passives,
+# supply and bias reference at the end need the most units of the DAC
+# (worst passives, 1.32 V, 8 uA) or the fewest (best passives, 1.08 V, 12 uA).
 set crossings {
-    ss_cold_3v6     ss 1.08 -40 3.6 {}
-    ff_hot_1v08     ff 1.08 125 3.3 {}
-    ff_hot_high     ff 1.32 125 3.6 {}
-    sf_cold         sf 1.20 -40 3.3 {}
-    sf_hot          sf 1.20 125 3.3 {}
-    fs_cold         fs 1.20 -40 3.3 {}
-    fs_hot          fs 1.20 125 3.3 {}
-    ss_best_passive ss 1.08 27  3.0 {--res bcs --cap bcs}
-    ff_worst_passive ff 1.32 27 3.6 {--res wcs --cap wcs}
+    ss_cold_3v6      ss 1.08 -40 3.6 {}
+    ff_hot_1v08      ff 1.08 125 3.3 {}
+    ff_hot_high      ff 1.32 125 3.6 {}
+    sf_cold          sf 1.20 -40 3.3 {}
+    sf_hot           sf 1.20 125 3.3 {}
+    fs_cold          fs 1.20 -40 3.3 {}
+    fs_hot           fs 1.20 125 3.3 {}
+    ss_best_passive  ss 1.08 27  3.0 {--res bcs --cap bcs}
+    ff_worst_passive ff 1.32 27  3.6 {--res wcs --cap wcs}
+    tt_most_cold     tt 1.32 -40 3.3 {--res wcs --cap wcs --param iref=8u}
+    tt_most_hot      tt 1.32 125 3.3 {--res wcs --cap wcs --param iref=8u}
+    ss_most_cold     ss 1.32 -40 3.0 {--res wcs --cap wcs --param iref=8u}
+    ss_most_hot      ss 1.32 125 3.0 {--res wcs --cap wcs --param iref=8u}
+    ff_most          ff 1.32 27  3.6 {--res wcs --cap wcs --param iref=8u}
+    tt_fewest        tt 1.08 27  3.3 {--res bcs --cap bcs --param iref=12u}
+    tt_fewest_hot    tt 1.08 125 3.3 {--res bcs --cap bcs --param iref=12u}
+    ss_fewest_cold   ss 1.08 -40 3.0 {--res bcs --cap bcs --param iref=12u}
+    ff_fewest_cold   ff 1.08 -40 3.6 {--res bcs --cap bcs --param iref=12u}
+    ff_fewest_hot    ff 1.08 125 3.6 {--res bcs --cap bcs --param iref=12u}
+}
+
+# benches whose bias sink takes the parameter iref
+set reference_benches {core edge trim}
+
+# The options of a crossing that a bench takes
+proc crossing_options {extra bench} {
+    global reference_benches
+    set options {}
+    foreach {option value} $extra {
+        if {$option eq "--param" && [string match iref=* $value] && $bench ni $reference_benches} continue
+        lappend options $option $value
+    }
+    return $options
+}
+
+proc crossing_passives {extra} {
+    set words {}
+    foreach {option value} $extra {
+        if {$option in {--res --cap}} { lappend words "[string range $option 2 end] $value" }
+    }
+    expr {[llength $words] ? [join $words {, }] : "of the process"}
+}
+
+proc crossing_reference {extra} {
+    foreach {option value} $extra {
+        if {$option eq "--param" && [regexp {^iref=(\d+)u$} $value -> micro]} { return "$micro uA" }
+    }
+    return "10 uA"
 }
 
 # Each block's shortest bench is judged by the rows of signoff/outcal.toml
@@ -165,6 +206,10 @@ proc read_rows {path benches} {
         regexp {^.*?(?=\n\[|$)} $block block
         if {![regexp -line {^figure\s*=\s*"(\w+)\.(\w+)"} $block -> bench figure]} { fail "a \[\[spec\]\] of $path has no figure" }
         if {$bench ni $benches} continue
+
+        # A row run with no bias current holds a case that no crossing makes.
+        if {[regexp -line {^at\s*=.*\miref\s*=\s*\[?\s*"0"} $block]} continue
+
         set limits {}
         foreach bound {min max} {
             if {[regexp -line "^$bound\\s*=\\s*(\\S+)" $block -> value]} {
@@ -187,7 +232,7 @@ proc crossing_runs {jobs core} {
     set runs {}
     foreach {name process vdd temp vddh extra} $crossings {
         foreach bench [dict keys $checks] {
-            set arguments [list {*}$extra]
+            set arguments [crossing_options $extra $bench]
             if {$bench in {core edge trim}} { lappend arguments --core $core }
             lappend arguments tb/$bench.sp $process $vdd $temp $vddh
             lappend runs [list "$name $bench" $arguments]
@@ -198,10 +243,9 @@ proc crossing_runs {jobs core} {
     set misses 0
     set text "# Block benches at the crossings of the ranges\n\n"
     append text "Each block's shortest testbench was run once at every crossing below, one ngspice thread a run, with the $core dead-time core where the bench holds it. The command was `[command_line]`. A figure outside its row is marked MISS, and a run that failed or printed no figure is marked FAILED.\n\n"
-    append text "| Crossing | Process | vdd | Temperature | vddh | Passives |\n|---|---|---|---|---|---|\n"
+    append text "| Crossing | Process | vdd | Temperature | vddh | Passives | Bias reference |\n|---|---|---|---|---|---|---|\n"
     foreach {name process vdd temp vddh extra} $crossings {
-        set passives [expr {[llength $extra] ? [join $extra] : "of the process"}]
-        append text "| $name | $process | $vdd V | $temp C | $vddh V | $passives |\n"
+        append text "| $name | $process | $vdd V | $temp C | $vddh V | [crossing_passives $extra] | [crossing_reference $extra] |\n"
     }
     append text "\nThe figures of every crossing are listed below.\n\n| Crossing | Bench | Figure | Value | Row | Verdict |\n|---|---|---|---|---|---|\n"
     foreach {name process vdd temp vddh extra} $crossings {

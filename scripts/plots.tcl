@@ -298,8 +298,8 @@ proc crossing {samples index level direction start} {
     return ""
 }
 
-set pwm_rise 300
-set pwm_fall 550
+set pwm_rise 200
+set pwm_fall 450
 
 proc plot_edges {} {
     global work started pwm_rise pwm_fall

@@ -9,7 +9,9 @@
 # CORNER is a process (tt ss ff sf fs) or a corner name of the locked limits.
 # A blank VDD, TEMP or VDDH takes the corner's value. Options:
 #   --res wcs|typ|bcs, --cap wcs|typ|bcs   passives other than the corner's
-#   --core extracted                       dtcore from build/extracted
+#   --core schematic|extracted             view of dtcore, by default the
+#                                          extracted one where it is newer
+#                                          than layout/dtcore.tcl
 #   --param NAME=VALUE                     one more .param, repeatable
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -24,6 +26,7 @@ proc fail {message} {
 # ----------------------------------------------------------------------------
 
 source [file join $root scripts limits.tcl]
+source [file join $root scripts view.tcl]
 set limits [file join $root signoff outcal.limits.toml]
 if {![file exists $limits]} { fail "missing $limits" }
 set corners [read_corners $limits]
@@ -40,7 +43,7 @@ set range(vdd)  {1.08 1.32}
 set range(temp) {-40 125}
 set range(vddh) {2.7 3.6}
 
-set options [dict create res "" cap "" core schematic params {}]
+set options [dict create res "" cap "" core "" params {}]
 while {[string match --* [lindex $argv 0]] && [lindex $argv 0] ne "--check"} {
     set argv [lassign $argv option value]
     switch -- $option {
@@ -82,6 +85,7 @@ foreach side {res cap} {
 }
 if {$deck eq "--check"} exit
 if {![file exists $deck]} { fail "no deck $deck" }
+if {[dict get $options core] eq ""} { dict set options core [core_view $root] }
 
 # ----------------------------------------------------------------------------
 # Run folder and deck
@@ -107,16 +111,25 @@ foreach model [lsort [glob $pdk/libs.tech/ngspice/osdi/*.osdi]] { puts $spice "o
 close $spice
 
 
-# Project includes are read in, with $ROOT set, as sign-off reads them. The
-# extracted core stands in for the schematic one where it is asked for.
+# Project includes are read in, with $ROOT set, as sign-off reads them. A
+# deck includes the schematic core, and the extracted core or the schematic
+# with its wire loads stands in for it.
 set schematic_core [file join $root build netlist dtcore.spice]
 set extracted_core [file join $root build extracted dtcore.spice]
-if {[dict get $options core] eq "extracted" && ![file exists $extracted_core]} {
-    fail "no extracted core $extracted_core (run make lvs)"
+set loaded_core    [file join $root build netlist dtcore_loaded.spice]
+if {[dict get $options core] eq "extracted"} {
+    set core_file $extracted_core
+    set core_name "extracted core"
+    set core_hint "run make lvs"
+} else {
+    set core_file $loaded_core
+    set core_name "schematic core with wire loads"
+    set core_hint "run make netlist"
 }
+set core_used 0
 
 proc expand {path root {depth 0}} {
-    global options schematic_core extracted_core
+    global schematic_core core_file core_hint core_used
     if {$depth > 8} { fail "includes nest deeper than 8 at $path" }
     set handle [open $path]
     set text [string map [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] [read $handle]]
@@ -126,7 +139,11 @@ proc expand {path root {depth 0}} {
         if {[regexp -nocase {^\s*\.inc\w*\s+["']?([^"'\s]+)["']?\s*$} $line -> name]} {
             if {[file pathtype $name] eq "relative"} { set name [file join [file dirname $path] $name] }
             set name [file normalize $name]
-            if {$name eq $schematic_core && [dict get $options core] eq "extracted"} { set name $extracted_core }
+            if {$name eq $schematic_core} {
+                if {![file exists $core_file]} { fail "no $core_file ($core_hint)" }
+                set name $core_file
+                set core_used 1
+            }
             if {![string match */libs.tech/* $name] && ![string match */libs.ref/* $name]} {
                 if {![file exists $name]} { fail "$path includes $name, which does not exist" }
                 lappend lines "* from $name" {*}[expand $name $root [expr {$depth + 1}]]
@@ -139,6 +156,7 @@ proc expand {path root {depth 0}} {
     return $lines
 }
 set lines [expand [file normalize $deck] $root]
+if {$core_used} { puts "core: $core_name, [file join {*}[lrange [file split $core_file] end-2 end]]" }
 
 set run [open [file join $folder run.sp] w]
 puts $run "* $bench at $tag"

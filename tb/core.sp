@@ -7,7 +7,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 vddh=3.3
-.param period=30n high=20n first=20n edge=100p
+* The sweep's high time holds the slowest code: code 0 takes up to 28 ns at
+* the pairings that need the most units (1.32 V, worst passives, 8 uA).
+.param period=40n high=30n first=20n edge=100p
 .param hold=1 trims=4 tcode={hold*period}
 .param tsweep={first + 32*tcode} tstop={tsweep + trims*20n}
 .csparam vdd_level={vdd}
@@ -29,9 +31,8 @@
 Vdd    vdd   0  {vdd}
 Vlogic vlog  0  {vdd}
 
-Iref   iref  0  10u
-Rref   iref  0  20meg
-Cref   iref  0  2p
+.param iref=10u
+.include iref_sink.inc
 
 * ----------------------------------------------------------------------------
 * Start and code, each through sg13g2_buf_2
@@ -106,7 +107,9 @@ Xnext  next  trip  vlog 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 20p $&tstop 0 100p
+* The step grows to 0.5 ns between edges, and the truncation error keeps
+* it fine on the ramp and at trip.
+tran 20p $&tstop 0 500p
 
 * crossing flags and times between samples, first crossing after t0
 define c_up(x, level) (x[1,length(x)-1] gt level) * (x[0,length(x)-2] le level)

@@ -10,7 +10,9 @@
 
 .param vdd=1.2 vddh=3.3
 .param tr=150p t0=130n gap=45n wfine=8.8n
-.option method=gear
+* 1 Tohm from every node to ground, as in whole. Without it the bias sink
+* stalled the solver at ff_cold (timestep too small near 420 ns).
+.option method=gear rshunt=1e12
 
 * The reset state of the ready latch and the idle ramp, as a starting guess.
 * Without it the operating point fails at ss_cold.
@@ -24,12 +26,8 @@
 Vdd       vdd      0        {vdd}
 Vss       vss      0        0
 
-* 10 uA reference with the output impedance of a cascoded bias source and
-* 2 pF of pin and bias line. With 0.5 pF the solver stalled on iref at
-* ff_cold.
-Iref      iref     0        10u
-Rref      iref     0        20meg
-Cref      iref     0        2p
+.param iref=10u
+.include iref_sink.inc
 
 Xedge     vdd vss  clk pwm cal trip start dec hs_in ls_in dt_edge
 Xcore     vdd vss  iref start code4 code3 code2 code1 code0 ramp trip dtcore

@@ -30,11 +30,11 @@ Ain       [clk rst dec] [clk_d rst_d dec_d] bridge_in
 .model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 
 * Pin order follows the vectors of cal_sar_cosim, MSB first
-Asar      [clk_d rst_d dec_d] [code4_d code3_d code2_d code1_d code0_d cal_d done_d] null sar
+Asar      [clk_d rst_d dec_d] [code4_d code3_d code2_d code1_d code0_d cal_d done_d limit_d] null sar
 .model sar d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=10p
 
-Aout      [code4_d code3_d code2_d code1_d code0_d cal_d done_d]
-+         [code4_a code3_a code2_a code1_a code0_a cal_a done_a] bridge_out
+Aout      [code4_d code3_d code2_d code1_d code0_d cal_d done_d limit_d]
++         [code4_a code3_a code2_a code1_a code0_a cal_a done_a limit_a] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=100p t_fall=100p)
 
 Xbuf4     code4    code4_a  vdd vss sg13g2_buf_2
@@ -44,6 +44,7 @@ Xbuf1     code1    code1_a  vdd vss sg13g2_buf_2
 Xbuf0     code0    code0_a  vdd vss sg13g2_buf_2
 Xbufcal   cal      cal_a    vdd vss sg13g2_buf_2
 Xbufdone  done     done_a   vdd vss sg13g2_buf_2
+Xbuflimit at_limit limit_a  vdd vss sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
 * Stand-in decision
@@ -70,13 +71,14 @@ Xload1    load1    code1    vdd vss sg13g2_inv_2
 Xload0    load0    code0    vdd vss sg13g2_inv_2
 Xloadcal  loadcal  cal      vdd vss sg13g2_inv_2
 Xloaddone loaddone done     vdd vss sg13g2_inv_2
+Xloadlim  loadlim  at_limit vdd vss sg13g2_inv_2
 
 .csparam vdd_level={vdd}
 .csparam target={target}
 
 .control
 set num_threads=1
-save clk rst dec cal done code4 code3 code2 code1 code0
+save clk rst dec cal done at_limit code4 code3 code2 code1 code0
 tran 100p 300n
 
 let vh = vdd_level/2
@@ -105,6 +107,7 @@ let bit1 = missing
 let bit0 = missing
 let cal_end = missing
 let done_end = missing
+let limit_end = missing
 meas tran bit4 find v(code4) at=295n
 meas tran bit3 find v(code3) at=295n
 meas tran bit2 find v(code2) at=295n
@@ -112,9 +115,10 @@ meas tran bit1 find v(code1) at=295n
 meas tran bit0 find v(code0) at=295n
 meas tran cal_end find v(cal) at=295n
 meas tran done_end find v(done) at=295n
+meas tran limit_end find v(at_limit) at=295n
 let code = 16*(bit4 gt vh) + 8*(bit3 gt vh) + 4*(bit2 gt vh) + 2*(bit1 gt vh) + (bit0 gt vh)
 
-let readings = vector(11)
+let readings = vector(12)
 let readings[0] = cal_reset
 let readings[1] = done_reset
 let readings[2] = t_release
@@ -126,10 +130,12 @@ let readings[7] = bit1
 let readings[8] = bit0
 let readings[9] = cal_end
 let readings[10] = done_end
+let readings[11] = limit_end
 let measured = vecmin(readings) ne missing
 let reset_ok = (cal_reset gt vh)*(done_reset lt vh)*measured
 let finished = (cal_end lt vh)*(done_end gt vh)*measured
 let code_ok = (code eq target)*measured
+let at_limit = (limit_end gt vh)*measured
 if measured eq 0
   let cal_cycles = 999
   let code = -1
@@ -140,6 +146,7 @@ echo "sar_reset_ok = $&reset_ok"
 echo "sar_finished = $&finished"
 echo "sar_code = $&code"
 echo "sar_code_ok = $&code_ok"
+echo "sar_at_limit = $&at_limit"
 echo "cal_cycles = $&cal_cycles"
 .endc
 

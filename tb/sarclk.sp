@@ -29,7 +29,7 @@ Vtrip     trip_s   0        PWL(0 0 27n 0 {27n+tr} {vdd})
 Xtrip     trip     trip_s   vdd 0 sg13g2_buf_1
 
 Xedge     vdd 0 clk pwm cal trip start dec hs_in ls_in dt_edge
-Xsarclk   vdd 0 clk clk_sar dt_sarclk
+Xsarclk   vdd 0 clk cal clk_sar dt_sarclk
 
 * estimated loads: the bridge inputs and the core's start
 Cstart    start    0        10f

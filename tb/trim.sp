@@ -24,11 +24,7 @@
 Vvdd    vdd     0   {vdd}
 Vvddh   vddh    0   {vddh}
 
-* bias reference set by the parameter iref, cascoded source impedance,
-* 2 pF of pin and bias line
-Iref    iref    0   {iref}
-Rref    iref    0   20meg
-Cref    iref    0   2p
+.include iref_sink.inc
 
 Vclk    clk_src 0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk    clk_src clk 200
@@ -40,18 +36,20 @@ Rpwm    pwm     0   200
 * Circuit and loads
 * ----------------------------------------------------------------------------
 
-Xdut    vdd vddh 0 iref clk rst pwm hs ls done outcal
+Xdut    vdd vddh 0 iref clk rst pwm hs ls done at_limit outcal
 XChs    hs      0   cap_cmim w=57.7u l=57.7u
 XCls    ls      0   cap_cmim w=57.7u l=57.7u
 Cdone   done    0   10f
+Climit  at_limit 0  10f
 
 .option method=gear
 .nodeset v(xdut.trip)=0 v(xdut.start)=0 v(xdut.ramp)=0 v(xdut.xedge.idle)={vdd} v(xdut.xedge.timed)={vdd} v(xdut.xedge.ready)={vdd} v(xdut.xedge.ready_b)=0
 
 .control
 set num_threads=1
-save rst clk done xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
-tran 100p 240n
+save rst clk done at_limit iref xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
+* done rises near 178 ns at every corner
+tran 100p 200n
 
 * ----------------------------------------------------------------------------
 * Trimmed code and trim length
@@ -75,16 +73,23 @@ while n lt 12
 end
 
 let last = length(time) - 1
+let at_limit = v(at_limit)[last] gt half
 let code = 16 * (v(xdut.code4)[last] gt half) + 8 * (v(xdut.code3)[last] gt half) + 4 * (v(xdut.code2)[last] gt half) + 2 * (v(xdut.code1)[last] gt half) + (v(xdut.code0)[last] gt half)
+
+* pin level that the bias sink must work into
+let iref_pin_v = v(iref)[last]
 
 echo "trim_found = $&found"
 if found
   echo "trim_code = $&code"
   echo "trim_cycles = $&cycles"
+  echo "trim_at_limit = $&at_limit"
 else
   echo "trim_code = failed"
   echo "trim_cycles = failed"
+  echo "trim_at_limit = failed"
 end
+echo "iref_pin_v = $&iref_pin_v"
 .endc
 
 .end

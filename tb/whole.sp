@@ -27,12 +27,8 @@
 Vvdd    vdd     0   {vdd}
 Vvddh   vddh    0   {vddh}
 
-* 10 uA reference with the output impedance of a cascoded bias source and
-* 2 pF of pin and bias line. With 0.5 pF the solver stalled on iref at
-* ff_cold in the edge testbench.
-Iref    iref    0   10u
-Rref    iref    0   20meg
-Cref    iref    0   2p
+.param iref=10u
+.include iref_sink.inc
 
 * ----------------------------------------------------------------------------
 * Clock, reset and PWM
@@ -46,20 +42,22 @@ Rclk    clk_src clk 200
 Vrst    rst_src 0   pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rrst    rst_src rst 200
 
-* one 2 MHz period after the trim: rise at 300 ns, fall 250 ns later
-Vpwm    pwm_src 0   pwl(0 0 300n 0 300.15n {vdd} 550n {vdd} 550.15n 0)
+* one 2 MHz period soon after done (near 178 ns): rise at 200 ns, fall
+* 250 ns later, each 5 ns ahead of a clock edge
+Vpwm    pwm_src 0   pwl(0 0 200n 0 200.15n {vdd} 450n {vdd} 450.15n 0)
 Rpwm    pwm_src pwm 200
 
 * ----------------------------------------------------------------------------
 * Circuit and loads
 * ----------------------------------------------------------------------------
 
-Xdut    vdd vddh 0 iref clk rst pwm hs ls done outcal
+Xdut    vdd vddh 0 iref clk rst pwm hs ls done at_limit outcal
 
 * 5 pF of MIM on each output
 XChs    hs      0   cap_cmim w=57.7u l=57.7u
 XCls    ls      0   cap_cmim w=57.7u l=57.7u
 Cdone   done    0   10f
+Climit  at_limit 0  10f
 
 * 1 Tohm from every node to ground (1 pA at 1 V) lets the operating point
 * of some ss_cold mismatch draws converge. Without it 4 of 30 failed.
@@ -72,7 +70,10 @@ Cdone   done    0   10f
 .control
 set num_threads=1
 save rst clk done pwm hs ls i(vvdd) xdut.hs_set xdut.hs_reset xdut.ls_set xdut.ls_reset xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
-tran 100p 600n
+* The run ends 30 ns after the PWM fall. Keep the 100 ps maximum step and
+* the default tolerances: a 1 ns step moved the trimmed code of mismatch
+* draws at ss_cold, and chgtol=1e-13 that of tt.
+tran 100p 480n
 
 * waveforms for the datasheet plots, only when asked for
 if wave

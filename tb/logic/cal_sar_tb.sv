@@ -33,6 +33,7 @@ module cal_sar_tb;
     logic [4:0] code;
     logic       cal;
     logic       done;
+    logic       at_limit;
     int         source = MODEL;
     real        high_ns = 10.0;
     real        low_ns = 10.0;
@@ -42,12 +43,13 @@ module cal_sar_tb;
     assign sar_dec = source == MODEL ? dec : source == FIXED ? level : noise_bit;
 
     cal_sar sar (
-        .clk  (sar_clk),
-        .rst  (rst),
-        .dec  (sar_dec),
-        .code (code),
-        .cal  (cal),
-        .done (done)
+        .clk      (sar_clk),
+        .rst      (rst),
+        .dec      (sar_dec),
+        .code     (code),
+        .cal      (cal),
+        .done     (done),
+        .at_limit (at_limit)
     );
 
     initial begin
@@ -77,7 +79,8 @@ module cal_sar_tb;
     localparam int CAL    = 3;
     localparam int RESET  = 4;
     localparam int RANGE  = 5;
-    localparam int KINDS  = 6;
+    localparam int LIMIT  = 6;
+    localparam int KINDS  = 7;
     localparam int SHOWN  = 10;
 
     int checks   [KINDS];
@@ -95,6 +98,7 @@ module cal_sar_tb;
             HOLD:    return "hold";
             CAL:     return "cal";
             RESET:   return "reset";
+            LIMIT:   return "limit";
             default: return "range";
         endcase
     endfunction
@@ -149,6 +153,8 @@ module cal_sar_tb;
         check(LENGTH, done === 1'b1 && cycles <= 64,
               $sformatf("%s: done %b after %0d rising edges", label, done, cycles));
         trimmed = code;
+        check(LIMIT, at_limit === (trimmed == 5'd0 || trimmed == 5'd31),
+              $sformatf("%s: at_limit %b with code %0d", label, at_limit, trimmed));
         searches++;
     endtask
 

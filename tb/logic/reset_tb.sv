@@ -71,6 +71,7 @@ module reset_tb;
         logic [4:0] code;
         logic       cal;
         logic       done;
+        logic       at_limit;
         bit         armed = 0;
         bit         stand_in = 0;
         string      label;
@@ -78,12 +79,13 @@ module reset_tb;
         assign #1 sar_clk = ~clk;
 
         cal_sar sar (
-            .clk  (sar_clk),
-            .rst  (rst),
-            .dec  (dec),
-            .code (code),
-            .cal  (cal),
-            .done (done)
+            .clk      (sar_clk),
+            .rst      (rst),
+            .dec      (dec),
+            .code     (code),
+            .cal      (cal),
+            .done     (done),
+            .at_limit (at_limit)
         );
 
         // clock
@@ -111,8 +113,8 @@ module reset_tb;
         // concatenation such as {code, cal} as unknown when every bit is known.
         task automatic look(input string when);
             checks++;
-            if ($isunknown(code) || $isunknown(cal) || $isunknown(done))
-                fail($sformatf("%s, %s: code %b cal %b done %b", label, when, code, cal, done));
+            if ($isunknown(code) || $isunknown(cal) || $isunknown(done) || $isunknown(at_limit))
+                fail($sformatf("%s, %s: code %b cal %b done %b at_limit %b", label, when, code, cal, done, at_limit));
         endtask
 
         // outputs at every clock edge

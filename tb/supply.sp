@@ -1,0 +1,122 @@
+* supply: dead time of the whole Outcal circuit through core supply steps and ripple
+* ----------------------------------------------------------------------------
+* supply.sp    dead time through core supply steps and ripple
+* ----------------------------------------------------------------------------
+
+.include ../build/netlist/dtcore.spice
+.include ../build/netlist/dt_latch.spice
+.include ../build/netlist/dt_shift.spice
+.include ../build/netlist/dt_hvlatch.spice
+.include ../build/netlist/dt_uvlo.spice
+.include ../build/netlist/dt_driver.spice
+.include ../design/dt_edge.spice
+.include ../design/dt_sarclk.spice
+.include ../design/outcal.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* case 1 steps the core supply to 1.08 V, case 2 to 1.32 V, and case 3
+* ripples it at 5 MHz and then at 1 MHz
+.param vdd=1.2 vddh=3.3 case=1
+.param iref=10u
+
+* ----------------------------------------------------------------------------
+* Timeline
+* ----------------------------------------------------------------------------
+
+* The core supply starts at 1.2 V at every corner, since the steps and the
+* ripple are set about the middle of its range. The corner sets process,
+* temperature, passives and the driver supply.
+.param core=1.2
+.param stepped={case == 1 ? 1.08 : (case == 2 ? 1.32 : core)}
+.param ripple={case == 3 ? 30m : 0}
+
+* Every case trims quietly from 20 ns and drives a quiet rise at 200 ns and
+* fall at 250 ns. A step ramps for 10 ns to 290 ns, and the edges after it
+* come 20 ns, 100 ns, 950 ns and 1 us later. The ripple cases reset again at
+* 300 ns, trim under 5 MHz from 330 ns and take four edges a quarter period
+* apart from its peak at 550 ns. The 5 MHz stops at 700 ns, and a third
+* reset at 720 ns starts 1 MHz, with edges on its peak at 970 ns, the zero
+* crossing after it and the trough.
+.param step_end=290n
+.param edge1={case == 3 ? 550n  : step_end + 20n}
+.param edge2={case == 3 ? 600n  : step_end + 100n}
+.param edge3={case == 3 ? 650n  : step_end + 950n}
+.param edge4={case == 3 ? 700n  : step_end + 1000n}
+.param edge5={case == 3 ? 970n  : 2}
+.param edge6={case == 3 ? 1220n : 3}
+.param edge7={case == 3 ? 1470n : 4}
+.param reset2={case == 3 ? 300n : 5}
+.param reset3={case == 3 ? 720n : 6}
+.param tstop={case == 3 ? edge7 + 20n : edge4 + 20n}
+.csparam vdd_level={core}
+.csparam vddh_level={vddh}
+.csparam edges={case == 3 ? 9 : 6}
+.csparam quiet_end=260n
+.csparam tstop={tstop}
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+
+* The second 5 MHz source starts two periods after the first in antiphase,
+* so the 5 MHz ripple ends at its zero crossing.
+Vstep    vdd_step 0        pwl(0 {core} {step_end - 10n} {core} {step_end} {stepped})
+Vfast    vdd_fast vdd_step sin(0 {ripple} 5meg {reset2})
+Vstop    vdd_stop vdd_fast sin(0 {-ripple} 5meg {reset2 + 400n})
+Vslow    vdd_slow vdd_stop sin(0 {ripple} 1meg {reset3})
+Rvdd     vdd_slow vdd      0.1
+Vvddh    vddh     0        {vddh}
+
+.include iref_sink.inc
+
+* ----------------------------------------------------------------------------
+* Clock, reset and PWM
+* ----------------------------------------------------------------------------
+
+* The clock only paces the trim, so it stops after the last one. The long
+* waits after a step and across a ripple period then cost little.
+.param clocks={case == 3 ? 48 : 11}
+Vclk    clk_src 0   pulse(0 {core} 5n 100p 100p 9.9n 20n {clocks})
+Rclk    clk_src clk 200
+
+* reset released at 20 ns, and asserted for 30 ns before each trim under
+* ripple
+Vrst    rst_src 0   pwl(0 {core} 20n {core} 20.1n 0 {reset2} 0 {reset2 + 0.1n} {core} {reset2 + 30n} {core} {reset2 + 30.1n} 0 {reset3} 0 {reset3 + 0.1n} {core} {reset3 + 30n} {core} {reset3 + 30.1n} 0)
+Rrst    rst_src rst 200
+
+Vpwm    pwm_src 0   pwl(0 0 200n 0 200.15n {core} 250n {core} 250.15n 0 {edge1} 0 {edge1 + 0.15n} {core} {edge2} {core} {edge2 + 0.15n} 0 {edge3} 0 {edge3 + 0.15n} {core} {edge4} {core} {edge4 + 0.15n} 0 {edge5} 0 {edge5 + 0.15n} {core} {edge6} {core} {edge6 + 0.15n} 0 {edge7} 0 {edge7 + 0.15n} {core})
+Rpwm    pwm_src pwm 200
+
+* ----------------------------------------------------------------------------
+* Circuit and loads
+* ----------------------------------------------------------------------------
+
+Xdut    vdd vddh 0 iref clk rst pwm hs ls done at_limit outcal
+
+XChs    hs      0   cap_cmim w=57.7u l=57.7u
+XCls    ls      0   cap_cmim w=57.7u l=57.7u
+Cdone   done    0   10f
+Climit  at_limit 0  10f
+
+.option method=gear rshunt=1e12
+
+.nodeset v(xdut.trip)=0 v(xdut.start)=0 v(xdut.ramp)=0 v(xdut.xedge.idle)={core} v(xdut.xedge.timed)={core} v(xdut.xedge.ready)={core} v(xdut.xedge.ready_b)=0
+
+.control
+set num_threads=1
+save rst pwm hs ls xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
+tran 100p $&tstop
+
+let m_rst   = v(rst)
+let m_pwm   = v(pwm)
+let m_hs    = v(hs)
+let m_ls    = v(ls)
+let m_code4 = v(xdut.code4)
+let m_code3 = v(xdut.code3)
+let m_code2 = v(xdut.code2)
+let m_code1 = v(xdut.code1)
+let m_code0 = v(xdut.code0)
+.include dead_times.inc
+.endc
+
+.end

@@ -1,0 +1,15 @@
+* dead-time case: trimmed code 13 after the quiet edges
+*> dead_shift_ns 0.0 0.01
+*> code_quiet 11 0
+*> code_end 13 0
+*! edges 6
+*! quiet_end 160n
+vrst rst 0 0
+vpwm pwm 0 pwl(0.000n 0.000 99.900n 0.000 100.100n 1.200 149.900n 1.200 150.100n 0.000 199.900n 0.000 200.100n 1.200 249.900n 1.200 250.100n 0.000 299.900n 0.000 300.100n 1.200 349.900n 1.200 350.100n 0.000 400.000n 0.000)
+vhs hs 0 pwl(0.000n 0.000 112.900n 0.000 113.100n 3.300 152.900n 3.300 153.100n 0.000 212.900n 0.000 213.100n 3.300 252.900n 3.300 253.100n 0.000 312.900n 0.000 313.100n 3.300 352.900n 3.300 353.100n 0.000 400.000n 0.000)
+vls ls 0 pwl(0.000n 3.300 102.900n 3.300 103.100n 0.000 163.100n 0.000 163.300n 3.300 202.900n 3.300 203.100n 0.000 263.100n 0.000 263.300n 3.300 302.900n 3.300 303.100n 0.000 363.100n 0.000 363.300n 3.300 400.000n 3.300)
+vcode4 code4 0 pwl(0.000n 0.000 400.000n 0.000)
+vcode3 code3 0 pwl(0.000n 1.200 400.000n 1.200)
+vcode2 code2 0 pwl(0.000n 0.000 179.900n 0.000 180.100n 1.200 400.000n 1.200)
+vcode1 code1 0 pwl(0.000n 1.200 179.900n 1.200 180.100n 0.000 400.000n 0.000)
+vcode0 code0 0 pwl(0.000n 1.200 400.000n 1.200)

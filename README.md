@@ -8,27 +8,27 @@ The dead-time core (mirror, DAC, ramp and comparator) is one cell, `dtcore`, dra
 
 ```
  ┌─ dtcore, drawn and extracted ─────────────────────────────────────────────┐
- │ iref ─► MIRROR ─vbp─► DAC (32 base + 5-bit code, unit cells) ─► ramp (cap_cmim, reset switch)
- │           vbc rail (rppd divider, MIM over the array)                    │   │
+ │ iref ─► MIRROR ─vbpd─ 1.8 us filter ─vbp─► DAC (16 base + 5-bit code) ─► ramp (cap_cmim, reset switch)
+ │           vbc rail (compensated rppd divider)                            │   │
  │                        vdd ─► rppd divider ─ vref ───────────► COMPARATOR ─ trip
  └───────────────────────────────────────────────────────────────────────────┘
  clk ──┬─────────────────────► START MUX ◄── (pwm xor q) and ready   │
        │                          │ start      ▲ timed after start   ▼
        ├─► DECISION FLIP-FLOP ◄── trip         falls, cleared by trip
        │   (falling clk)  │ dec            1.48 ns GATING (q flip-flop on trip)
-       └─► dt_sarclk (inverter, six delay cells, falling clk + 1.4 to 3.4 ns)
+       └─► dt_sarclk (gate on cal, six delay cells, falling clk + 1.4 to 3.4 ns)
            │              ▼                             │ hs_in        │ ls_in
- rst ──► CALIBRATION SAR (d_cosim) ─ code[4:0], cal ─buf─►  LEVEL SHIFTER     LEVEL SHIFTER
+ rst ──► CALIBRATION SAR (d_cosim) ─ code[4:0], cal, done, at_limit ─buf─►  LEVEL SHIFTER     LEVEL SHIFTER
                                                     HV LATCH ◄clear─ HV LATCH ◄── UVLO (vdd good)
                                                     HV DRIVER         HV DRIVER
                                                        │ hs (5 pF)       │ ls (5 pF)
 ```
 
-The search is clocked by the falling clock edge, delayed past the settling of the decision, so each trial code reaches the DAC while the ramp is held in reset. The layout of the core is shown below (`make plot`, from `build/layout/dtcore.gds`).
+The search is clocked by the falling clock edge, delayed past the settling of the decision, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of that clock is gated by `cal` and stands still after the trim. The bias rails follow the core supply at every frequency: the mirror's diode node feeds vbp through a 1.8 us rppd and MIM filter referred to vdd, and vref and vbc are compensated dividers, so a supply step moves the dead time straight to its settled value. The layout of the core is shown below (`make plot`, from `build/layout/dtcore.gds`).
 
 ![dtcore layout](doc/dtcore_layout.png)
 
-The DAC units sit in a 9 by 7 array of one orientation, each binary group point-symmetric about the centre unit, with a ring of dummy units and the 20 reference units of the mirror in three rows above it. Six MIM capacitors over the array decouple the cascode rail. The comparator's input pair is drawn in common centroid (ABBA) with dummies, the load pair with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The ramp capacitor sits next to the comparator input, with start and startb below a grounded track.
+The DAC units sit in a 9 by 7 array of one orientation, the 16 base units and each binary group point-symmetric about the centre unit, with the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror in three rows above it. The reference cascode, R1 and the 24 rppd units of the vbp filter sit above the mirror, and the MIMs from vbp, vbc and vref to vdd share one vdd plate in a column of their own. Six MIM capacitors over the array take vbc to vss. The comparator's input pair is drawn in common centroid (ABBA) with dummies, the load pair with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The ramp capacitor sits next to the comparator input, with start and startb below a grounded track.
 
 The ports of the top level `outcal` are listed below.
 
@@ -36,16 +36,17 @@ The ports of the top level `outcal` are listed below.
 |---|---|---|
 | vdd, vss | supply | core supply, 1.08 to 1.32 V |
 | vddh | supply | driver supply, 3.0 to 3.6 V |
-| iref | input | 10 uA bias current drawn from the pin |
+| iref | input | 10 uA bias current drawn from the pin by a sink that works down to 0.3 V |
 | clk | input | 50 MHz, 50 % trim clock |
 | rst | input | reset, asserted high, holds the outputs off and starts a trim when released |
 | pwm | input | PWM command, high asks for the high side |
 | hs, ls | output | high-side and low-side gate drive, 0 to vddh |
 | done | output | trim finished |
+| at_limit | output | high with done when the trim ended on code 0 or 31 (bias missing, clock far off) |
 
 ## 2 Results
 
-The datasheet, `doc/datasheet.md`, gives every figure with its condition, limit, source and run, the trim sequence, the timing at a PWM edge, the model, the drift after the trim and the plots. Its main figures are repeated below. They were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone, both ending SIGNOFF PASS), by `make model` and by `make sweep`. Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`, and the model runs are recorded in `results/`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
+The datasheet, `doc/datasheet.md`, gives every figure with its condition, limit, source and run, the trim sequence, the timing at a PWM edge, the model, the drift after the trim, the supply steps and ripple, the jitter estimate and the plots. Its main figures are repeated below. They were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone, both ending SIGNOFF PASS), by `make model`, `make crossings` and `make noise`. Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`, and the runs outside CI are recorded in `results/`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
 
 In the Source column, "extracted core" means that the bench simulated the capacitance-only extraction of the drawn `dtcore` together with the schematics of the cells that are not drawn (edge logic, channels, detector and the kit's standard cells). "Model" means the real-number model with its parameters fitted from block runs on the extracted core.
 
@@ -53,62 +54,71 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 |---|---|---|---|---|
 | Trims and switches (`main_tt`) | tt | 1 | 1 | extracted core, `whole` |
 | Trims and switches (`main_corners`) | four corners | 1 at all four | 1 | extracted core, `whole` |
-| Dead time at PWM rise | four corners | 10.18 to 10.29 ns | 8.5 to 11.5 ns | extracted core, `whole` |
-| Dead time at PWM fall | four corners | 10.19 to 10.32 ns | 8.5 to 11.5 ns | extracted core, `whole` |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.20 to 10.40 ns | 8.0 to 12.0 ns | extracted core, `whole` |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.24 to 10.48 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM rise | four corners | 10.21 to 10.31 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM fall | four corners | 10.23 to 10.33 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.15 to 10.46 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.22 to 10.48 ns | 8.0 to 12.0 ns | extracted core, `whole` |
 | Shifters flip, mismatch | ss_cold, 30 draws | 1 in every draw | 1 | extracted core, `whole` |
 | Output overlap, mismatch | ss_cold, 30 draws | below 8 nV | 1.5 V at most | extracted core, `whole` |
 | Trim cycles | four corners | 8 at every corner | 64 at most | extracted core, `whole` |
 | Turn-off delay | ss_hot, ss_cold | 2.42 to 3.18 ns | 4 ns at most | extracted core, `whole` |
 | Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | extracted core, `whole` |
-| Core current while trimming | tt | 123.7 uA | 200 uA at most | extracted core, `whole` |
-| Trimmed code | tt, ss_hot, ss_cold, ff_cold | 11, 13, 13, 10 | | extracted core, `whole` |
-| Dead time, stretch | four corners | 10.18 to 10.32 ns | 9.2 to 10.8 ns | extracted core, `whole` |
+| Core current while trimming | tt | 115.7 uA, 158.1 uA with the search logic's 42.4 uA from `flow` | 200 uA at most | extracted core, `whole`; `flow` |
+| Trimmed code | tt, ss_hot, ss_cold, ff_cold | 13, 14, 14, 12 | | extracted core, `whole` |
+| Dead time, stretch | four corners | 10.21 to 10.33 ns | 9.2 to 10.8 ns | extracted core, `whole` |
 | Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | extracted core, `whole` |
-| Model against transistors (`model_agreement`) | four corners | 0.024 to 0.041 ns | 0.3 ns at most | model and extracted core, `model` |
+| Model against transistors (`model_agreement`) | four corners | 0.013 to 0.034 ns | 0.3 ns at most | model and extracted core, `model` |
 | Trim yield, 2000 draws (`yield`) | four corners | 100 % at every corner | 99 % at least | model, `model` |
 | Logic testbenches (`logic_bench`) | four model corners | 0 failures | 0 | Icarus, `logic` |
 | Flow violations (`flow_violations`) | kit's OpenROAD flow | 0 | 0 | `flow` |
-| Setup and hold slack (`flow_setup_slack`, `flow_hold_slack`) | slow and fast, 5 % derate | 0.17 and 0.13 ns | 0 ns at least | `flow` |
-| Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 21 to 25 and 3 to 5 | 2 to 29 | extracted core, `trim` |
+| Setup and hold slack (`flow_setup_slack`, `flow_hold_slack`) | slow and fast, 5 % derate | 0.065 and 0.13 ns | 0 ns at least | `flow` |
+| Dead time after supply steps to 1.08 and 1.32 V (`supply_dead_min`, `supply_dead_max`) | tt, ss_cold, edges 20 ns to 1 us after the step | 9.84 to 10.63 ns | 8.5 to 11.5 ns | extracted core, `supply` |
+| Dead time shift under 60 mV ripple at 5 and 1 MHz (`supply_ripple_shift`) | tt, ss_cold, through trim and PWM | 0.07 to 0.10 ns | 0.8 ns at most | extracted core, `supply` |
+| Bias reference pin level (`iref_pin_level`) | four corners, 8 and 12 uA | 0.325 to 0.765 V | 0.3 V at least | extracted core, `trim` |
+| Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 20 to 22 and 7 to 9 | 2 to 29 | extracted core, `trim` |
 | Trim cycles, reference 8 uA and 12 uA (`trim_cycles`) | four corners | 8 | 64 at most | extracted core, `trim` |
-| Search clock margin over dec (`sar_clock_margin`) | four corners | 1.28 to 2.97 ns | 1.2 ns at least | schematic, `sarclk` |
-| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 9.25 to 9.78 | 2 to 29 | extracted core, `core` |
+| at_limit low, reference 8 uA and 12 uA (`trim_limit_clear`) | four corners | low | low | extracted core, `trim` |
+| at_limit high with no bias current (`trim_limit_no_bias`) | tt | high, code 31 | high | extracted core, `trim` |
+| Search clock margin over dec (`sar_clock_margin`) | four corners | 1.29 to 2.99 ns | 1.2 ns at least | schematic, `sarclk` |
+| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 11.74 to 12.12 | 2 to 29 | extracted core, `core` |
 | Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` |
 | Requests settle after PWM pulses (`edge_settled`) | four corners | yes | | extracted core, `edge` |
 | Requests never high together (`edge_no_overlap`) | four corners | never | | extracted core, `edge` |
-| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.013 to 0.040 ns | -0.2 to 0.2 ns | extracted core, `edge` |
-| Ready after ramp reset (`edge_ready_margin`) | four corners | 2.92 to 5.11 ns | 0.5 ns at least | extracted core, `edge` |
-| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.053 to 0.133 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.012 to 0.040 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Ready after ramp reset (`edge_ready_margin`) | four corners | 3.00 to 5.33 ns | 0.5 ns at least | extracted core, `edge` |
+| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.039 to 0.130 ns | -0.2 to 0.2 ns | extracted core, `edge` |
 | Turn-on minus turn-off delay (`chain_skew`) | four corners | -0.023 to 0.067 ns | -0.4 to 0.4 ns | schematic, `chain` |
 | Lowest shifter node (`chain_lowest`) | four corners | -0.26 to -0.09 V | -0.3 V at least | schematic, `chain` |
 | Shifter flips at 3.6 V (`chain_flip_3v6`) | ss_cold, vddh 3.6 V | yes | | schematic, `chain` |
 | Outputs low during supply ramp (`startup_outputs_low`) | four corners | yes | | schematic, `startup` |
-| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 9.23 to 9.65, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
+| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | @@DTCORE_CODES@@, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
 | Core layout: DRC, LVS, own rules | | clean, match, 0 violations | | extracted core, `make layout lvs` |
-| Dead time after a supply change, model | tt, trim at 1.2 V, run at 1.08 and 1.32 V | 9.64 and 10.90 ns | | model, `make sweep` |
-| Dead time after a supply change, transistors | tt, trim at 1.2 V, run at 1.08 and 1.32 V | 9.67 and 10.91 ns at the rise, 9.69 and 10.92 ns at the fall | | extracted core, `make sweep` |
+| Trimmed code at the extreme pairings | @@PAIRINGS@@ | @@PAIRING_RANGE@@ | 2 to 29 | extracted core, `make crossings` |
+| Dead-time jitter, estimate | four corners | 6.0 to 12.2 ps rms | | schematic with wire loads, `make noise` |
 
 Of the rows named in parentheses, `model_agreement`, `yield`, `logic_bench` and the flow rows are the specification's and the others are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
 
-The runs outside CI are recorded under `results/`. `make model` ran the model bench at the four corners (`results/model.md`, parameters in `results/model/`). `make sweep` recorded from the model the yield and trimmed code at every corner, the dead time against the clock's high time, and the dead time when the supply or the temperature moves after the trim (`results/sweep.md`), and checked the supply drift on transistors at tt (`results/drift_check.md`). `make mc SEEDS=30` on the extracted core gave works = 1 in all 30 draws, dead times of 10.18 to 10.44 ns and trimmed codes of 12 to 16 (`results/mc_extracted.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at nine crossings of process, supply, temperature and passives (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code at those crossings with a 10 uA reference lies between 4 (ff, 125 C, 1.08 V) and 17 (ff with the worst passives). The mismatch and crossing runs were made before the bias reference of the benches got 2 pF of pin capacitance (`doc/failures/edge-iref-timestep.md`) and before the search clock got six delay cells (`doc/failures/sar-clock-margin.md`). The 30 mismatch draws of the sign-off run, made after both changes, agree with `results/mc_extracted.md` within 0.04 ns.
+The runs outside CI are recorded under `results/`. @@OUTSIDE@@
 
-The CPU time of each testbench at the typical corner, one ngspice thread, is listed below. The ngspice benches were measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain`, `sar` and `sarclk`), with the seven first benches run side by side on an 8-core machine before the search clock got its six delay cells, which add four kit cells to `whole` and `trim`. The command benches were measured as the user time of their own commands on the same machine while other runs shared it.
+The CI run of this revision (`.ci/run` on a clean clone with an empty HOME, 8 cores) took @@CI_WALL@@ of wall time and @@CI_CPU@@ CPU-minutes (user and system time of all its processes). That is above the 120 CPU-minutes that a 2-core machine of this kind can finish within CI's time limit, and stands in `signoff/pending` with the attempts made. `whole` takes most of it: 38 runs (four corners, 30 mismatch draws, four corners at a 2.7 V driver supply) of about 150 s each. About nine tenths of a run is the evaluation of the kit's transistor models, and the step cannot grow without moving trim decisions (`doc/failures/whole-coarse-step.md`).
+
+The CPU time of each testbench at the typical corner, one ngspice thread, is listed below, measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain`, `sar` and `sarclk`) and of the command benches' own commands, on an 8-core machine while other runs shared it, so they may read up to a fifth high.
 
 | Testbench | What it runs | CPU time |
 |---|---|---|
-| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.34 us | 307 s |
-| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us | 314 s |
-| `whole` | reset, trim, one PWM rise and fall, 0.6 us | 162 s |
-| `core` | ramp delay at all 32 codes | 91 s |
-| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at two corners and the kit's DRC (wall time) | 81 s |
-| `trim` | reset and trim of the whole circuit, 0.24 us | 80 s |
-| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 19 s |
-| `startup` | supply ramp and dip with the driver supply up | 8.8 s |
-| `chain` | each output channel alone | 4.5 s |
-| `sarclk` | search clock against dec | 4 s |
-| `sar` | trim search through d_cosim with a stand-in decision | 2.0 s |
+| `supply` | whole circuit: trim, a quiet rise and fall, a core supply step with edges up to 1 us after it (cases 1 and 2, 1.3 us), or two trims and PWM under ripple (case 3, 1.5 us) | 310 to 325 s (cases 1 and 2), 665 to 686 s (case 3) |
+| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us (ff_cold) | 371 s |
+| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.32 us, measured before the search clock was gated | 296 s |
+| `whole` | reset, trim, one PWM rise and fall, 0.48 us | 171 s |
+| `trim` | reset and trim of the whole circuit, 0.2 us | 108 s |
+| `core` | ramp delay at all 32 codes, measured before the sweep grew from 30 to 40 ns a code, which adds about a third | 85 s |
+| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC (wall time) | 97 s |
+| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 17 s |
+| `startup` | supply ramp and dip with the driver supply up | 9.4 s |
+| `noise` | `.noise` of the comparator, divider and ramp reset, outside CI | 6 s |
+| `chain` | each output channel alone | 4.7 s |
+| `sarclk` | search clock against dec | 4.3 s |
+| `sar` | trim search through d_cosim with a stand-in decision | 2.4 s |
 
 ## 3 Use
 
@@ -119,7 +129,7 @@ make sim CORNER=tt     # the whole circuit: reset, trim, one PWM period
 make test              # tests of the measurements, the runner, the netlists and the layout rules
 ```
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge`, `startup` or `trim` runs a block bench instead. `make sim` simulates the schematic core; `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp CORNER` simulates the extracted one after `make lvs`.
+`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge`, `startup` or `trim` runs a block bench instead. `make sim` simulates the extracted core where `make lvs` has built it from the present layout script, and the schematic core with the wire loads of the last extraction (`design/dtcore_loads.txt`) otherwise, and prints which one it ran. `--core schematic` or `--core extracted` on `tclsh scripts/sim.tcl` chooses the view. At tt the two views trim to the same code.
 
 The layout and the runs outside CI have targets of their own, listed below.
 
@@ -128,13 +138,15 @@ The layout and the runs outside CI have targets of their own, listed below.
 | `make layout` | draws `dtcore` with `layout/dtcore.tcl` in Magic, adds EXTBlock over the rppd bodies, runs the kit's KLayout DRC deck on one thread and the project's own rule script `layout/rules.drc` (LU.b and the spacing beside wide lines) |
 | `make lvs` | matches layout and schematic and writes the capacitance-only extracted netlist `build/extracted/dtcore.spice` (`signoff extract signoff/dtcore.toml dtcore`) |
 | `make pex` | runs the `core` bench on the extracted netlist |
+| `make loads` | rewrites the wire-load table of the schematic view, `design/dtcore_loads.txt`, from a fresh extraction |
 | `make mc SEEDS=30` | runs `whole` on the extracted core at ss, 1.08 V, -40 C with seeds 1 to 30, `JOBS` runs side by side, into `results/mc_extracted.md` |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, into `results/crossings_extracted.md` |
 | `make plot` | writes the layout picture `doc/dtcore_layout.png` |
 | `make model JOBS=4` | fits the model at every corner from block runs on the extracted core, trims it, runs 2000 mismatch draws and compares it with a whole-circuit run, into `results/model.md` and `results/model/CORNER.params` |
 | `make sweep JOBS=3` | from the model, yield and trimmed code at the corners, dead time against the clock's high time and after a supply or temperature change, into `results/sweep.md` and `results/drift_*.dat`, then the transistor check of the supply drift at tt, into `results/drift_check.md` |
+| `make noise` | the dead-time jitter estimate from `.noise` of the comparator, the vref divider and the ramp reset at the four corners, into `results/noise.md` |
 | `make logic` | the logic testbenches of `cal_sar` in Icarus against the model at every corner, and the reset test |
-| `make flow` | `cal_sar` through the kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate, with the kit's KLayout DRC on its GDS |
+| `make flow` | `cal_sar` through the kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate, with the kit's KLayout DRC on its GDS and the power at 50 MHz with the typical library |
 | `make plots` | the datasheet plots `doc/ramp_delay.png`, `doc/output_edges.png`, `doc/dead_time.png` and `doc/drift.png`, from their own runs on the extracted core, the values of the last sign-off run and the sweep files |
 
 `.ci/run` installs the Debian packages that the build uses, builds the netlists, the Verilator model and the core layout from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
@@ -143,7 +155,7 @@ The layout and the runs outside CI have targets of their own, listed below.
 
 The project needs the machine's `signoff` command, which judges every row of the specification from the project's benches (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, the one list of what is not met or not built yet, which CI prints.
 
-There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Three of its benches are commands. `model` (`tclsh model/bench.tcl`) fits the model from its own block runs at each corner, compares its trimmed dead time with its own whole-circuit run and runs 2000 draws. `logic` (`tb/logic/run.sh`) runs the logic testbenches and `flow` (`flow/run.sh`) the OpenROAD flow, once each, since no process corner bears on them. Its planted faults are the reset-side pull-down of the level shifter entered with one finger instead of two, caught by `chain_skew`, which moves the channel delays that the model takes from `chain`, and `done` raised one cycle early in `cal_sar`, caught by `logic_bench`. Density and antenna rules are not run on the core.
+There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Three of its benches are commands. `model` (`tclsh model/bench.tcl`) fits the model from its own block runs at each corner, compares its trimmed dead time with its own whole-circuit run and runs 2000 draws. `logic` (`tb/logic/run.sh`) runs the logic testbenches and `flow` (`flow/run.sh`) the OpenROAD flow, once each, since no process corner bears on them. The `supply` bench steps and ripples the core supply of the whole circuit (section 2), and `trim` also prints the level of the bias reference pin and `at_limit`. Every bench feeds the bias reference pin from a cascoded sink of the kit's NMOS with 2 pF of pin capacitance (`tb/iref_sink.inc`). Its planted faults are the reset-side pull-down of the level shifter entered with one finger instead of two, caught by `chain_skew`, which moves the channel delays that the model takes from `chain`, and `done` raised one cycle early in `cal_sar`, caught by `logic_bench`. Density and antenna rules are not run on the core.
 
 ## 5 Files
 
@@ -153,13 +165,14 @@ The sources are arranged as listed below.
 |---|---|
 | `design/*.sch`, `*.sym` | xschem leaf cells, the size of each device with its reason beside it |
 | `design/dt_edge.spice`, `dt_sarclk.spice`, `outcal.spice` | hand-written edge logic, search clock delay and top level |
+| `design/dtcore_loads.txt` | net capacitances of the last extraction for the schematic view of the core, written by `make loads` (`scripts/loads.tcl`) |
 | `layout/` | Magic script of the core, EXTBlock step, own rule script, layout picture script |
 | `rtl/` | SystemVerilog calibration search and its d_cosim wrapper |
 | `model/` | real-number model `dt_model.sv`, its trim testbench, block decks of the fit, the model bench and the sweep script |
 | `flow/` | configuration, constraints and script of the OpenROAD flow of `cal_sar` |
-| `tb/` | ngspice testbenches, the shared measurement include `measure.inc`, and the logic testbenches in `tb/logic/` |
-| `scripts/` | simulation runner, the batch runner of `make mc` and `make crossings`, the plot script |
-| `results/` | recorded results of the model, sweep, mismatch and crossing runs |
+| `tb/` | ngspice testbenches, the shared measurement includes `measure.inc` and `dead_times.inc`, the bias sink `iref_sink.inc`, and the logic testbenches in `tb/logic/` |
+| `scripts/` | simulation runner and its choice of core view, the batch runner of `make mc` and `make crossings`, the wire-load, noise and plot scripts |
+| `results/` | recorded results of the model, sweep, mismatch, crossing and noise runs |
 | `tests/` | tests of the measurements, runner, model, netlists and layout rules, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the copy of the locked limits, the pending list |
 | `doc/` | datasheet, design review table, notes on design failures, plots and their gnuplot scripts |

@@ -12,23 +12,25 @@ The dead-time core (bias mirror, 5-bit current DAC, ramp capacitor with its rese
 
 ```
  ┌─ dtcore, drawn and extracted ─────────────────────────────────────────────┐
- │ iref ─► MIRROR ─vbp─► DAC (32 base + 5-bit code, unit cells) ─► ramp (cap_cmim, reset switch)
- │           vbc rail (rppd divider, MIM over the array)                    │   │
+ │ iref ─► MIRROR ─vbpd─ 1.8 us filter ─vbp─► DAC (16 base + 5-bit code) ─► ramp (cap_cmim, reset switch)
+ │           vbc rail (compensated rppd divider)                            │   │
  │                        vdd ─► rppd divider ─ vref ───────────► COMPARATOR ─ trip
  └───────────────────────────────────────────────────────────────────────────┘
  clk ──┬─────────────────────► START MUX ◄── (pwm xor q) and ready   │
        │                          │ start      ▲ timed after start   ▼
        ├─► DECISION FLIP-FLOP ◄── trip         falls, cleared by trip
        │   (falling clk)  │ dec            1.48 ns GATING (q flip-flop on trip)
-       └─► dt_sarclk (inverter, six delay cells)
+       └─► dt_sarclk (gate on cal, six delay cells)
            │              ▼                             │ hs_in        │ ls_in
- rst ──► CALIBRATION SAR ─ code[4:0], cal ─buf─►  LEVEL SHIFTER     LEVEL SHIFTER
+ rst ──► CALIBRATION SAR ─ code[4:0], cal, done, at_limit ─buf─►  LEVEL SHIFTER     LEVEL SHIFTER
                                                     HV LATCH ◄clear─ HV LATCH ◄── UVLO (vdd good)
                                                     HV DRIVER         HV DRIVER
                                                        │ hs (5 pF)       │ ls (5 pF)
 ```
 
-The ramp current is (32 + code) units of about 0.5 uA. The comparator trips when the ramp crosses vref, a quarter of vdd. The search is clocked by the falling clock edge delayed by 1.4 to 3.4 ns, so each trial code reaches the DAC while the ramp is held in reset.
+The ramp current is (16 + code) units of about 0.5 uA. The comparator trips when the ramp crosses vref, a quarter of vdd. The search is clocked by the falling clock edge delayed by 1.4 to 3.4 ns, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of the search clock is gated by `cal`, so it stands still once the trim is done.
+
+The bias rails follow the core supply at every frequency. The mirror's diode node feeds vbp through 474 kohm of rppd with 3.8 pF of MIM to vdd, so the charge that the bias reference pin takes when vdd moves does not reach the DAC and the comparator. vref (vdd / 4) and the cascode rail vbc (vdd / 6) are compensated dividers, with the capacitance to vdd and to vss in the inverse ratio of the resistances. Every bias MIM has its bottom plate on its supply.
 
 ## 3 Pins
 
@@ -39,13 +41,14 @@ The pins of the top level `outcal` are listed below.
 | vdd | supply | core | core supply, 1.08 to 1.32 V |
 | vddh | supply | driver | driver supply, 3.0 to 3.6 V |
 | vss | supply | both | ground |
-| iref | input | core | 10 uA bias current drawn from the pin |
+| iref | input | core | 10 uA bias current drawn from the pin by a current sink, which must work down to 0.3 V (the pin sits at 0.36 V or more at every corner and at 0.325 V at ss, -40 C, 1.08 V, 12 uA with the worst resistors, in a run of the mirror alone) |
 | clk | input | core | 50 MHz, 50 % trim clock |
 | rst | input | core | reset, high active, holds both outputs low and starts a trim when released |
 | pwm | input | core | PWM command, high asks for the high side |
 | hs | output | driver | high-side gate drive, 0 to vddh |
 | ls | output | driver | low-side gate drive, 0 to vddh |
 | done | output | core | trim finished |
+| at_limit | output | core | high with `done` when the trim ended on code 0 or 31, where the code range is used up (bias missing, clock far off) |
 
 ## 4 Operating conditions
 
@@ -61,6 +64,9 @@ The IP is specified over the conditions below. The four sign-off corners combine
 | Trim clock high time (sets the dead time) | | 10 | | ns |
 | Load on each output | | 5 | | pF |
 | PWM frequency in the testbenches | | 2 | | MHz |
+| Reset held after the core supply and the bias current are up | 15 | | | us |
+
+The reset time lets vbp settle through its 1.8 us filter (2.2 us with the worst resistors) to within 0.1 %. The benches start from the operating point, where the filter has settled.
 
 ## 5 Electrical characteristics
 
@@ -77,16 +83,16 @@ The dead time after the trim, its spread and the model's agreement are listed be
 
 | Figure | Condition | Limit | Value | Source |
 |---|---|---|---|---|
-| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.18 to 10.29 ns | CI, `whole` |
-| Dead time at PWM fall | four corners, after trim | 8.5 to 11.5 ns | 10.19 to 10.32 ns | CI, `whole` |
+| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.21 to 10.31 ns | CI, `whole` |
+| Dead time at PWM fall | four corners, after trim | 8.5 to 11.5 ns | 10.23 to 10.33 ns | CI, `whole` |
 | Dead time at PWM rise and fall, stretch | four corners | 9.2 to 10.8 ns | met | CI, `whole` |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.20 to 10.40 ns | CI, `whole` |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.24 to 10.48 ns | CI, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.15 to 10.46 ns | CI, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.22 to 10.48 ns | CI, `whole` |
 | Highest level both outputs hold at once, mismatch | ss_cold, 30 draws | 1.5 V max | below 8 nV | CI, `whole` |
 | Both shifters flip on every edge, mismatch | ss_cold, 30 draws | every draw | every draw | CI, `whole` |
 | Trim yield, dead time 8 to 12 ns and no overlap | four corners, 2000 draws each | 99 % min | 100 % at every corner | model, `make model` and CI `model` |
-| Dead-time sigma over 2000 draws | four corners | | 0.054 to 0.062 ns | model, `make model` |
-| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.024 to 0.041 ns | CI, `model` |
+| Dead-time sigma over 2000 draws | four corners | | 0.078 to 0.090 ns | model, `make model` |
+| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.013 to 0.034 ns | CI, `model` |
 | Dead time with a 48 % and 52 % clock | four corners | | 9.67 to 9.93 ns and 10.59 to 10.67 ns | model, `make sweep` |
 
 ### 5.2 Trim
@@ -96,13 +102,19 @@ The figures of the trim search and its range are listed below.
 | Figure | Condition | Limit | Value | Source |
 |---|---|---|---|---|
 | Clock cycles from reset release to done | four corners | 64 max | 8 at every corner | CI, `whole` |
-| Trimmed code | tt, ss_hot, ss_cold, ff_cold | | 11, 13, 13, 10 | CI, `whole`; the model gives the same codes |
-| Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 21 to 25 and 3 to 5 | CI, `trim` |
+| Trimmed code | tt, ss_hot, ss_cold, ff_cold | | 13, 14, 14, 12 | CI, `whole` |
+| Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 20 to 22 and 7 to 9 | CI, `trim` |
+| Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | @@PAIRING_CODES@@ | `make crossings`, extracted core |
 | Trim cycles, reference 8 uA and 12 uA | four corners | 64 max | 8 | CI, `trim` |
-| Code for a 10 ns ramp delay | four corners | 2 to 29 | 9.25 to 9.78 | CI, `core` |
+| Code for a 10 ns ramp delay | four corners | 2 to 29 | 11.74 to 12.12 | CI, `core` |
 | Ramp delay falls at every code step | four corners | every step | every step | CI, `core`; core |
-| Core supply current while trimming | tt | 200 uA max | 123.7 uA | CI, `whole` |
-| Search clock margin over dec | four corners | 1.2 ns min | 1.28 to 2.97 ns | CI, `sarclk`, schematic |
+| Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 115.7 uA | CI, `whole` |
+| Current of the search logic at 50 MHz, from its power | tt, typical library, activity 0.1 on every input | | 42.4 uA (50.9 uW at 1.2 V) | CI, `flow` |
+| Core supply current while trimming, sum of both | tt | 200 uA max | 158.1 uA | CI, `whole` and `flow` |
+| `at_limit` after a trim with the bias reference 20 % off | four corners, 8 and 12 uA | low | low | CI, `trim` |
+| `at_limit` after a trim with no bias current | tt | high | high (code 31) | CI, `trim` |
+| Level of the bias reference pin after the trim | four corners, 8 and 12 uA | 0.3 V min | 0.325 V (ss_cold, 12 uA) to 0.765 V | CI, `trim` |
+| Search clock margin over dec | four corners | 1.2 ns min | 1.29 to 2.99 ns | CI, `sarclk`, schematic |
 
 ### 5.3 Output channels
 
@@ -126,9 +138,9 @@ The start, ready and gating figures of the edge logic are listed below.
 |---|---|---|---|---|
 | Requests settle after PWM pulses of 8 to 16 ns | four corners | | yes | CI, `edge` |
 | Requests never high together | four corners | never | never | CI, `edge` |
-| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.013 to 0.040 ns | CI, `edge` |
-| Ready after the ramp reset | four corners | 0.5 ns min | 2.92 to 5.11 ns | CI, `edge` |
-| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.053 to 0.133 ns | CI, `edge` |
+| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.012 to 0.040 ns | CI, `edge` |
+| Ready after the ramp reset | four corners | 0.5 ns min | 3.00 to 5.33 ns | CI, `edge` |
+| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.039 to 0.130 ns | CI, `edge` |
 
 ### 5.5 Calibration logic
 
@@ -138,8 +150,9 @@ The figures of the logic testbenches and the OpenROAD flow of `cal_sar` are list
 |---|---|---|---|---|
 | Failed checks of the logic testbenches | four model corners | 0 | 0 | CI, `logic` (Icarus) |
 | Routing, antenna and KLayout DRC violations | kit's OpenROAD flow | 0 | 0 | CI, `flow` |
-| Worst setup slack, slow and fast corners, 5 % derate | 50 MHz | 0 ns min | 0.17 | CI, `flow` |
+| Worst setup slack, slow and fast corners, 5 % derate | 50 MHz | 0 ns min | 0.065 | CI, `flow` |
 | Worst hold slack, slow and fast corners, 5 % derate | 50 MHz | 0 ns min | 0.13 | CI, `flow` |
+| Power of `cal_sar` at 50 MHz | typical library, activity 0.1 on every input | | 50.9 uW | CI, `flow` |
 
 ## 6 Trim sequence
 
@@ -176,7 +189,11 @@ The output waveforms at both edges at tt are shown below (`make plots`, from `tc
 
 ### 8.1 Ramp delay and trim
 
-The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The corners lie within 0.15 ns of each other, because the ramp capacitor and the reference current are the same at every corner and only the comparator and the bias move. The code step is 0.09 to 0.34 ns over the range and 0.18 to 0.22 ns at the trimmed codes, so the trim leaves at most one step of error, always above the target because the search keeps the last code that was still too slow.
+The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The four corners lie close together only because each pairs its passives with its supply. The slow corners take the worst capacitor (largest) with the lowest supply (smallest vref) and the fast corner the best capacitor with the highest supply, so the product of ramp capacitance and vref, which the ramp delay follows, moves by less than 1 % across them. A part with the worst capacitor at 1.32 V, or the best at 1.08 V, sees no such cancellation, and the bias reference moves the ramp current by its own 20 %. The DAC therefore spans 16 to 47 units, 2.5 to 1 between codes 2 and 29, against the 2.2 to 1 that capacitor, supply and reference need together, and the ramp capacitor puts the code of a 10 ns delay near the middle of that span in log terms. The code step is 2 to 6 % of the delay, largest at low codes, and the trim leaves at most one step of error, always above the target because the search keeps the last code that was still too slow.
+
+The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core). Every one lies at least two codes inside the range.
+
+@@CROSSING_TABLE@@
 
 ![ramp delay](ramp_delay.png)
 
@@ -186,22 +203,39 @@ The dead time at every corner and over the 30 mismatch draws at ss_cold is shown
 
 ![dead time](dead_time.png)
 
-The model gives the spread over 2000 draws at each corner. The sigma of 0.054 to 0.062 ns is mostly the code step, whose error is spread evenly over one step (0.2 ns / sqrt 12 = 0.058 ns). The channel delays add 5 to 12 ps of sigma each. The DAC units (sigma 0.8 to 1.1 %) and the comparator offset (sigma 5.2 to 5.4 mV) only move the trimmed code, because the trim sees them.
+The model gives the spread over 2000 draws at each corner. The sigma of 0.078 to 0.090 ns is mostly the code step, whose error is spread evenly over one step (0.3 ns / sqrt 12 = 0.087 ns near the trimmed codes). The channel delays add 3 to 12 ps of sigma each. The DAC units (sigma 0.8 to 1.1 %) and the comparator offset (sigma 6.9 to 7.1 mV) only move the trimmed code, because the trim sees them.
 
 ### 8.3 Drift after the trim
 
-The trim is made once at start-up. vref follows vdd while the ramp current follows the bias reference, so the ramp delay and the dead time follow a later change of the core supply. The model gives +0.66 ns for a supply change from 1.2 V to 1.32 V after the trim and -0.59 ns for a change to 1.08 V at tt, and the same within 0.12 ns at ss and ff (`make sweep`, `results/sweep.md`). Temperature moves the trimmed dead time by less than 0.07 ns from -40 C to 125 C. A user that needs the dead time within the stretch window of ±0.8 ns must hold the core supply within about ±10 % of its value at the trim, or trim again.
+The trim is made once at start-up. vref follows vdd while the ramp current follows the bias reference, so the dead time follows a later change of the core supply by about 0.055 ns per % of vdd. Temperature moves the trimmed dead time much less. @@SWEEP_SENTENCE@@ A user that needs the dead time within the stretch window of ±0.8 ns must hold the core supply within about ±10 % of its value at the trim, or trim again.
 
-The supply drift was checked on transistors at tt (`make sweep`, `results/drift_check.md`, extracted core). The whole circuit trims at 1.2 V, the supply then moves to 1.08 V or 1.32 V, and the PWM pulse follows 4 us later, when the bias rails have settled. The table below compares the check with the model.
+### 8.4 Supply steps and ripple
 
-| Supply after the trim | Dead time rise, transistors | Dead time rise, model | Dead time fall, transistors | Dead time fall, model |
+The bias rails follow the core supply at every frequency (section 2), so a supply step moves the dead time straight to its settled value. The `supply` testbench trims the whole circuit at 1.2 V, takes a quiet PWM rise and fall, then steps the core supply to 1.08 V (case 1) or 1.32 V (case 2) in 10 ns and takes PWM edges 20 ns, 100 ns, 950 ns and 1 us after the step. Case 3 resets and trims again under 60 mV peak to peak of ripple at 5 MHz and then at 1 MHz, with PWM edges at the peak, the zero crossings and the trough. The table below gives the results of the CI run, on the extracted core with the other cells as schematics.
+
+| Case | Corner | Dead time at every edge | Largest shift from the quiet edge | Trimmed code |
 |---|---|---|---|---|
-| 1.08 V | 9.67 ns | 9.64 ns | 9.69 ns | 9.64 ns |
-| 1.32 V | 10.91 ns | 10.89 ns | 10.92 ns | 10.90 ns |
+| 1, step to 1.08 V | tt | 9.84 to 10.23 ns | 0.37 ns | 13 |
+| 1, step to 1.08 V | ss_cold | 9.96 to 10.21 ns | 0.22 ns | 16 |
+| 2, step to 1.32 V | tt | 10.21 to 10.63 ns | 0.41 ns | 13 |
+| 2, step to 1.32 V | ss_cold | 10.18 to 10.51 ns | 0.31 ns | 16 |
+| 3, ripple at 5 MHz, then 1 MHz | tt | 10.11 to 10.31 ns | 0.10 ns | 13 under both ripples |
+| 3, ripple at 5 MHz, then 1 MHz | ss_cold | 10.11 to 10.26 ns | 0.07 ns | 16 under both ripples |
 
-The bias rails settle with a time constant near 0.1 us after a supply step. In an earlier form of the same check, with the PWM edge 20 ns after a supply step of 10 ns, the dead time at that edge was 9.0 ns after a step up to 1.32 V and 11.9 ns after a step down to 1.08 V. A fast supply step therefore moves the dead time by up to twice its settled drift for about 0.5 us.
+The limits are 8.5 to 11.5 ns at every edge and 0.8 ns of shift under ripple (rows `supply_dead_min`, `supply_dead_max`, `supply_ripple_shift`). The bench holds the core supply at 1.2 V before the step, so ss_cold here differs from the corner of the same name in process, temperature and passives only, and trims to code 16. The shift after a step is the settled drift of section 8.3, reached by the first edge 20 ns after the step.
 
-![drift](drift.png)
+Before the rails were mended, a 10 % step ending 20 ns before a PWM edge gave 11.9 ns, outside the window, and a 3 % ripple at 3.3 MHz moved the trimmed code by two (`doc/failures/core-supply-step-bias.md`).
+
+### 8.5 Jitter
+
+The dead-time jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. `tb/noise.sp` takes the comparator's input-referred noise at its trip point from 1 kHz to 10 GHz, with vref held noiseless, and adds the noise of the vref divider (the rppd resistors make noise, 50 to 60 uV rms on vref) and the reset noise of the ramp capacitor. The sum over the ramp slope at the crossing gives the jitter below (`make noise`, `results/noise.md`, schematic core with the wire loads of its extraction). The DAC current's noise over the ramp and the bias sink's noise are not included.
+
+| Corner | Comparator | Divider | Ramp reset | Total | Jitter |
+|---|---|---|---|---|---|
+| tt | 235 uV | 54.3 uV | 112 uV | 266 uV | 7.99 ps rms |
+| ss_hot | 337 uV | 59.9 uV | 130 uV | 366 uV | 12.2 ps rms |
+| ss_cold | 201 uV | 45.7 uV | 96.8 uV | 228 uV | 7.6 ps rms |
+| ff_cold | 188 uV | 50.3 uV | 98.2 uV | 218 uV | 5.95 ps rms |
 
 ## 9 Model
 
@@ -209,41 +243,42 @@ The bias rails settle with a time constant near 0.1 us after a supply step. In a
 
 | Quantity | Equation |
 |---|---|
-| DAC current | I(code) = Iu (sum of the 32 base units and the units of the set groups), each unit 1 + its mismatch draw |
+| DAC current | I(code) = Iu (sum of the 16 base units and the units of the set groups), each unit 1 + its mismatch draw |
 | Ramp delay, start to trip | t0 + Cr (vref + Vos) / I + tc + kc / sqrt(I / Cr) |
 | Decision | high when clk-to-start + ramp delay < high time + capture time |
 | Dead time at PWM rise | pwm-to-start + ramp delay + trip-to-hs_in + hs turn-on - (pwm-to-ls_in fall + ls turn-off) |
 | Dead time at PWM fall | the same with the sides exchanged |
 
-`model/bench.tcl` fits the parameters at each corner from block runs on the extracted core: the DAC current at five codes (`model/current.sp`), the ramp crossing and trip times at five codes (`model/ramp.sp`), the edge-logic delays and the capture time of the decision flip-flop by bisection (`model/path.sp`), and the channel delays (`tb/chain.sp`). The fit leaves at most 25 ps of error over the five codes. The spreads come from the kit's mismatch data. The unit current sigma is the kit's threshold and gain-factor coefficients for the unit's PMOS area, the threshold term weighted by the gm / Id that the DAC run shows. The comparator offset and the channel delay spreads come from 8 runs each with the kit's mismatch models. The fitted parameters of each corner are in `results/model/CORNER.params`.
+`model/bench.tcl` fits the parameters at each corner from block runs on the extracted core: the DAC current at five codes (`model/current.sp`), the ramp crossing and trip times at five codes (`model/ramp.sp`), the edge-logic delays and the capture time of the decision flip-flop by bisection (`model/path.sp`), and the channel delays (`tb/chain.sp`). The fit leaves at most 20 ps of error over the five codes. The spreads come from the kit's mismatch data. The unit current sigma is the kit's threshold and gain-factor coefficients for the unit's PMOS area, the threshold term weighted by the gm / Id that the DAC run shows. The comparator offset and the channel delay spreads come from 8 runs each with the kit's mismatch models. The fitted parameters of each corner are in `results/model/CORNER.params`.
 
 The bench then trims the model, runs 2000 draws, and compares the trimmed dead time with its own whole-circuit run of reset, trim and one PWM pulse. The table below gives the comparison from `make model`.
 
 | Corner | Code, model and transistors | Dead time rise, model / transistors (ns) | Dead time fall, model / transistors (ns) | Error (ns) |
 |---|---|---|---|---|
-| tt | 11 | 10.232 / 10.249 | 10.249 / 10.274 | 0.025 |
-| ss_hot | 13 | 10.215 / 10.239 | 10.238 / 10.269 | 0.031 |
-| ss_cold | 13 | 10.264 / 10.290 | 10.280 / 10.322 | 0.041 |
-| ff_cold | 10 | 10.159 / 10.172 | 10.164 / 10.188 | 0.024 |
+| tt | 13 | 10.191 / 10.208 | 10.208 / 10.227 | 0.019 |
+| ss_hot | 14 | 10.286 / 10.308 | 10.309 / 10.337 | 0.028 |
+| ss_cold | 14 | 10.251 / 10.274 | 10.267 / 10.301 | 0.034 |
+| ff_cold | 12 | 10.239 / 10.250 | 10.244 / 10.257 | 0.013 |
 
 The model leaves out the mismatch of the edge logic's standard cells, which the 30 whole-circuit mismatch runs hold.
 
 ## 10 Calibration logic
 
-`cal_sar` is synthesisable SystemVerilog, compiled by Verilator for ngspice d_cosim in the transistor benches. Its testbench runs it against the model at the four corners with 300 mismatch draws each and at clock high times of 9.6, 10 and 10.4 ns, checks the trimmed code against the best code, done within 64 cycles, the code held after done, reset in the middle of a search and both ends of the code range. A reset test in Icarus fails on any unknown or floating output after reset. `flow/run.sh` takes `cal_sar` through the kit's OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, times the routed block with a 5 % derate one corner at a time, and runs the kit's KLayout DRC on its GDS. The block clock is the delayed falling edge of the trim clock, so dec gets the period less the 1.2 ns margin that the row `sar_clock_margin` holds.
+`cal_sar` is synthesisable SystemVerilog, compiled by Verilator for ngspice d_cosim in the transistor benches. Its testbench runs it against the model at the four corners with 300 mismatch draws each and at clock high times of 9.6, 10 and 10.4 ns, checks the trimmed code against the best code, done within 64 cycles, the code held after done, `at_limit` against the code after every search, reset in the middle of a search and both ends of the code range. A reset test in Icarus fails on any unknown or floating output after reset. `flow/run.sh` takes `cal_sar` through the kit's OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, times the routed block with a 5 % derate one corner at a time, and runs the kit's KLayout DRC on its GDS. The block clock is the delayed falling edge of the trim clock, so dec gets the period less the 1.2 ns margin that the row `sar_clock_margin` holds.
 
 ## 11 Layout
 
-The drawn core measures 159.9 by 94.0 um. The DAC units sit in a 9 by 7 array of one orientation, each binary group point-symmetric about the centre unit, with a ring of dummy units and the 20 reference units of the mirror above it. Six MIM capacitors over the array decouple the cascode rail. The comparator input pair is drawn in common centroid with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The layout passes the kit's KLayout DRC deck and the project's own rule script with no violation, and matches the schematic (core, `make layout lvs`).
+The drawn core measures 213.2 by 103.2 um. The DAC units sit in a 9 by 7 array of one orientation, with the 16 base units and each binary group point-symmetric about the centre unit, the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror above it. The reference cascode, R1 and the 24 units of the vbp filter resistor sit in a block above the mirror. The filter MIM of vbp and the MIMs of vbc and vref to vdd share one vdd plate in a column of their own, with no other net under them. Six MIM capacitors over the array take vbc to vss, and the vref MIM to vss lies over the divider strip, so signal lines still run under those two. The comparator input pair is drawn in common centroid with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The layout passes the kit's KLayout DRC deck and the project's own rule script with no violation, and matches the schematic (`signoff run signoff/dtcore.toml` in the CI run, `make layout lvs`).
 
 ![dtcore layout](dtcore_layout.png)
 
 ## 12 Unmet and pending figures
 
-Every row of the specification is met in the CI run of this revision. One figure of the project's own rows is missed outside CI and stands in `signoff/pending`.
+Every row of the specification is met in the CI run of this revision. The items below stand in `signoff/pending`.
 
 | Figure | Condition | Limit | Value | Status |
 |---|---|---|---|---|
 | Lowest level of a shifter node | ss, -40 C, 1.08 V core, 3.6 V driver (a crossing outside the corners) | -0.3 V min, own row | -0.39 V | unmet, `results/crossings_extracted.md`; a 2 um pull-down gave -0.21 V but cut the HV latch hold margin to 0.15 ns at ff_cold |
+| CPU time of the CI run | the whole of `.ci/run` | 120 CPU-minutes | about @@CI_CPU@@ CPU-minutes | unmet, README section 2, with the attempts made |
 
-The following were not run. The dead-time jitter has no estimate, because the comparator's noise was not simulated. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated.
+The following were not run. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated. `make mc` was not run again on this revision of the core, so `results/mc_extracted.md` holds the previous core. The 30 mismatch draws of the CI run cover this one. The jitter is an estimate from `.noise` (section 8.5).
