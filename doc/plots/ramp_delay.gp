@@ -14,7 +14,7 @@ set ylabel "ramp delay (ns)"
 set xrange [-0.5:31.5]
 set xtics 0, 4, 31
 set mxtics 4
-set yrange [6:13.5]
+set yrange [6:18.5]
 set grid xtics ytics lc "gray85"
 set key top right box opaque samplen 2
 

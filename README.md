@@ -80,7 +80,7 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 | at_limit low, reference 8 uA and 12 uA (`trim_limit_clear`) | four corners | low | low | extracted core, `trim` |
 | at_limit high with no bias current (`trim_limit_no_bias`) | tt | high, code 31 | high | extracted core, `trim` |
 | Search clock margin over dec (`sar_clock_margin`) | four corners | 1.29 to 2.99 ns | 1.2 ns at least | schematic, `sarclk` |
-| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 11.74 to 12.12 | 2 to 29 | extracted core, `core` |
+| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 11.73 to 12.11 | 2 to 29 | extracted core, `core` |
 | Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` |
 | Requests settle after PWM pulses (`edge_settled`) | four corners | yes | | extracted core, `edge` |
 | Requests never high together (`edge_no_overlap`) | four corners | never | | extracted core, `edge` |
@@ -91,16 +91,16 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 | Lowest shifter node (`chain_lowest`) | four corners | -0.26 to -0.09 V | -0.3 V at least | schematic, `chain` |
 | Shifter flips at 3.6 V (`chain_flip_3v6`) | ss_cold, vddh 3.6 V | yes | | schematic, `chain` |
 | Outputs low during supply ramp (`startup_outputs_low`) | four corners | yes | | schematic, `startup` |
-| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | @@DTCORE_CODES@@, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
+| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 11.72 to 11.99, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
 | Core layout: DRC, LVS, own rules | | clean, match, 0 violations | | extracted core, `make layout lvs` |
-| Trimmed code at the extreme pairings | @@PAIRINGS@@ | @@PAIRING_RANGE@@ | 2 to 29 | extracted core, `make crossings` |
+| Trimmed code at the extreme pairings | 1.32 V, worst passives, 8 uA and 1.08 V, best passives, 12 uA, at -40 and 125 C | 25 to 28 and 4 to 5 | 2 to 29 | extracted core, `make crossings` |
 | Dead-time jitter, estimate | four corners | 6.0 to 12.2 ps rms | | schematic with wire loads, `make noise` |
 
 Of the rows named in parentheses, `model_agreement`, `yield`, `logic_bench` and the flow rows are the specification's and the others are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
 
-The runs outside CI are recorded under `results/`. @@OUTSIDE@@
+The runs outside CI are recorded under `results/`. `make model` ran the model bench at the four corners (`results/model.md`, parameters in `results/model/`): the same trimmed codes as the transistors, errors of 0.013 to 0.034 ns and 100 % yield. `make sweep` recorded from the model the yield and trimmed code at every corner, the dead time against the clock's high time, and the dead time when the supply or the temperature moves after the trim (`results/sweep.md`), and checked the supply drift on transistors at tt (`results/drift_check.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at 19 crossings of process, supply, temperature, passives and bias reference, among them the pairings that need the most and the fewest units (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code lies between 4 (ff, 1.08 V, best passives, 12 uA) and 28 (ss, 1.32 V, 125 C, worst passives, 8 uA), two codes or more inside each end, and the bias reference pin stays at 0.348 V or more. `make noise` gave the jitter estimate (`results/noise.md`). `make mc SEEDS=30` was not run again on this revision of the core, so `results/mc_extracted.md` holds the previous core, and the 30 mismatch draws of the CI run stand for it.
 
-The CI run of this revision (`.ci/run` on a clean clone with an empty HOME, 8 cores) took @@CI_WALL@@ of wall time and @@CI_CPU@@ CPU-minutes (user and system time of all its processes). That is above the 120 CPU-minutes that a 2-core machine of this kind can finish within CI's time limit, and stands in `signoff/pending` with the attempts made. `whole` takes most of it: 38 runs (four corners, 30 mismatch draws, four corners at a 2.7 V driver supply) of about 150 s each. About nine tenths of a run is the evaluation of the kit's transistor models, and the step cannot grow without moving trim decisions (`doc/failures/whole-coarse-step.md`).
+The CI run of this revision (`.ci/run` on a clean clone with an empty HOME, 8 cores, exit 0 with 67 tests passed and both configurations ending SIGNOFF PASS) took 61.2 minutes of wall time and 260.8 CPU-minutes (user and system time of all its processes). `make crossings`, `make sweep` and `make plots` shared the machine for most of that run, so both figures read high. The sign-off run of `signoff/outcal.toml` alone took 47.4 minutes and 230.8 CPU-minutes an hour earlier, with `make crossings` beside it. That is above the 120 CPU-minutes that a 2-core machine of this kind can finish within CI's time limit, and stands in `signoff/pending` with the attempts made. `whole` takes most of it: 38 runs (four corners, 30 mismatch draws, four corners at a 2.7 V driver supply) of about 150 s each. About nine tenths of a run is the evaluation of the kit's transistor models, and the step cannot grow without moving trim decisions (`doc/failures/whole-coarse-step.md`).
 
 The CPU time of each testbench at the typical corner, one ngspice thread, is listed below, measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain`, `sar` and `sarclk`) and of the command benches' own commands, on an 8-core machine while other runs shared it, so they may read up to a fifth high.
 

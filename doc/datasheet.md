@@ -93,7 +93,7 @@ The dead time after the trim, its spread and the model's agreement are listed be
 | Trim yield, dead time 8 to 12 ns and no overlap | four corners, 2000 draws each | 99 % min | 100 % at every corner | model, `make model` and CI `model` |
 | Dead-time sigma over 2000 draws | four corners | | 0.078 to 0.090 ns | model, `make model` |
 | Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.013 to 0.034 ns | CI, `model` |
-| Dead time with a 48 % and 52 % clock | four corners | | 9.67 to 9.93 ns and 10.59 to 10.67 ns | model, `make sweep` |
+| Dead time with a 48 % and 52 % clock | four corners | | 9.65 to 9.99 ns and 10.50 to 10.84 ns | model, `make sweep` |
 
 ### 5.2 Trim
 
@@ -104,9 +104,9 @@ The figures of the trim search and its range are listed below.
 | Clock cycles from reset release to done | four corners | 64 max | 8 at every corner | CI, `whole` |
 | Trimmed code | tt, ss_hot, ss_cold, ff_cold | | 13, 14, 14, 12 | CI, `whole` |
 | Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 20 to 22 and 7 to 9 | CI, `trim` |
-| Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | @@PAIRING_CODES@@ | `make crossings`, extracted core |
+| Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | 4 (fewest) to 28 (most) | `make crossings`, extracted core |
 | Trim cycles, reference 8 uA and 12 uA | four corners | 64 max | 8 | CI, `trim` |
-| Code for a 10 ns ramp delay | four corners | 2 to 29 | 11.74 to 12.12 | CI, `core` |
+| Code for a 10 ns ramp delay | four corners | 2 to 29 | 11.73 to 12.11 | CI, `core` |
 | Ramp delay falls at every code step | four corners | every step | every step | CI, `core`; core |
 | Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 115.7 uA | CI, `whole` |
 | Current of the search logic at 50 MHz, from its power | tt, typical library, activity 0.1 on every input | | 42.4 uA (50.9 uW at 1.2 V) | CI, `flow` |
@@ -193,7 +193,21 @@ The ramp delay against code is shown below at the four corners (`make plots`, `t
 
 The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core). Every one lies at least two codes inside the range.
 
-@@CROSSING_TABLE@@
+| Pairing | Process | vdd | Temperature | Passives | Reference | `core` code_10ns | `trim` code |
+|---|---|---|---|---|---|---|---|
+| most units | ss | 1.32 V | 125 C | wcs | 8 uA | 25.8 | 28 |
+| most units | ss | 1.32 V | -40 C | wcs | 8 uA | 25.1 | 27 |
+| most units | tt | 1.32 V | 125 C | wcs | 8 uA | 25.2 | 27 |
+| most units | tt | 1.32 V | -40 C | wcs | 8 uA | 24.6 | 26 |
+| most units | ff | 1.32 V | 27 C | wcs | 8 uA | 24.4 | 25 |
+| typical | tt | 1.20 V | 27 C | typ | 10 uA | 12.0 | 13 |
+| fewest units | ss | 1.08 V | -40 C | bcs | 12 uA | 4.1 | 5 |
+| fewest units | tt | 1.08 V | 27 C | bcs | 12 uA | 3.8 | 5 |
+| fewest units | tt | 1.08 V | 125 C | bcs | 12 uA | 3.9 | 5 |
+| fewest units | ff | 1.08 V | 125 C | bcs | 12 uA | 3.6 | 4 |
+| fewest units | ff | 1.08 V | -40 C | bcs | 12 uA | 3.4 | 4 |
+
+The trim lands about one code above the `core` figure, because the start path and the setup of the decision flip-flop take part of the 10 ns high time. The top end keeps three codes to spare and the bottom end four.
 
 ![ramp delay](ramp_delay.png)
 
@@ -207,7 +221,16 @@ The model gives the spread over 2000 draws at each corner. The sigma of 0.078 to
 
 ### 8.3 Drift after the trim
 
-The trim is made once at start-up. vref follows vdd while the ramp current follows the bias reference, so the dead time follows a later change of the core supply by about 0.055 ns per % of vdd. Temperature moves the trimmed dead time much less. @@SWEEP_SENTENCE@@ A user that needs the dead time within the stretch window of ±0.8 ns must hold the core supply within about ±10 % of its value at the trim, or trim again.
+The trim is made once at start-up. vref follows vdd while the ramp current follows the bias reference, so the dead time follows a later change of the core supply by about 0.055 ns per % of vdd. Temperature moves the trimmed dead time much less. The model gives -0.55 ns for a supply change from 1.2 V to 1.08 V after the trim and +0.64 ns for a change to 1.32 V at tt, -0.45 to -0.66 ns and +0.56 to +0.69 ns at ss and ff, and less than 0.13 ns from -40 C to 125 C (`make sweep`, `results/sweep.md`, figure below). The `supply` bench shows the same drift on transistors 1 us after a step (section 8.4). A user that needs the dead time within the stretch window of ±0.8 ns must hold the core supply within about ±10 % of its value at the trim, or trim again.
+
+The supply drift was checked on transistors at tt (`make sweep`, `results/drift_check.md`, extracted core). The whole circuit trims at 1.2 V, the supply then moves to 1.08 V or 1.32 V, and the PWM pulse follows 4 us later. The table below compares the check with the model.
+
+| Supply after the trim | Dead time rise, transistors | Dead time rise, model | Dead time fall, transistors | Dead time fall, model |
+|---|---|---|---|---|
+| 1.08 V | 9.71 ns | 9.64 ns | 9.73 ns | 9.64 ns |
+| 1.32 V | 10.76 ns | 10.83 ns | 10.78 ns | 10.84 ns |
+
+![drift](drift.png)
 
 ### 8.4 Supply steps and ripple
 
@@ -279,6 +302,6 @@ Every row of the specification is met in the CI run of this revision. The items 
 | Figure | Condition | Limit | Value | Status |
 |---|---|---|---|---|
 | Lowest level of a shifter node | ss, -40 C, 1.08 V core, 3.6 V driver (a crossing outside the corners) | -0.3 V min, own row | -0.39 V | unmet, `results/crossings_extracted.md`; a 2 um pull-down gave -0.21 V but cut the HV latch hold margin to 0.15 ns at ff_cold |
-| CPU time of the CI run | the whole of `.ci/run` | 120 CPU-minutes | about @@CI_CPU@@ CPU-minutes | unmet, README section 2, with the attempts made |
+| CPU time of the CI run | the whole of `.ci/run` | 120 CPU-minutes | about 230 to 260 CPU-minutes | unmet, README section 2, with the attempts made |
 
 The following were not run. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated. `make mc` was not run again on this revision of the core, so `results/mc_extracted.md` holds the previous core. The 30 mismatch draws of the CI run cover this one. The jitter is an estimate from `.noise` (section 8.5).
