@@ -49,6 +49,23 @@ proc slurp {path} {
     return $text
 }
 
+# run_deck FOLDER LINES writes the deck, runs ngspice on it and gives its
+# error lines and the "name = value" figures that it printed.
+proc run_deck {folder deck} {
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle [join $deck \n]
+    close $handle
+
+    catch {exec ngspice -b [file join $folder deck.sp] >& [file join $folder run.log]}
+    set log [slurp [file join $folder run.log]]
+    set errors [regexp -all -line -inline {^\s*(?:Error|error:).*$} $log]
+    set printed {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)\s*$} $line -> figure value]} { dict set printed $figure $value }
+    }
+    return [list $errors $printed]
+}
+
 # ----------------------------------------------------------------------------
 # Measurement include against waveforms with known answers
 # ----------------------------------------------------------------------------
@@ -101,17 +118,7 @@ proc measure_case {path} {
         ".control" "set num_threads=1" {*}$analysis]
     foreach {vector source} $mapping { lappend deck "let $vector = $source" }
     lappend deck ".include \"[file join $root tb measure.inc]\"" ".endc" ".end"
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-
-    catch {exec ngspice -b [file join $folder deck.sp] >& [file join $folder run.log]}
-    set log [slurp [file join $folder run.log]]
-    set errors [regexp -all -line -inline {^\s*(?:Error|error:).*$} $log]
-    set printed {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)\s*$} $line -> figure value]} { dict set printed $figure $value }
-    }
+    lassign [run_deck $folder $deck] errors printed
 
     set problems {}
     foreach {figure value tolerance} $expect {
@@ -588,17 +595,7 @@ proc dead_times_case {path} {
         "let m_rst = v(rst)" "let m_pwm = v(pwm)" "let m_hs = v(hs)" "let m_ls = v(ls)"]
     foreach bit {4 3 2 1 0} { lappend deck "let m_code$bit = v(code$bit)" }
     lappend deck ".include \"[file join $root tb dead_times.inc]\"" ".endc" ".end"
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-
-    catch {exec ngspice -b [file join $folder deck.sp] >& [file join $folder run.log]}
-    set log [slurp [file join $folder run.log]]
-    set errors [regexp -all -line -inline {^\s*(?:Error|error:).*$} $log]
-    set printed {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)\s*$} $line -> figure value]} { dict set printed $figure $value }
-    }
+    lassign [run_deck $folder $deck] errors printed
 
     set problems {}
     foreach {figure value tolerance} $expect {
