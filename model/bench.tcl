@@ -204,9 +204,8 @@ proc sigma {values} {
 # The whole testbench with its PWM pulse 80 ns long, so that the run ends
 # at 320 ns. With a supply after the trim, the clock stops after ten
 # cycles, vdd moves to the new supply from 210 to 220 ns, and the PWM pulse
-# waits until 4.2 us, because the bias rails take some 0.5 us to settle
-# after the step (0.1 us time constant). The clock and PWM sources keep
-# their swing.
+# waits until 4.2 us, more than twice the 1.8 us of the vbp filter, so the
+# drift is read settled. The clock and PWM sources keep their swing.
 proc whole_run {name {supply ""}} {
     global root
     set handle [open [file join $root tb whole.sp]]
@@ -239,12 +238,18 @@ if {$drift ne ""} {
 # DAC current and the unit's spread
 # ----------------------------------------------------------------------------
 
+# The DAC's base, as the model counts it, so that fit and model agree
+set handle [open [file join $root model dt_model.sv]]
+set model_text [read $handle]
+close $handle
+if {![regexp {BASE_UNITS\s*=\s*(\d+)} $model_text -> base_units]} { fail "model/dt_model.sv sets no BASE_UNITS" }
+
 set log [simulate current model/current.sp]
 set numerator 0.0
 set denominator 0.0
 foreach row [rows $log current 5 2] {
     lassign $row code current
-    set units [expr {16 + $code}]
+    set units [expr {$base_units + $code}]
     set numerator [expr {$numerator + abs($current) * $units}]
     set denominator [expr {$denominator + $units * $units}]
 }
@@ -298,7 +303,7 @@ set rows [rows $log ramp 5 4]
 foreach row $rows {
     lassign $row code t_start t_cross t_trip
     if {$t_start <= 0 || $t_cross <= $t_start || $t_trip <= $t_cross} { fail "no ramp crossing at code $code" }
-    lappend inverse [expr {1.0 / ($unit_current * (16 + $code))}]
+    lappend inverse [expr {1.0 / ($unit_current * ($base_units + $code))}]
     lappend crossing [expr {$t_cross - $t_start}]
     set delay($code) [expr {$t_trip - $t_start}]
 }
@@ -310,14 +315,14 @@ set root_slope {}
 set comparator {}
 foreach row $rows {
     lassign $row code t_start t_cross t_trip
-    lappend root_slope [expr {1.0 / sqrt($unit_current * (16 + $code) / $ramp_capacitance)}]
+    lappend root_slope [expr {1.0 / sqrt($unit_current * ($base_units + $code) / $ramp_capacitance)}]
     lappend comparator [expr {$t_trip - $t_cross}]
 }
 lassign [line $root_slope $comparator] comp_delay comp_overdrive
 
 proc modelled {code} {
-    global ramp_offset ramp_capacitance vref unit_current comp_delay comp_overdrive
-    set current [expr {$unit_current * (16 + $code)}]
+    global ramp_offset ramp_capacitance vref unit_current comp_delay comp_overdrive base_units
+    set current [expr {$unit_current * ($base_units + $code)}]
     expr {$ramp_offset + $ramp_capacitance * $vref / $current + $comp_delay + $comp_overdrive / sqrt($current / $ramp_capacitance)}
 }
 set fit_residual 0.0

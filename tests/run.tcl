@@ -49,6 +49,21 @@ proc slurp {path} {
     return $text
 }
 
+# figure_problems PRINTED FIGURE VALUE TOLERANCE: what is wrong with one
+# printed figure against its expected value, or nothing
+proc figure_problems {printed figure value tolerance} {
+    if {![dict exists $printed $figure]} { return [list "$figure not printed"] }
+    set got [dict get $printed $figure]
+    if {$value eq "failed"} {
+        if {$got ne "failed"} { return [list "$figure = $got, expected failed"] }
+    } elseif {![string is double -strict $got]} {
+        return [list "$figure = $got, expected $value"]
+    } elseif {abs($got - $value) > $tolerance} {
+        return [list "$figure = $got, expected $value +/- $tolerance"]
+    }
+    return {}
+}
+
 # run_deck FOLDER LINES writes the deck, runs ngspice on it and gives its
 # error lines and the "name = value" figures that it printed.
 proc run_deck {folder deck} {
@@ -127,18 +142,7 @@ proc measure_case {path} {
             if {[dict exists $printed works] && [dict get $printed works] == 1} { lappend problems "works = 1 on a broken waveform" }
             continue
         }
-        if {![dict exists $printed $figure]} {
-            lappend problems "$figure not printed"
-            continue
-        }
-        set got [dict get $printed $figure]
-        if {$value eq "failed"} {
-            if {$got ne "failed"} { lappend problems "$figure = $got, expected failed" }
-        } elseif {![string is double -strict $got]} {
-            lappend problems "$figure = $got, expected $value"
-        } elseif {abs($got - $value) > $tolerance} {
-            lappend problems "$figure = $got, expected $value +/- $tolerance"
-        }
+        lappend problems {*}[figure_problems $printed $figure $value $tolerance]
     }
     if {[llength $errors] && "error" ni $expect} { lappend problems "ngspice: [lindex $errors 0]" }
     report measure.$name $problems
@@ -608,18 +612,7 @@ proc dead_times_case {path} {
             }
             continue
         }
-        if {![dict exists $printed $figure]} {
-            lappend problems "$figure not printed"
-            continue
-        }
-        set got [dict get $printed $figure]
-        if {$value eq "failed"} {
-            if {$got ne "failed"} { lappend problems "$figure = $got, expected failed" }
-        } elseif {![string is double -strict $got]} {
-            lappend problems "$figure = $got, expected $value"
-        } elseif {abs($got - $value) > $tolerance} {
-            lappend problems "$figure = $got, expected $value +/- $tolerance"
-        }
+        lappend problems {*}[figure_problems $printed $figure $value $tolerance]
     }
     if {[llength $errors] && "error" ni $expect} { lappend problems "ngspice: [lindex $errors 0]" }
     report dead_times.$name $problems
