@@ -68,6 +68,7 @@ MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 LAYOUT      := build/layout/dtcore.gds
 EXTRACTED   := build/extracted/dtcore.spice
+SIMULATED   := build/extracted/dtcore_sim.spice
 GDS         ?= $(LAYOUT)
 TOPCELL     ?= dtcore
 
@@ -91,10 +92,12 @@ rules:
 	klayout -b -r layout/rules.drc -rd input=$(GDS) -rd topcell=$(TOPCELL) -rd report=build/layout/rules.rpt
 
 # The sign-off tool matches layout and schematic and writes the extracted
-# netlist, capacitance only.
+# netlist, capacitance only. The simulated copy leaves out the dummies whose
+# four terminals sit on one rail.
 lvs: $(LAYOUT) netlist
 	signoff extract signoff/dtcore.toml dtcore
 	@test -f $(EXTRACTED) || (echo "no $(EXTRACTED)"; exit 1)
+	tclsh scripts/simnet.tcl $(EXTRACTED) $(SIMULATED)
 
 # rewrites the committed wire-load table from the extraction
 loads: lvs

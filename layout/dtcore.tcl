@@ -254,6 +254,11 @@ proc array_unit {kind ox oy} {
             array_u metal1 1.50 0.95 1.72 1.43
             if {$kind eq "dummy"} {
                 array_u metal1 4.90 3.13 5.52 3.70
+
+                # node x to the rail as well, so that every terminal of the
+                # three devices sits on vdd and LVS drops them
+                array_u metal1 0.92 0.43 1.72 0.95
+                array_u metal1 0.92 0.95 1.14 1.17
             } else {
                 array_v via1 3.20 3.57
                 array_v via1 1.03 2.25

@@ -74,7 +74,7 @@ if {[info exists ::env(SIGNOFF_HEADER)]} {
     # the drawn core from its extraction, the other cells as schematics
     set cells [file join $work cells.spice]
     set handle [open $cells w]
-    foreach part [list [file join $root build extracted dtcore.spice] \
+    foreach part [list [file join $root build extracted dtcore_sim.spice] \
                       {*}[lmap cell {dt_latch dt_shift dt_hvlatch dt_uvlo dt_driver} {file join $root build netlist $cell.spice}]] {
         if {![file exists $part]} { fail "no $part (make all lvs)" }
         set source [open $part]
@@ -201,8 +201,8 @@ proc sigma {values} {
 # Transistors: reset, trim and one PWM pulse of the whole circuit
 # ----------------------------------------------------------------------------
 
-# The whole testbench with its PWM pulse 80 ns long, so that the run ends
-# at 320 ns. With a supply after the trim, the clock stops after ten
+# The whole testbench as it stands, with its 50 ns PWM pulse and the run
+# ending at 280 ns. With a supply after the trim, the clock stops after ten
 # cycles, vdd moves to the new supply from 210 to 220 ns, and the PWM pulse
 # waits until 4.2 us, more than twice the 1.8 us of the vbp filter, so the
 # drift is read settled. The clock and PWM sources keep their swing.
@@ -211,7 +211,7 @@ proc whole_run {name {supply ""}} {
     set handle [open [file join $root tb whole.sp]]
     set text [read $handle]
     close $handle
-    lassign [expr {$supply eq "" ? {200 280 320} : {4200 4280 4320}}] rise fall stop
+    lassign [expr {$supply eq "" ? {200 250 280} : {4200 4250 4280}}] rise fall stop
     set count [regsub -line {^(Vpwm\s+pwm_src\s+0\s+)pwl\(.*\)$} $text "\\1pwl(0 0 ${rise}n 0 ${rise}.15n {vdd} ${fall}n {vdd} ${fall}.15n 0)" text]
     incr count [regsub -line {^(tran \S+ )\S+(.*)$} $text "\\1${stop}n\\2" text]
     if {$supply ne ""} {

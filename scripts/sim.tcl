@@ -115,7 +115,7 @@ close $spice
 # deck includes the schematic core, and the extracted core or the schematic
 # with its wire loads stands in for it.
 set schematic_core [file join $root build netlist dtcore.spice]
-set extracted_core [file join $root build extracted dtcore.spice]
+set extracted_core [file join $root build extracted dtcore_sim.spice]
 set loaded_core    [file join $root build netlist dtcore_loaded.spice]
 if {[dict get $options core] eq "extracted"} {
     set core_file $extracted_core

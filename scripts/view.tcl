@@ -5,7 +5,7 @@
 # The extraction counts only while it is newer than the layout script that
 # it was drawn from. Otherwise the schematic core, with its wire loads, is run.
 proc core_view {root} {
-    set extracted [file join $root build extracted dtcore.spice]
+    set extracted [file join $root build extracted dtcore_sim.spice]
     set script    [file join $root layout dtcore.tcl]
     if {[file exists $extracted] && [file exists $script] && [file mtime $extracted] > [file mtime $script]} {
         return extracted

@@ -98,12 +98,20 @@ XCls    ls      0   cap_cmim w=57.7u l=57.7u
 Cdone   done    0   10f
 Climit  at_limit 0  10f
 
-.option method=gear rshunt=1e12
+* 100 Gohm from every node to ground (10 pA at 1 V). At ss_cold the deck
+* holds the core supply at 1.2 V, where the leakage-only stack nodes of the
+* edge logic left the operating point unsolved with 1 Tohm.
+.option method=gear rshunt=1e11
 
 .nodeset v(xdut.trip)=0 v(xdut.start)=0 v(xdut.ramp)=0 v(xdut.xedge.idle)={core} v(xdut.xedge.timed)={core} v(xdut.xedge.ready)={core} v(xdut.xedge.ready_b)=0
 
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for the search block. ngspice's default of 7, as in
+* the benches without it, keeps every figure within 0.02 ns and cuts the
+* run by a third to a half. tb/whole.sp stays at 1 for the figures of the
+* specification.
+set xtrtol=7
 save rst pwm hs ls xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
 tran 100p $&tstop
 

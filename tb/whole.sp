@@ -42,9 +42,10 @@ Rclk    clk_src clk 200
 Vrst    rst_src 0   pwl(0 {vdd} 20n {vdd} 20.1n 0)
 Rrst    rst_src rst 200
 
-* one 2 MHz period soon after done (near 178 ns): rise at 200 ns, fall
-* 250 ns later, each 5 ns ahead of a clock edge
-Vpwm    pwm_src 0   pwl(0 0 200n 0 200.15n {vdd} 450n {vdd} 450.15n 0)
+* one 50 ns pulse of the 2 MHz PWM soon after done (near 178 ns): rise at
+* 200 ns, fall at 250 ns, each 5 ns ahead of a clock edge. Both ramps have
+* reset long before the next edge, so a longer pulse adds only run time.
+Vpwm    pwm_src 0   pwl(0 0 200n 0 200.15n {vdd} 250n {vdd} 250.15n 0)
 Rpwm    pwm_src pwm 200
 
 * ----------------------------------------------------------------------------
@@ -73,7 +74,7 @@ save rst clk done pwm hs ls i(vvdd) xdut.hs_set xdut.hs_reset xdut.ls_set xdut.l
 * The run ends 30 ns after the PWM fall. Keep the 100 ps maximum step and
 * the default tolerances: a 1 ns step moved the trimmed code of mismatch
 * draws at ss_cold, and chgtol=1e-13 that of tt.
-tran 100p 480n
+tran 100p 280n
 
 * waveforms for the datasheet plots, only when asked for
 if wave

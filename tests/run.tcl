@@ -502,7 +502,7 @@ source [file join $root scripts view.tcl]
 set view_root [file join $work view]
 file mkdir [file join $view_root layout] [file join $view_root build extracted]
 set view_script [file join $view_root layout dtcore.tcl]
-set view_extracted [file join $view_root build extracted dtcore.spice]
+set view_extracted [file join $view_root build extracted dtcore_sim.spice]
 write_bytes $view_script "# layout\n"
 set problems {}
 if {[core_view $view_root] ne "schematic"} { lappend problems "without an extraction the view is not the schematic" }
@@ -625,6 +625,51 @@ foreach path $dead_cases {
 if {![llength $dead_cases]} {
     report dead_times.cases [list "no case in tests/cases/dead_times"]
 }
+
+# ----------------------------------------------------------------------------
+# Simulated copy of the extraction
+# ----------------------------------------------------------------------------
+
+proc simnet_run {input output} {
+    global root
+    catch {exec tclsh [file join $root scripts simnet.tcl] $input $output} message options
+    return [list [dict get $options -code] $message]
+}
+
+set simnet_folder [file join $work simnet]
+file mkdir $simnet_folder
+set simnet_out [file join $simnet_folder core_sim.spice]
+lassign [simnet_run [file join $root tests cases simnet_core.spice] $simnet_out] status message
+set problems {}
+if {$status} {
+    lappend problems "refused the case: $message"
+} else {
+    set kept [lmap line [split [slurp $simnet_out] \n] { lindex $line 0 }]
+    foreach name {Xa Xb} {
+        if {$name in $kept} { lappend problems "$name, every terminal on one rail, was kept" }
+    }
+    foreach name {Xc Xd Xe X0 C0 C1 .subckt .ends} {
+        if {$name ni $kept} { lappend problems "$name was left out" }
+    }
+    if {![regexp {2 of 5 MOS} $message]} { lappend problems "no count of 2 of 5: $message" }
+}
+report simnet.drops_rail_dummies $problems
+
+set simnet_text [slurp [file join $root tests cases simnet_core.spice]]
+foreach {name text pattern} [list \
+    no_mos       ".subckt core vdd vss\nC0 vdd vss 1f\n.ends\n"                 {no MOS} \
+    continued    "[string map [list "pre_layout=0\nXb" "\n+ pre_layout=0\nXb"] $simnet_text]" {continuation line} \
+    two_cells    "$simnet_text$simnet_text"                                    {2 subcircuits}] {
+    set path [file join $simnet_folder $name.spice]
+    write_bytes $path $text
+    lassign [simnet_run $path $simnet_out] status message
+    set problems {}
+    if {!$status} { lappend problems "accepted" }
+    if {![regexp -- $pattern $message]} { lappend problems "no clear message: $message" }
+    report simnet.refuses_$name $problems
+}
+lassign [simnet_run [file join $simnet_folder missing.spice] $simnet_out] status message
+report simnet.refuses_missing [expr {$status && [regexp {no .*missing.spice} $message] ? {} : [list "status $status: $message"]}]
 
 # ----------------------------------------------------------------------------
 # Summary
