@@ -95,7 +95,7 @@ rules:
 # netlist, capacitance only. The simulated copy leaves out the dummies whose
 # four terminals sit on one rail.
 lvs: $(LAYOUT) netlist
-	signoff extract signoff/dtcore.toml dtcore
+	signoff extract -D simulated= signoff/dtcore.toml dtcore
 	@test -f $(EXTRACTED) || (echo "no $(EXTRACTED)"; exit 1)
 	tclsh scripts/simnet.tcl $(EXTRACTED) $(SIMULATED)
 
