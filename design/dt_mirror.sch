@@ -111,12 +111,11 @@ C {sg13g2_pr/cap_cmim.sym} 560 360 0 0 {name=C8 model=cap_cmim w=50e-6 l=50e-6 m
 C {lab_pin.sym} 560 330 0 1 {name=l52 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 560 390 0 1 {name=l53 sig_type=std_logic lab=vdd}
 
-T {layout dummies: the switch pair of each reference unit,
-tied off on x, and the units around the reference with
-every terminal on vdd} -200 240 0 0 0.25 0.25 {}
+T {layout dummies, every terminal on vdd: the switch pair
+of each reference unit, and the units around the reference} -200 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MD[39:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -80 270 0 1 {name=l31 sig_type=std_logic lab=x}
+C {lab_pin.sym} -80 270 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 330 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 460 0 0 {name=MDS[23:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -222,8 +222,7 @@ proc array_unit_common {} {
     }
     array_u metal1 1.40 3.44 5.00 3.70
 
-    # node x and source to rail
-    array_u metal1 0.92 1.17 1.14 3.33
+    # source to rail
     array_u metal1 5.30 0.13 5.52 3.33
 }
 
@@ -236,6 +235,7 @@ proc array_unit {kind ox oy} {
 
     switch $kind {
         base - bit {
+            array_u metal1 0.92 1.17 1.14 3.33
             array_v via1 0.45 1.30
             array_u metal1 1.50 1.17 1.72 2.40
             array_v via1 1.61 2.25
@@ -252,14 +252,18 @@ proc array_unit {kind ox oy} {
             array_u metal1 0.32 0.43 0.56 1.02
             array_u metal1 1.17 0.43 1.72 0.95
             array_u metal1 1.50 0.95 1.72 1.43
-            if {$kind eq "dummy"} {
-                array_u metal1 4.90 3.13 5.52 3.70
 
-                # node x to the rail as well, so that every terminal of the
-                # three devices sits on vdd and LVS drops them
-                array_u metal1 0.92 0.43 1.72 0.95
-                array_u metal1 0.92 0.95 1.14 1.17
+            # The switches' shared diffusion goes to the rail too, so that
+            # every terminal of a tied-off device sits on vdd and LVS drops
+            # it. A dummy's source follows; a reference source keeps its
+            # drain as node x.
+            array_u metal1 0.92 0.43 1.72 0.95
+            if {$kind eq "dummy"} {
+                array_u metal1 0.92 0.95 1.14 3.33
+                array_u metal1 4.90 3.13 5.52 3.70
             } else {
+                array_u metal1 0.92 0.95 1.14 1.45
+                array_u metal1 0.92 2.10 1.14 3.33
                 array_v via1 3.20 3.57
                 array_v via1 1.03 2.25
             }

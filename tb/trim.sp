@@ -48,9 +48,8 @@ Climit  at_limit 0  10f
 .control
 set num_threads=1
 * XSPICE cuts trtol to 1 for the search block. ngspice's default of 7, as in
-* the benches without it, keeps every figure within 0.02 ns and cuts the
-* run by a third to a half. tb/whole.sp stays at 1 for the figures of the
-* specification.
+* the benches without it, cuts the run by a third to a half
+* (doc/failures/whole-coarse-step.md).
 set xtrtol=7
 save rst clk done at_limit iref xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
 * done rises near 178 ns at every corner

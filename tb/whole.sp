@@ -70,6 +70,10 @@ Climit  at_limit 0  10f
 
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 for the search block. ngspice's default of 7, as in
+* the benches without it, moves the dead times by up to 0.04 ns and cuts
+* the run by a third (doc/failures/whole-coarse-step.md).
+set xtrtol=7
 save rst clk done pwm hs ls i(vvdd) xdut.hs_set xdut.hs_reset xdut.ls_set xdut.ls_reset xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
 * The run ends 30 ns after the PWM fall. Keep the 100 ps maximum step and
 * the default tolerances: a 1 ns step moved the trimmed code of mismatch

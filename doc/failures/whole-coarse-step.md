@@ -25,3 +25,20 @@ Most of the steps fall in the 2.5 ns after each clock edge, while the six delay 
 ## 3 Fix
 
 `whole` keeps its 100 ps maximum step and the default tolerances. Its time is cut by placing the PWM pulse right after the trim, so the run ends at 480 ns instead of 600 ns. Up to the PWM rise the run is the same as before, so the code, the trim cycles and the trim current do not change.
+
+## 4 The truncation tolerance under XSPICE
+
+The runs above found trtol without effect because ngspice lowers trtol to 1 as soon as a deck holds an XSPICE device (the log line "Reducing trtol to 1 for xspice 'A' devices"), whatever `.option trtol` says. Only the control variable `xtrtol` sets it (`set xtrtol=N` before `tran`). The benches without the search block (`core`, `edge`, `chain`) run at ngspice's default of 7. The decks with it were run at 1, 3 and 7 on the extracted core without its shorted dummies, with the 50 ns PWM pulse, each alone on one thread.
+
+| Deck, corner | trtol | code | dead_rise_ns | dead_fall_ns | toff_ns | CPU time |
+|---|---|---|---|---|---|---|
+| `whole`, tt | 1 | 13 | 10.2100 | 10.2292 | 1.9634 | 98 s |
+| `whole`, tt | 3 | 13 | 10.2055 | 10.2270 | 1.9673 | 76 s |
+| `whole`, tt | 7 | 13 | 10.2318 | 10.1915 | 1.9769 | 63 s |
+| `whole`, ss_cold | 1 | 14 | 10.2751 | 10.3008 | 2.4186 | 106 s |
+| `whole`, ss_cold | 3 | 14 | 10.2952 | 10.3110 | 2.4293 | 79 s |
+| `whole`, ss_cold | 7 | 14 | 10.3182 | 10.3255 | 2.4469 | 62 s |
+
+In `supply` at tt, trtol 7 moved the shortest and longest dead time by 0.001 to 0.007 ns in case 1 (208 s to 142 s) and by 0.003 to 0.007 ns in case 3, with the ripple shift 0.016 ns larger (378 s to 227 s). In `trim` at tt with 8 uA the code, cycles, flag and pin level did not change (82 s to 44 s). The KLU solver gave no gain on `whole` at tt (77 s against 76 s at trtol 3). A maximum step of 400 ps on top of trtol 7 in `supply` gave wrong figures: a longest dead time of 35.3 ns in case 1 and failed measures in case 3.
+
+`whole` stays at trtol 1, because its dead times and turn-off delay are the specification's and trtol 3 and 7 moved them by up to 0.02 and 0.04 ns. `supply` and `trim` run at 7, where every figure stays within 0.02 ns of trtol 1 and their rows lie 0.6 ns or more from their limits. Neither changes its maximum step.
