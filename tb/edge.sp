@@ -10,9 +10,10 @@
 
 .param vdd=1.2 vddh=3.3
 .param tr=150p t0=130n gap=45n wfine=8.8n
-* 1 Tohm from every node to ground, as in whole. Without it the bias sink
-* stalled the solver at ff_cold (timestep too small near 420 ns).
-.option method=gear rshunt=1e12
+* 100 Gohm from every node to ground (10 pA at 1 V). Without a shunt the
+* bias sink stalled the solver at ff_cold near 420 ns, and with 1 Tohm the
+* clock buffer did at 1.31 us once the shorted dummies left the core.
+.option method=gear rshunt=1e11
 
 * The reset state of the ready latch and the idle ramp, as a starting guess.
 * Without it the operating point fails at ss_cold.

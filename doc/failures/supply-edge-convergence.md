@@ -1,4 +1,4 @@
-# supply: operating point fails at ss_cold on the simulated copy of the core
+# supply and edge: the solver stalls on the simulated copy of the core
 
 ## 1 Failure
 
@@ -13,3 +13,7 @@ More gmin and source steps, `itl1=1000`, `gmin=1e-11`, `reltol=1e-4`, `abstol=1e
 ## 3 Fix
 
 `tb/supply.sp` sets `rshunt=1e11`, 100 Gohm from every node (10 pA at 1 V). That is still far below any current of the circuit, whose smallest branch carries 0.5 uA, and all three cases then solve at tt and ss_cold.
+
+## 4 The same in `edge`
+
+The `edge` testbench, which shunted every node with 1 Tohm for its own stall at ff_cold (`doc/failures/edge-iref-timestep.md`), stopped at ff_cold with "Timestep too small; time = 1.30911e-06 ... trouble with node xedge.xbclk.net1" in the CI run after the switch pairs of the reference units were tied to vdd as well. The sign-off deck of that run, repeated in ngspice, stopped at the same instant. With `gmin=1e-11` it stopped earlier, at 0.74 us. With `rshunt=1e11` it ran to the end (edge_settled 1, edge_ready_margin_ns 2.967, edge_setup_skew_ns 0.041, 269 s), and so did `reltol=5e-4` at 320 s. `tb/edge.sp` now shunts with 100 Gohm as `supply` does.
