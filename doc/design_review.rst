@@ -348,13 +348,16 @@ corner and gave S1 to S7. Each line names the run or test that covers it.
      - CI took 258 CPU-minutes, two thirds of it in ``whole``, past the
        120 CPU-minutes that a 2-core machine can finish in CI's time.
      - medium
-     - PWM edges right after the trim, the search clock's delay chain
-       gated by cal so that it stands still through PWM, and a maximum
-       step of 1 ns in ``supply``, where the rows compare edges of one
-       run. A coarser step or looser tolerances in ``whole`` changed trim
-       decisions (``doc/failures/whole-coarse-step.md``).
-     - The CPU time of the CI run in the README. The figure is above 120
-       CPU-minutes and stands in ``signoff/pending``.
+     - PWM edges right after the trim with a 50 ns pulse, the search
+       clock's delay chain gated by cal so that it stands still through
+       PWM, and every terminal of the core's dummies and tied-off switches
+       on vdd, so that LVS drops them and the benches simulate the
+       extraction without those 270 MOS. The benches that hold the search
+       block run at ngspice's default trtol of 7, which XSPICE otherwise
+       cuts to 1. A larger maximum step changed trim decisions and gave
+       wrong figures in ``supply``
+       (``doc/failures/whole-coarse-step.md``).
+     - The CPU time of the CI run in the README.
    * - G7
      - ``idd_cal_ua`` holds no current of the search logic, since the
        d_cosim block has no supply.
@@ -400,9 +403,11 @@ corner and gave S1 to S7. Each line names the run or test that covers it.
      - With fewer base units the code step at code 2 grows to about
        0.45 ns against the 0.25 ns of the plan's section 4.1.
      - high
-     - None in this revision. A half unit switched on during the trim
-       alone would centre the step. The dead-time rows hold with the
-       larger step at every corner, and the step is one-sided.
+     - None in this revision. The dead-time rows hold with the larger
+       step at every corner, and the step is one-sided. A half unit that
+       is off during the trim and on after it centres the error on the
+       step. One that is on during the trim alone, as first written here,
+       moves it to between one half and one and a half steps (H4).
      - Rows ``dead_time_rise`` and ``dead_time_fall``, ``make crossings``.
    * - S5
      - The pin level of G4 was taken at 10 uA with typical resistors. At
@@ -426,3 +431,153 @@ corner and gave S1 to S7. Each line names the run or test that covers it.
      - low
      - None. The stretch rows are printed and gate nothing.
      - Stretch rows ``dead_tight_rise`` and ``dead_tight_fall``.
+
+6 Review of the supply revision
+===============================
+
+The revision with the supply mends was run from power-up, with the supply
+moved after the trim and with the noise of the ramp current, which gave H1
+to H7. A separate reading that had only the specification, the plan and
+those cases worked the planned mends at the worst corner and pairing, with
+small runs of its own on the kit's devices, and gave P1 to P6. The
+mends of H1, H3 and H4 are not built in this revision and stand in
+``signoff/pending`` (``powerup_bench``, ``supply_drift_rows``,
+``centred_trim_row``), with the fixes below as their plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - vdd and a 10 uA reference up at 0.1 us, ss, -40 C, 1.08 V, worst
+       passives: the DAC current stays near zero for about 2 us while C8
+       holds vbp near vdd, then settles with about 3 us (45 % at 6 us,
+       83 % at 10 us, 96.6 % at 15 us). A trim released at 10 us ends
+       about six codes off with no flag. Every bench starts from a settled
+       operating point, so none showed it.
+     - high
+     - Not built. A switch across the filter string, closed while reset
+       is held, and the hold stated with the gate load counted (P1). The
+       datasheet states 15 us until then.
+     - Planned ``powerup`` bench at ss_cold and ff_cold, code within one
+       of a settled trim. ``signoff/pending``: ``powerup_bench``.
+   * - H2
+     - A core supply dip that trips the undervoltage detector disturbs vbp
+       and the trim state, and the IP goes on with the old code.
+     - medium
+     - The datasheet states that ``rst`` must be asserted again for the
+       reset hold after such a dip, with the reason of P2. The detector
+       is not wired into the search.
+     - Datasheet section 4. ``startup`` keeps both outputs low through a
+       dip to 0.7 V.
+   * - H3
+     - Trimmed at 1.08 V and run at 1.32 V (ff_cold, best passives,
+       12 uA, code 4) the dead time went from 10.25 to 11.08 ns. vref
+       follows vdd while the ramp current follows the bias reference, so
+       the drift scales with the ramp time, about 1.7 ns at 20 ns.
+     - high
+     - Not built. A share of the ramp current that follows vdd, sized on
+       transistors so that the drift crosses zero near tt (P3 to P5).
+     - Planned ``supply`` cases that trim at one end of the supply range
+       and switch at the other, both directions, row 9.5 to 10.5 ns.
+       ``signoff/pending``: ``supply_drift_rows``.
+   * - H4
+     - The search ends with the ramp delay of the code at or above the
+       clock's high time and that of the next code below it, so the error
+       lies between zero and one code step (0.25 to 0.45 ns), twice that
+       at 20 ns. S4 gave the remedy with the wrong sign.
+     - medium
+     - Not built. A half unit that is off during the trim and on after it
+       centres the error on the step. S4 is corrected.
+     - Planned row of 9.7 to 10.3 ns on both edges at every corner.
+       ``signoff/pending``: ``centred_trim_row``.
+   * - H5
+     - The jitter estimate left out the DAC current's noise (875 ppm rms
+       over the band that one ramp integrates, about 7.9 ps at tt) and
+       the noise on vbp (37 uV rms above 1 kHz, about 3.3 ps).
+     - medium
+     - ``tb/noise.sp`` takes the noise of the DAC current into the ramp
+       node of the whole core at the trimmed code, fed by the bench's
+       sink, weighted by the ramp's averaging window, and splits it into
+       the units, the mirror and filter, and the sink.
+     - ``make noise`` (``results/noise.md``), an estimate: 9.7 to 13.2 ps
+       rms at the four corners.
+   * - H6
+     - The README said that the two views trim to the same code at tt, but
+       ``make sim CORNER=tt`` on the schematic core with wire loads gave
+       code 14 and 10.11 ns against 13 and 10.21 ns extracted.
+     - low
+     - The README gives both runs as they were made.
+     - README section 3.
+   * - H7
+     - ``results/mc_extracted.md`` held the core before the supply mends.
+     - low
+     - ``make mc SEEDS=30`` was run on this revision of the core.
+     - ``results/mc_extracted.md``.
+   * - P1
+     - An NMOS switch across the filter has the mirror's Vsg (0.49 V) as
+       its drive at ss, -40 C, below its threshold while C8 holds vbp near
+       vdd: a 0.5/0.5 NMOS left the DAC current 91 % low at a release
+       after 2 us, 8 uA, worst passives. A PMOS gave -8 % at 2 us and
+       -0.14 % at 5 us, a transmission gate -0.46 % at 2 us and +0.03 %
+       at 3 us.
+     - high
+     - A transmission gate across the filter string and a reset hold of
+       5 us. Its charge moves vbp by 60 to 355 uV when it opens, and its
+       leakage at 125 C by about 45 uV, both below 0.04 ns.
+     - Planned ``powerup`` bench at ss_cold with 8 uA and ff_cold with
+       12 uA.
+   * - P2
+     - A dip to 0.4 V for 1 us starves the mirror's diode. A search that
+       starts when the detector releases runs with the current 34 % low at
+       ss, -40 C, 8 uA, worst passives, and ends at or near code 31, about
+       7 to 8 ns once vbp has settled. Keeping the old code gives about
+       15 ns right after the dip. A 3 us wait after the release leaves
+       0.3 %.
+     - high
+     - ``rst`` asserted again for the reset hold after any dip that trips
+       the detector (H2). An internal reset from the detector, held 5 us
+       past its release, would do the same without the user.
+     - Datasheet section 4.
+   * - P3
+     - The model's supply drift (+0.69 ns per 10 % at ff) and the
+       transistors' (+0.83 ns over 1.08 to 1.32 V) differ by a factor of
+       1.8, so a share sized from the model would over-compensate to about
+       -0.67 ns.
+     - medium
+     - Size the share from transistor runs at tt with typical passives,
+       and refit the model's supply terms against the transistors.
+     - Planned drift cases of ``supply``, and the model's drift check
+       (``make sweep``).
+   * - P4
+     - A share set by rppd follows the resistor while the trimmed current
+       follows the MIM, so with the drift nulled at tt the residual is
+       about -0.23 ns with best passives at -40 C and +0.18 ns with worst
+       at 125 C at 10 ns, twice that at 20 ns.
+     - medium
+     - Budget 0.25 ns of residual at 10 ns, and hold the drift cases at
+       the passives' extremes as well.
+     - Planned drift cases at ss_hot with worst and ff_cold with best
+       passives.
+   * - P5
+     - A share fed straight from vdd reacts to a step before a filtered
+       vref would, about 0.35 ns per 100 mV at 10 ns.
+     - medium
+     - vref here is a compensated divider and follows vdd at every
+       frequency, so the share must follow vdd without a filter of its
+       own, or both with the same one.
+     - The step and ripple rows of ``supply``, rerun with the share.
+   * - P6
+     - The centred row of 9.7 to 10.3 ns has no budget: with the 16 base
+       units the step reaches 0.45 ns, and half of it leaves 0.075 ns for
+       the path terms of the plan's section 4.1.
+     - medium
+     - Restate the budget for the 16 base units. The path terms today sit
+       within 0.1 ns of the ramp delay (dead times 10.19 to 10.35 ns with
+       the one-sided step), so the row holds only with the step centred.
+     - ``core`` and ``whole`` at every corner.

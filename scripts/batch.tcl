@@ -114,7 +114,7 @@ proc mismatch {seeds jobs core} {
     }
 
     set text "# Mismatch runs of the whole circuit\n\n"
-    append text "The whole testbench (reset, trim and one PWM period) was run at ss, 1.08 V core, 3.0 V driver and -40 C with seeds 1 to $seeds, one ngspice thread a run, with the $core dead-time core. The command was `[command_line]`. The table gives the smallest and largest value of each figure over the samples that printed it.\n\n"
+    append text "The whole testbench (reset, trim and one 50 ns PWM pulse) was run at ss, 1.08 V core, 3.0 V driver and -40 C with seeds 1 to $seeds, one ngspice thread a run, with the $core dead-time core. The command was `[command_line]`. The table gives the smallest and largest value of each figure over the samples that printed it.\n\n"
     append text "| Figure | Samples | Smallest | Largest |\n|---|---|---|---|\n"
     foreach figure $figures {
         if {[dict exists $counts $figure]} {

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* measure.inc    figures of a trim and one PWM period
+* measure.inc    figures of a trim and one PWM pulse
 * ----------------------------------------------------------------------------
 *
 * Read inside a .control block after tran. The deck provides the vectors

@@ -1,4 +1,4 @@
-* whole: reset, trim and one 2 MHz PWM period of the whole Outcal circuit
+* whole: reset, trim and one 50 ns PWM pulse of the whole Outcal circuit
 * ----------------------------------------------------------------------------
 * whole.sp    reset, trim and PWM switching, all transistors
 * ----------------------------------------------------------------------------

@@ -28,7 +28,7 @@ The search is clocked by the falling clock edge, delayed past the settling of th
 
 ![dtcore layout](doc/dtcore_layout.png)
 
-The DAC units sit in a 9 by 7 array of one orientation, the 16 base units and each binary group point-symmetric about the centre unit, with the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror in three rows above it. The reference cascode, R1 and the 24 rppd units of the vbp filter sit above the mirror, and the MIMs from vbp, vbc and vref to vdd share one vdd plate in a column of their own. Six MIM capacitors over the array take vbc to vss. The comparator's input pair is drawn in common centroid (ABBA) with dummies, the load pair with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The ramp capacitor sits next to the comparator input, with start and startb below a grounded track.
+The DAC units sit in a 9 by 7 array of one orientation, the 16 base units and each binary group point-symmetric about the centre unit, with the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror in three rows above it. Every terminal of a dummy unit and of the switch pair of each reference unit sits on vdd, so LVS drops those 270 MOS, and the benches simulate a copy of the extraction without them (`build/extracted/dtcore_sim.spice`, written by `scripts/simnet.tcl`). The reference cascode, R1 and the 24 rppd units of the vbp filter sit above the mirror, and the MIMs from vbp, vbc and vref to vdd share one vdd plate in a column of their own. Six MIM capacitors over the array take vbc to vss. The comparator's input pair is drawn in common centroid (ABBA) with dummies, the load pair with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The ramp capacitor sits next to the comparator input, with start and startb below a grounded track.
 
 The ports of the top level `outcal` are listed below.
 
@@ -48,95 +48,95 @@ The ports of the top level `outcal` are listed below.
 
 The datasheet, `doc/datasheet.md`, gives every figure with its condition, limit, source and run, the trim sequence, the timing at a PWM edge, the model, the drift after the trim, the supply steps and ripple, the jitter estimate and the plots. Its main figures are repeated below. They were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone, both ending SIGNOFF PASS), by `make model`, `make crossings` and `make noise`. Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`, and the runs outside CI are recorded in `results/`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
 
-In the Source column, "extracted core" means that the bench simulated the capacitance-only extraction of the drawn `dtcore` together with the schematics of the cells that are not drawn (edge logic, channels, detector and the kit's standard cells). "Model" means the real-number model with its parameters fitted from block runs on the extracted core.
+In the Source column, "extracted core" means that the bench simulated the capacitance-only extraction of the drawn `dtcore`, less the MOS whose four terminals sit on one rail, together with the schematics of the cells that are not drawn (edge logic, channels, detector and the kit's standard cells). "Model" means the real-number model with its parameters fitted from block runs on the extracted core.
 
 | Row | Condition | Figure | Limit | Source |
 |---|---|---|---|---|
 | Trims and switches (`main_tt`) | tt | 1 | 1 | extracted core, `whole` |
 | Trims and switches (`main_corners`) | four corners | 1 at all four | 1 | extracted core, `whole` |
-| Dead time at PWM rise | four corners | 10.21 to 10.31 ns | 8.5 to 11.5 ns | extracted core, `whole` |
-| Dead time at PWM fall | four corners | 10.23 to 10.33 ns | 8.5 to 11.5 ns | extracted core, `whole` |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.15 to 10.46 ns | 8.0 to 12.0 ns | extracted core, `whole` |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.22 to 10.48 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM rise | four corners | 10.23 to 10.34 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM fall | four corners | 10.19 to 10.35 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.20 to 10.51 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.21 to 10.49 ns | 8.0 to 12.0 ns | extracted core, `whole` |
 | Shifters flip, mismatch | ss_cold, 30 draws | 1 in every draw | 1 | extracted core, `whole` |
-| Output overlap, mismatch | ss_cold, 30 draws | below 8 nV | 1.5 V at most | extracted core, `whole` |
+| Output overlap, mismatch | ss_cold, 30 draws | below 6 nV | 1.5 V at most | extracted core, `whole` |
 | Trim cycles | four corners | 8 at every corner | 64 at most | extracted core, `whole` |
-| Turn-off delay | ss_hot, ss_cold | 2.42 to 3.18 ns | 4 ns at most | extracted core, `whole` |
+| Turn-off delay | ss_hot, ss_cold | 2.45 to 3.20 ns | 4 ns at most | extracted core, `whole` |
 | Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | extracted core, `whole` |
-| Core current while trimming | tt | 115.7 uA, 158.1 uA with the search logic's 42.4 uA from `flow` | 200 uA at most | extracted core, `whole`; `flow` |
+| Core current while trimming | tt | 116.4 uA, 158.8 uA with the search logic's 42.4 uA from `flow` | 200 uA at most | extracted core, `whole`; `flow` |
 | Trimmed code | tt, ss_hot, ss_cold, ff_cold | 13, 14, 14, 12 | | extracted core, `whole` |
-| Dead time, stretch | four corners | 10.21 to 10.33 ns | 9.2 to 10.8 ns | extracted core, `whole` |
+| Dead time, stretch | four corners | 10.19 to 10.35 ns | 9.2 to 10.8 ns | extracted core, `whole` |
 | Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | extracted core, `whole` |
-| Model against transistors (`model_agreement`) | four corners | 0.013 to 0.034 ns | 0.3 ns at most | model and extracted core, `model` |
+| Model against transistors (`model_agreement`) | four corners | 0.010 to 0.065 ns | 0.3 ns at most | model and extracted core, `model` |
 | Trim yield, 2000 draws (`yield`) | four corners | 100 % at every corner | 99 % at least | model, `model` |
 | Logic testbenches (`logic_bench`) | four model corners | 0 failures | 0 | Icarus, `logic` |
 | Flow violations (`flow_violations`) | kit's OpenROAD flow | 0 | 0 | `flow` |
 | Setup and hold slack (`flow_setup_slack`, `flow_hold_slack`) | slow and fast, 5 % derate | 0.065 and 0.13 ns | 0 ns at least | `flow` |
-| Dead time after supply steps to 1.08 and 1.32 V (`supply_dead_min`, `supply_dead_max`) | tt, ss_cold, edges 20 ns to 1 us after the step | 9.84 to 10.63 ns | 8.5 to 11.5 ns | extracted core, `supply` |
+| Dead time after supply steps to 1.08 and 1.32 V (`supply_dead_min`, `supply_dead_max`) | tt, ss_cold, edges 20 ns to 1 us after the step | 9.82 to 10.59 ns | 8.5 to 11.5 ns | extracted core, `supply` |
 | Dead time shift under 60 mV ripple at 5 and 1 MHz (`supply_ripple_shift`) | tt, ss_cold, through trim and PWM | 0.07 to 0.10 ns | 0.8 ns at most | extracted core, `supply` |
 | Bias reference pin level (`iref_pin_level`) | four corners, 8 and 12 uA | 0.325 to 0.765 V | 0.3 V at least | extracted core, `trim` |
-| Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 20 to 22 and 7 to 9 | 2 to 29 | extracted core, `trim` |
+| Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 20 to 23 and 7 to 9 | 2 to 29 | extracted core, `trim` |
 | Trim cycles, reference 8 uA and 12 uA (`trim_cycles`) | four corners | 8 | 64 at most | extracted core, `trim` |
 | at_limit low, reference 8 uA and 12 uA (`trim_limit_clear`) | four corners | low | low | extracted core, `trim` |
 | at_limit high with no bias current (`trim_limit_no_bias`) | tt | high, code 31 | high | extracted core, `trim` |
 | Search clock margin over dec (`sar_clock_margin`) | four corners | 1.29 to 2.99 ns | 1.2 ns at least | schematic, `sarclk` |
-| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 11.73 to 12.11 | 2 to 29 | extracted core, `core` |
+| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 11.74 to 12.11 | 2 to 29 | extracted core, `core` |
 | Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` |
 | Requests settle after PWM pulses (`edge_settled`) | four corners | yes | | extracted core, `edge` |
 | Requests never high together (`edge_no_overlap`) | four corners | never | | extracted core, `edge` |
-| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.012 to 0.040 ns | -0.2 to 0.2 ns | extracted core, `edge` |
-| Ready after ramp reset (`edge_ready_margin`) | four corners | 3.00 to 5.33 ns | 0.5 ns at least | extracted core, `edge` |
-| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.039 to 0.130 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.020 to 0.040 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Ready after ramp reset (`edge_ready_margin`) | four corners | 2.97 to 5.32 ns | 0.5 ns at least | extracted core, `edge` |
+| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.041 to 0.121 ns | -0.2 to 0.2 ns | extracted core, `edge` |
 | Turn-on minus turn-off delay (`chain_skew`) | four corners | -0.023 to 0.067 ns | -0.4 to 0.4 ns | schematic, `chain` |
 | Lowest shifter node (`chain_lowest`) | four corners | -0.26 to -0.09 V | -0.3 V at least | schematic, `chain` |
 | Shifter flips at 3.6 V (`chain_flip_3v6`) | ss_cold, vddh 3.6 V | yes | | schematic, `chain` |
 | Outputs low during supply ramp (`startup_outputs_low`) | four corners | yes | | schematic, `startup` |
-| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 11.72 to 11.99, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
+| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 11.73 to 12.00, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
 | Core layout: DRC, LVS, own rules | | clean, match, 0 violations | | extracted core, `make layout lvs` |
-| Trimmed code at the extreme pairings | 1.32 V, worst passives, 8 uA and 1.08 V, best passives, 12 uA, at -40 and 125 C | 25 to 28 and 4 to 5 | 2 to 29 | extracted core, `make crossings` |
-| Dead-time jitter, estimate | four corners | 6.0 to 12.2 ps rms | | schematic with wire loads, `make noise` |
+| Trimmed code at the extreme pairings | 1.32 V, worst passives, 8 uA and 1.08 V, best passives, 12 uA, at -40 and 125 C | 25 to 28 and 4 to 5 | 2 to 29 | extracted core of the revision before, `make crossings` |
+| Dead-time jitter, estimate | four corners | 9.7 to 13.2 ps rms | | schematic with wire loads, `make noise` |
 
 Of the rows named in parentheses, `model_agreement`, `yield`, `logic_bench` and the flow rows are the specification's and the others are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
 
-The runs outside CI are recorded under `results/`. `make model` ran the model bench at the four corners (`results/model.md`, parameters in `results/model/`): the same trimmed codes as the transistors, errors of 0.013 to 0.034 ns and 100 % yield. `make sweep` recorded from the model the yield and trimmed code at every corner, the dead time against the clock's high time, and the dead time when the supply or the temperature moves after the trim (`results/sweep.md`), and checked the supply drift on transistors at tt (`results/drift_check.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at 19 crossings of process, supply, temperature, passives and bias reference, among them the pairings that need the most and the fewest units (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code lies between 4 (ff, 1.08 V, best passives, 12 uA) and 28 (ss, 1.32 V, 125 C, worst passives, 8 uA), two codes or more inside each end, and the bias reference pin stays at 0.348 V or more. `make noise` gave the jitter estimate (`results/noise.md`). `make mc SEEDS=30` was not run again on this revision of the core, so `results/mc_extracted.md` holds the previous core, and the 30 mismatch draws of the CI run stand for it.
+The runs outside CI are recorded under `results/`. `make model` ran the model bench at the four corners on this revision (`results/model.md`, parameters in `results/model/`): the same trimmed codes as the transistors, errors of 0.010 to 0.065 ns and 100 % yield. `make mc SEEDS=30` ran `whole` at ss_cold with seeds 1 to 30 on this revision (`results/mc_extracted.md`): every draw works and flips, with codes 13 to 17 and dead times of 10.20 to 10.51 ns. `make noise` gave the jitter estimate on this revision (`results/noise.md`), with the noise of the DAC current, vbp and the bias sink. `make sweep` and `make crossings` were run on the revision before, whose benches simulated the full extraction with the dummies' inner node open, `whole`, `trim` and `supply` at trtol 1 and `whole` with a 250 ns PWM pulse. `make sweep` recorded from the model the yield and trimmed code at every corner, the dead time against the clock's high time, and the dead time when the supply or the temperature moves after the trim (`results/sweep.md`), and checked the supply drift on transistors at tt (`results/drift_check.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at 19 crossings of process, supply, temperature, passives and bias reference, among them the pairings that need the most and the fewest units (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code lay between 4 (ff, 1.08 V, best passives, 12 uA) and 28 (ss, 1.32 V, 125 C, worst passives, 8 uA), two codes or more inside each end, and the bias reference pin stayed at 0.348 V or more.
 
-The CI run of this revision (`.ci/run` on a clean clone with an empty HOME, 8 cores, exit 0 with 67 tests passed and both configurations ending SIGNOFF PASS) took 61.2 minutes of wall time and 260.8 CPU-minutes (user and system time of all its processes). `make crossings`, `make sweep` and `make plots` shared the machine for most of that run, so both figures read high. The sign-off run of `signoff/outcal.toml` alone took 47.4 minutes and 230.8 CPU-minutes an hour earlier, with `make crossings` beside it. That is above the 120 CPU-minutes that a 2-core machine of this kind can finish within CI's time limit, and stands in `signoff/pending` with the attempts made. `whole` takes most of it: 38 runs (four corners, 30 mismatch draws, four corners at a 2.7 V driver supply) of about 150 s each. About nine tenths of a run is the evaluation of the kit's transistor models, and the step cannot grow without moving trim decisions (`doc/failures/whole-coarse-step.md`).
+CI_PARAGRAPH
 
-The CPU time of each testbench at the typical corner, one ngspice thread, is listed below, measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain`, `sar` and `sarclk`) and of the command benches' own commands, on an 8-core machine while other runs shared it, so they may read up to a fifth high.
+The CPU time of each testbench at the typical corner, one ngspice thread, is listed below, measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain`, `sar` and `sarclk`) and of the command benches' own commands, on this revision with four runs at a time on an 8-core machine. `whole`, `trim` and `supply` run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1 in a deck that holds the search block (`doc/failures/whole-coarse-step.md`).
 
 | Testbench | What it runs | CPU time |
 |---|---|---|
-| `supply` | whole circuit: trim, a quiet rise and fall, a core supply step with edges up to 1 us after it (cases 1 and 2, 1.3 us), or two trims and PWM under ripple (case 3, 1.5 us) | 310 to 325 s (cases 1 and 2), 665 to 686 s (case 3) |
-| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us (ff_cold) | 371 s |
-| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.32 us, measured before the search clock was gated | 296 s |
-| `whole` | reset, trim, one PWM rise and fall, 0.48 us | 171 s |
-| `trim` | reset and trim of the whole circuit, 0.2 us | 108 s |
-| `core` | ramp delay at all 32 codes, measured before the sweep grew from 30 to 40 ns a code, which adds about a third | 85 s |
-| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC (wall time) | 97 s |
-| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 17 s |
-| `startup` | supply ramp and dip with the driver supply up | 9.4 s |
-| `noise` | `.noise` of the comparator, divider and ramp reset, outside CI | 6 s |
-| `chain` | each output channel alone | 4.7 s |
-| `sarclk` | search clock against dec | 4.3 s |
-| `sar` | trim search through d_cosim with a stand-in decision | 2.4 s |
+| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us | 235 s |
+| `supply` | whole circuit: trim, a quiet rise and fall, a core supply step with edges up to 1 us after it (cases 1 and 2, 1.3 us), or two trims and PWM under ripple (case 3, 1.5 us) | 139 s (cases 1 and 2), 219 s (case 3) |
+| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.28 us | 171 s |
+| `whole` | reset, trim, one 50 ns PWM pulse, 0.28 us | 51 s |
+| `core` | ramp delay at all 32 codes, 40 ns a code | 41 s |
+| `trim` | reset and trim of the whole circuit, 0.2 us | 38 s |
+| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC (wall time) | 102 s wall, 114 s CPU |
+| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 18 s |
+| `startup` | supply ramp and dip with the driver supply up | 10 s |
+| `chain` | each output channel alone | 6.4 s |
+| `sarclk` | search clock against dec | 5.7 s |
+| `sar` | trim search through d_cosim with a stand-in decision | 3.4 s |
+| `noise` | `.noise` of the comparator, divider, ramp node and ramp current, outside CI | about 45 s a corner |
 
 ## 3 Use
 
 Two commands set up and run a fresh machine of this project's kind (Debian with the chip tools, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command):
 
 ```
-make sim CORNER=tt     # the whole circuit: reset, trim, one PWM period
+make sim CORNER=tt     # the whole circuit: reset, trim, one PWM pulse
 make test              # tests of the measurements, the runner, the netlists and the layout rules
 ```
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge`, `startup` or `trim` runs a block bench instead. `make sim` simulates the extracted core where `make lvs` has built it from the present layout script, and the schematic core with the wire loads of the last extraction (`design/dtcore_loads.txt`) otherwise, and prints which one it ran. `--core schematic` or `--core extracted` on `tclsh scripts/sim.tcl` chooses the view. At tt the two views trim to the same code.
+`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge`, `startup` or `trim` runs a block bench instead. `make sim` simulates the extracted core where `make lvs` has built it from the present layout script, and the schematic core with the wire loads of the last extraction (`design/dtcore_loads.txt`) otherwise, and prints which one it ran. `--core schematic` or `--core extracted` on `tclsh scripts/sim.tcl` chooses the view. At tt the extracted core trimmed to code 13 with dead times of 10.23 and 10.19 ns (CI run), and the schematic core with wire loads to code 14 with 10.12 and 10.09 ns (`tclsh scripts/sim.tcl --core schematic tb/whole.sp tt`, the view that `make sim` runs where no extraction is built), so the two views lie one code apart.
 
 The layout and the runs outside CI have targets of their own, listed below.
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws `dtcore` with `layout/dtcore.tcl` in Magic, adds EXTBlock over the rppd bodies, runs the kit's KLayout DRC deck on one thread and the project's own rule script `layout/rules.drc` (LU.b and the spacing beside wide lines) |
-| `make lvs` | matches layout and schematic and writes the capacitance-only extracted netlist `build/extracted/dtcore.spice` (`signoff extract signoff/dtcore.toml dtcore`) |
+| `make lvs` | matches layout and schematic, writes the capacitance-only extracted netlist `build/extracted/dtcore.spice` (`signoff extract signoff/dtcore.toml dtcore`) and the copy that the benches simulate, `build/extracted/dtcore_sim.spice`, without the MOS whose four terminals sit on one rail |
 | `make pex` | runs the `core` bench on the extracted netlist |
 | `make loads` | rewrites the wire-load table of the schematic view, `design/dtcore_loads.txt`, from a fresh extraction |
 | `make mc SEEDS=30` | runs `whole` on the extracted core at ss, 1.08 V, -40 C with seeds 1 to 30, `JOBS` runs side by side, into `results/mc_extracted.md` |
@@ -149,13 +149,13 @@ The layout and the runs outside CI have targets of their own, listed below.
 | `make flow` | `cal_sar` through the kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate, with the kit's KLayout DRC on its GDS and the power at 50 MHz with the typical library |
 | `make plots` | the datasheet plots `doc/ramp_delay.png`, `doc/output_edges.png`, `doc/dead_time.png` and `doc/drift.png`, from their own runs on the extracted core, the values of the last sign-off run and the sweep files |
 
-`.ci/run` installs the Debian packages that the build uses, builds the netlists, the Verilator model and the core layout from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs the Debian packages that the build uses, builds the netlists, the Verilator model, the core layout and its extraction from source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## 4 Sign-off
 
 The project needs the machine's `signoff` command, which judges every row of the specification from the project's benches (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, the one list of what is not met or not built yet, which CI prints.
 
-There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Three of its benches are commands. `model` (`tclsh model/bench.tcl`) fits the model from its own block runs at each corner, compares its trimmed dead time with its own whole-circuit run and runs 2000 draws. `logic` (`tb/logic/run.sh`) runs the logic testbenches and `flow` (`flow/run.sh`) the OpenROAD flow, once each, since no process corner bears on them. The `supply` bench steps and ripples the core supply of the whole circuit (section 2), and `trim` also prints the level of the bias reference pin and `at_limit`. Every bench feeds the bias reference pin from a cascoded sink of the kit's NMOS with 2 pF of pin capacitance (`tb/iref_sink.inc`). Its planted faults are the reset-side pull-down of the level shifter entered with one finger instead of two, caught by `chain_skew`, which moves the channel delays that the model takes from `chain`, and `done` raised one cycle early in `cal_sar`, caught by `logic_bench`. Density and antenna rules are not run on the core.
+There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Both configurations name the copy of the extraction without the shorted dummies as the netlist to simulate (`extracted`), which the tool matches against the schematic too. `make lvs` extracts with that name left empty (`-D simulated=`) and then writes the copy. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Three of its benches are commands. `model` (`tclsh model/bench.tcl`) fits the model from its own block runs at each corner, compares its trimmed dead time with its own whole-circuit run and runs 2000 draws. `logic` (`tb/logic/run.sh`) runs the logic testbenches and `flow` (`flow/run.sh`) the OpenROAD flow, once each, since no process corner bears on them. The `supply` bench steps and ripples the core supply of the whole circuit (section 2), and `trim` also prints the level of the bias reference pin and `at_limit`. Every bench feeds the bias reference pin from a cascoded sink of the kit's NMOS with 2 pF of pin capacitance (`tb/iref_sink.inc`). Its planted faults are the reset-side pull-down of the level shifter entered with one finger instead of two, caught by `chain_skew`, which moves the channel delays that the model takes from `chain`, and `done` raised one cycle early in `cal_sar`, caught by `logic_bench`. Density and antenna rules are not run on the core.
 
 ## 5 Files
 

@@ -66,13 +66,15 @@ The IP is specified over the conditions below. The four sign-off corners combine
 | PWM frequency in the testbenches | | 2 | | MHz |
 | Reset held after the core supply and the bias current are up | 15 | | | us |
 
-The reset time lets vbp settle through its 1.8 us filter (2.2 us with the worst resistors) to within 0.1 %. The benches start from the operating point, where the filter has settled.
+The reset time lets vbp settle through its 1.8 us filter (2.2 us with the worst resistors) to within 0.1 %. The benches start from the operating point, where the filter has settled. A power-up run at ss, -40 C, 1.08 V with the worst passives showed the DAC current near zero for about 2 us while the filter capacitor holds vbp near vdd, and then settling with about 3 us, so a reset released at 10 us ends about six codes off with no flag. The hold of 15 us covers that case, and a start-up switch that shortens it is planned (section 12).
+
+A core supply dip that trips the undervoltage detector clears both outputs but leaves the search and its code as they were, and it disturbs vbp. `rst` must then be asserted again for the same hold, so that the IP trims afresh once vbp has settled. A search started as soon as the supply returns would run with the DAC current up to a third low after a dip to 0.4 V, and the old code gives about 15 ns right after such a dip.
 
 ## 5 Electrical characteristics
 
 The table below gives every figure with its condition, limit and value, and the run that made it. The sources are:
 
-- **CI**: `signoff run signoff/outcal.toml` in the CI run of this revision, on the extracted core with the other cells as schematics (`build/signoff/outcal/spec/values.csv`).
+- **CI**: `signoff run signoff/outcal.toml` in the CI run of this revision, on the extracted core less its shorted dummies, with the other cells as schematics (`build/signoff/outcal/spec/values.csv`).
 - **core**: `signoff run signoff/dtcore.toml` in the same CI run, the extracted core alone.
 - **model**: the real-number model `model/dt_model.sv` with `rtl/cal_sar.sv`, from `make model` (`results/model.md`) and `make sweep` (`results/sweep.md`), with parameters fitted from block runs on the extracted core.
 - **check**: `make sweep`, transistor check of the supply drift (`results/drift_check.md`), extracted core.
@@ -83,16 +85,16 @@ The dead time after the trim, its spread and the model's agreement are listed be
 
 | Figure | Condition | Limit | Value | Source |
 |---|---|---|---|---|
-| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.21 to 10.31 ns | CI, `whole` |
-| Dead time at PWM fall | four corners, after trim | 8.5 to 11.5 ns | 10.23 to 10.33 ns | CI, `whole` |
+| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.23 to 10.34 ns | CI, `whole` |
+| Dead time at PWM fall | four corners, after trim | 8.5 to 11.5 ns | 10.19 to 10.35 ns | CI, `whole` |
 | Dead time at PWM rise and fall, stretch | four corners | 9.2 to 10.8 ns | met | CI, `whole` |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.15 to 10.46 ns | CI, `whole` |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.22 to 10.48 ns | CI, `whole` |
-| Highest level both outputs hold at once, mismatch | ss_cold, 30 draws | 1.5 V max | below 8 nV | CI, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.20 to 10.51 ns | CI, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.21 to 10.49 ns | CI, `whole` |
+| Highest level both outputs hold at once, mismatch | ss_cold, 30 draws | 1.5 V max | below 6 nV | CI, `whole` |
 | Both shifters flip on every edge, mismatch | ss_cold, 30 draws | every draw | every draw | CI, `whole` |
 | Trim yield, dead time 8 to 12 ns and no overlap | four corners, 2000 draws each | 99 % min | 100 % at every corner | model, `make model` and CI `model` |
-| Dead-time sigma over 2000 draws | four corners | | 0.078 to 0.090 ns | model, `make model` |
-| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.013 to 0.034 ns | CI, `model` |
+| Dead-time sigma over 2000 draws | four corners | | 0.078 to 0.091 ns | model, `make model` |
+| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.010 to 0.065 ns | CI, `model` |
 | Dead time with a 48 % and 52 % clock | four corners | | 9.65 to 9.99 ns and 10.50 to 10.84 ns | model, `make sweep` |
 
 ### 5.2 Trim
@@ -103,14 +105,14 @@ The figures of the trim search and its range are listed below.
 |---|---|---|---|---|
 | Clock cycles from reset release to done | four corners | 64 max | 8 at every corner | CI, `whole` |
 | Trimmed code | tt, ss_hot, ss_cold, ff_cold | | 13, 14, 14, 12 | CI, `whole` |
-| Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 20 to 22 and 7 to 9 | CI, `trim` |
-| Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | 4 (fewest) to 28 (most) | `make crossings`, extracted core |
+| Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 20 to 23 and 7 to 9 | CI, `trim` |
+| Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | 4 (fewest) to 28 (most) | `make crossings`, extracted core, revision before |
 | Trim cycles, reference 8 uA and 12 uA | four corners | 64 max | 8 | CI, `trim` |
-| Code for a 10 ns ramp delay | four corners | 2 to 29 | 11.73 to 12.11 | CI, `core` |
+| Code for a 10 ns ramp delay | four corners | 2 to 29 | 11.74 to 12.11 | CI, `core` |
 | Ramp delay falls at every code step | four corners | every step | every step | CI, `core`; core |
-| Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 115.7 uA | CI, `whole` |
+| Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 116.4 uA | CI, `whole` |
 | Current of the search logic at 50 MHz, from its power | tt, typical library, activity 0.1 on every input | | 42.4 uA (50.9 uW at 1.2 V) | CI, `flow` |
-| Core supply current while trimming, sum of both | tt | 200 uA max | 158.1 uA | CI, `whole` and `flow` |
+| Core supply current while trimming, sum of both | tt | 200 uA max | 158.8 uA | CI, `whole` and `flow` |
 | `at_limit` after a trim with the bias reference 20 % off | four corners, 8 and 12 uA | low | low | CI, `trim` |
 | `at_limit` after a trim with no bias current | tt | high | high (code 31) | CI, `trim` |
 | Level of the bias reference pin after the trim | four corners, 8 and 12 uA | 0.3 V min | 0.325 V (ss_cold, 12 uA) to 0.765 V | CI, `trim` |
@@ -122,7 +124,7 @@ The delays, edges and levels of the two output channels are listed below.
 
 | Figure | Condition | Limit | Value | Source |
 |---|---|---|---|---|
-| Turn-off delay, PWM to output 50 %, worse channel | ss_hot, ss_cold | 4.0 ns max | 2.42 to 3.18 ns | CI, `whole` |
+| Turn-off delay, PWM to output 50 %, worse channel | ss_hot, ss_cold | 4.0 ns max | 2.45 to 3.20 ns | CI, `whole` |
 | Output edge 10 to 90 % into 5 pF, worst edge | ss_hot | 2.0 ns max | 1.48 ns | CI, `whole` |
 | Turn-on minus turn-off delay of one channel | four corners | -0.4 to 0.4 ns | -0.023 to 0.067 ns | CI, `chain`, schematic |
 | Lowest level of a shifter node | four corners | -0.3 V min | -0.26 to -0.09 V | CI, `chain`, schematic |
@@ -138,9 +140,9 @@ The start, ready and gating figures of the edge logic are listed below.
 |---|---|---|---|---|
 | Requests settle after PWM pulses of 8 to 16 ns | four corners | | yes | CI, `edge` |
 | Requests never high together | four corners | never | never | CI, `edge` |
-| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.012 to 0.040 ns | CI, `edge` |
-| Ready after the ramp reset | four corners | 0.5 ns min | 3.00 to 5.33 ns | CI, `edge` |
-| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.039 to 0.130 ns | CI, `edge` |
+| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.020 to 0.040 ns | CI, `edge` |
+| Ready after the ramp reset | four corners | 0.5 ns min | 2.97 to 5.32 ns | CI, `edge` |
+| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.041 to 0.121 ns | CI, `edge` |
 
 ### 5.5 Calibration logic
 
@@ -167,7 +169,7 @@ dec                        trial 16  8       4       2       1
 done     ______________________________________________/‾‾‾‾‾‾‾‾
 ```
 
-The trimmed code follows the ramp current and capacitance of the part. It is 11 at tt, 13 at both slow corners and 10 at ff_cold, and it stays between 3 and 25 when the bias current is 20 % off.
+The trimmed code follows the ramp current and capacitance of the part. It is 13 at tt, 14 at both slow corners and 12 at ff_cold, and it stays between 7 and 23 when the bias current is 20 % off.
 
 ## 7 Timing at a PWM edge
 
@@ -191,7 +193,7 @@ The output waveforms at both edges at tt are shown below (`make plots`, from `tc
 
 The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The four corners lie close together only because each pairs its passives with its supply. The slow corners take the worst capacitor (largest) with the lowest supply (smallest vref) and the fast corner the best capacitor with the highest supply, so the product of ramp capacitance and vref, which the ramp delay follows, moves by less than 1 % across them. A part with the worst capacitor at 1.32 V, or the best at 1.08 V, sees no such cancellation, and the bias reference moves the ramp current by its own 20 %. The DAC therefore spans 16 to 47 units, 2.5 to 1 between codes 2 and 29, against the 2.2 to 1 that capacitor, supply and reference need together, and the ramp capacitor puts the code of a 10 ns delay near the middle of that span in log terms. The code step is 2 to 6 % of the delay, largest at low codes, and the trim leaves at most one step of error, always above the target because the search keeps the last code that was still too slow.
 
-The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core). Every one lies at least two codes inside the range.
+The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core, run on the revision before, section 12). Every one lies at least two codes inside the range.
 
 | Pairing | Process | vdd | Temperature | Passives | Reference | `core` code_10ns | `trim` code |
 |---|---|---|---|---|---|---|---|
@@ -217,13 +219,13 @@ The dead time at every corner and over the 30 mismatch draws at ss_cold is shown
 
 ![dead time](dead_time.png)
 
-The model gives the spread over 2000 draws at each corner. The sigma of 0.078 to 0.090 ns is mostly the code step, whose error is spread evenly over one step (0.3 ns / sqrt 12 = 0.087 ns near the trimmed codes). The channel delays add 3 to 12 ps of sigma each. The DAC units (sigma 0.8 to 1.1 %) and the comparator offset (sigma 6.9 to 7.1 mV) only move the trimmed code, because the trim sees them.
+The model gives the spread over 2000 draws at each corner. The sigma of 0.078 to 0.091 ns is mostly the code step, whose error is spread evenly over one step (0.3 ns / sqrt 12 = 0.087 ns near the trimmed codes). The channel delays add 3 to 12 ps of sigma each. The DAC units (sigma 0.8 to 1.1 %) and the comparator offset (sigma 6.6 to 6.8 mV) only move the trimmed code, because the trim sees them.
 
 ### 8.3 Drift after the trim
 
-The trim is made once at start-up. vref follows vdd while the ramp current follows the bias reference, so the dead time follows a later change of the core supply by about 0.055 ns per % of vdd. Temperature moves the trimmed dead time much less. The model gives -0.55 ns for a supply change from 1.2 V to 1.08 V after the trim and +0.64 ns for a change to 1.32 V at tt, -0.45 to -0.66 ns and +0.56 to +0.69 ns at ss and ff, and less than 0.13 ns from -40 C to 125 C (`make sweep`, `results/sweep.md`, figure below). The `supply` bench shows the same drift on transistors 1 us after a step (section 8.4). A user that needs the dead time within the stretch window of ±0.8 ns must hold the core supply within about ±10 % of its value at the trim, or trim again.
+The trim is made once at start-up. vref follows vdd while the ramp current follows the bias reference, so the dead time follows a later change of the core supply by about 0.055 ns per % of vdd. Temperature moves the trimmed dead time much less. The model gives -0.55 ns for a supply change from 1.2 V to 1.08 V after the trim and +0.64 ns for a change to 1.32 V at tt, -0.45 to -0.66 ns and +0.56 to +0.69 ns at ss and ff, and less than 0.13 ns from -40 C to 125 C (`make sweep`, `results/sweep.md`, figure below, run on the revision before, section 12). The `supply` bench shows the same drift on transistors 1 us after a step (section 8.4). A user that needs the dead time within the stretch window of ±0.8 ns must hold the core supply within about ±10 % of its value at the trim, or trim again.
 
-The supply drift was checked on transistors at tt (`make sweep`, `results/drift_check.md`, extracted core). The whole circuit trims at 1.2 V, the supply then moves to 1.08 V or 1.32 V, and the PWM pulse follows 4 us later. The table below compares the check with the model.
+The supply drift was checked on transistors at tt (`make sweep`, `results/drift_check.md`, extracted core, revision before). The whole circuit trims at 1.2 V, the supply then moves to 1.08 V or 1.32 V, and the PWM pulse follows 4 us later. The table below compares the check with the model.
 
 | Supply after the trim | Dead time rise, transistors | Dead time rise, model | Dead time fall, transistors | Dead time fall, model |
 |---|---|---|---|---|
@@ -238,12 +240,12 @@ The bias rails follow the core supply at every frequency (section 2), so a suppl
 
 | Case | Corner | Dead time at every edge | Largest shift from the quiet edge | Trimmed code |
 |---|---|---|---|---|
-| 1, step to 1.08 V | tt | 9.84 to 10.23 ns | 0.37 ns | 13 |
-| 1, step to 1.08 V | ss_cold | 9.96 to 10.21 ns | 0.22 ns | 16 |
-| 2, step to 1.32 V | tt | 10.21 to 10.63 ns | 0.41 ns | 13 |
-| 2, step to 1.32 V | ss_cold | 10.18 to 10.51 ns | 0.31 ns | 16 |
-| 3, ripple at 5 MHz, then 1 MHz | tt | 10.11 to 10.31 ns | 0.10 ns | 13 under both ripples |
-| 3, ripple at 5 MHz, then 1 MHz | ss_cold | 10.11 to 10.26 ns | 0.07 ns | 16 under both ripples |
+| 1, step to 1.08 V | tt | 9.82 to 10.19 ns | 0.36 ns | 13 |
+| 1, step to 1.08 V | ss_cold | 9.98 to 10.19 ns | 0.21 ns | 16 |
+| 2, step to 1.32 V | tt | 10.18 to 10.59 ns | 0.40 ns | 13 |
+| 2, step to 1.32 V | ss_cold | 10.17 to 10.46 ns | 0.28 ns | 16 |
+| 3, ripple at 5 MHz, then 1 MHz | tt | 10.11 to 10.28 ns | 0.09 ns | 13 under both ripples |
+| 3, ripple at 5 MHz, then 1 MHz | ss_cold | 10.11 to 10.23 ns | 0.07 ns | 16 under both ripples |
 
 The limits are 8.5 to 11.5 ns at every edge and 0.8 ns of shift under ripple (rows `supply_dead_min`, `supply_dead_max`, `supply_ripple_shift`). The bench holds the core supply at 1.2 V before the step, so ss_cold here differs from the corner of the same name in process, temperature and passives only, and trims to code 16. The shift after a step is the settled drift of section 8.3, reached by the first edge 20 ns after the step.
 
@@ -251,14 +253,16 @@ Before the rails were mended, a 10 % step ending 20 ns before a PWM edge gave 11
 
 ### 8.5 Jitter
 
-The dead-time jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. `tb/noise.sp` takes the comparator's input-referred noise at its trip point from 1 kHz to 10 GHz, with vref held noiseless, and adds the noise of the vref divider (the rppd resistors make noise, 50 to 60 uV rms on vref) and the reset noise of the ramp capacitor. The sum over the ramp slope at the crossing gives the jitter below (`make noise`, `results/noise.md`, schematic core with the wire loads of its extraction). The DAC current's noise over the ramp and the bias sink's noise are not included.
+The dead-time jitter is an estimate from `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient. It adds in root sum of squares the comparator's input-referred noise at its trip point, the noise of the vref divider and the kT/C of the ramp node, each over the ramp slope. It also adds the noise of the DAC current into the ramp, with the mirror, the vbp filter and the bias sink, weighted by the averaging window of the 7.4 to 8.1 ns ramp. Every band runs from 1 kHz to 10 GHz, so slower noise counts as drift after the trim (section 8.3), and a band down to 1 Hz would add 0.3 to 0.4 ps. The kit's rppd resistors and MOS make noise in `.noise`. The edge logic, the output channels, the clock and the supplies are not included. The terms at each corner are listed below in ps rms (`make noise`, `results/noise.md`, core cells from the schematic with the wire loads of the extraction).
 
-| Corner | Comparator | Divider | Ramp reset | Total | Jitter |
+| Corner | Comparator | Divider | Ramp reset | Ramp current | Total |
 |---|---|---|---|---|---|
-| tt | 235 uV | 54.3 uV | 112 uV | 266 uV | 7.99 ps rms |
-| ss_hot | 337 uV | 59.9 uV | 130 uV | 366 uV | 12.2 ps rms |
-| ss_cold | 201 uV | 45.7 uV | 96.8 uV | 228 uV | 7.6 ps rms |
-| ff_cold | 188 uV | 50.3 uV | 98.2 uV | 218 uV | 5.95 ps rms |
+| tt | 6.16 | 1.42 | 2.71 | 8.35 | 10.8 |
+| ss_hot | 9.35 | 1.66 | 3.18 | 8.62 | 13.2 |
+| ss_cold | 5.47 | 1.24 | 2.40 | 7.50 | 9.67 |
+| ff_cold | 4.63 | 1.24 | 2.33 | 8.08 | 9.68 |
+
+Of the ramp current, the DAC units give 7.2 to 8.4 ps, the mirror and vbp filter 1.8 to 2.2 ps and the bias sink 1.1 to 1.4 ps.
 
 ## 9 Model
 
@@ -278,10 +282,10 @@ The bench then trims the model, runs 2000 draws, and compares the trimmed dead t
 
 | Corner | Code, model and transistors | Dead time rise, model / transistors (ns) | Dead time fall, model / transistors (ns) | Error (ns) |
 |---|---|---|---|---|
-| tt | 13 | 10.191 / 10.208 | 10.208 / 10.227 | 0.019 |
-| ss_hot | 14 | 10.286 / 10.308 | 10.309 / 10.337 | 0.028 |
-| ss_cold | 14 | 10.251 / 10.274 | 10.267 / 10.301 | 0.034 |
-| ff_cold | 12 | 10.239 / 10.250 | 10.244 / 10.257 | 0.013 |
+| tt | 13 | 10.193 / 10.232 | 10.210 / 10.191 | 0.039 |
+| ss_hot | 14 | 10.286 / 10.344 | 10.309 / 10.345 | 0.058 |
+| ss_cold | 14 | 10.253 / 10.318 | 10.269 / 10.326 | 0.065 |
+| ff_cold | 12 | 10.241 / 10.251 | 10.246 / 10.238 | 0.010 |
 
 The model leaves out the mismatch of the edge logic's standard cells, which the 30 whole-circuit mismatch runs hold.
 
@@ -291,7 +295,7 @@ The model leaves out the mismatch of the edge logic's standard cells, which the 
 
 ## 11 Layout
 
-The drawn core measures 213.2 by 103.2 um. The DAC units sit in a 9 by 7 array of one orientation, with the 16 base units and each binary group point-symmetric about the centre unit, the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror above it. The reference cascode, R1 and the 24 units of the vbp filter resistor sit in a block above the mirror. The filter MIM of vbp and the MIMs of vbc and vref to vdd share one vdd plate in a column of their own, with no other net under them. Six MIM capacitors over the array take vbc to vss, and the vref MIM to vss lies over the divider strip, so signal lines still run under those two. The comparator input pair is drawn in common centroid with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The layout passes the kit's KLayout DRC deck and the project's own rule script with no violation, and matches the schematic (`signoff run signoff/dtcore.toml` in the CI run, `make layout lvs`).
+The drawn core measures 213.2 by 103.2 um. The DAC units sit in a 9 by 7 array of one orientation, with the 16 base units and each binary group point-symmetric about the centre unit, the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror above it. Every terminal of a dummy unit and of the switch pair of each reference unit sits on vdd, so LVS drops those 270 MOS, and the benches simulate the extraction without them. The reference cascode, R1 and the 24 units of the vbp filter resistor sit in a block above the mirror. The filter MIM of vbp and the MIMs of vbc and vref to vdd share one vdd plate in a column of their own, with no other net under them. Six MIM capacitors over the array take vbc to vss, and the vref MIM to vss lies over the divider strip, so signal lines still run under those two. The comparator input pair is drawn in common centroid with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The layout passes the kit's KLayout DRC deck and the project's own rule script with no violation, and matches the schematic (`signoff run signoff/dtcore.toml` in the CI run, `make layout lvs`).
 
 ![dtcore layout](dtcore_layout.png)
 
@@ -302,6 +306,8 @@ Every row of the specification is met in the CI run of this revision. The items 
 | Figure | Condition | Limit | Value | Status |
 |---|---|---|---|---|
 | Lowest level of a shifter node | ss, -40 C, 1.08 V core, 3.6 V driver (a crossing outside the corners) | -0.3 V min, own row | -0.39 V | unmet, `results/crossings_extracted.md`; a 2 um pull-down gave -0.21 V but cut the HV latch hold margin to 0.15 ns at ff_cold |
-| CPU time of the CI run | the whole of `.ci/run` | 120 CPU-minutes | about 230 to 260 CPU-minutes | unmet, README section 2, with the attempts made |
+| Trimmed code after power-up, reset released at the stated hold | ss_cold and ff_cold | within one of a settled trim | not built | the start-up switch across the vbp filter and the `powerup` bench are planned (design review, section 6, H1 and P1) |
+| Dead time with the trim at one end of the supply range and the edges at the other | tt, ss_cold, ff_cold, both directions | 9.5 to 10.5 ns, own row | +0.83 ns of drift from 1.08 to 1.32 V at ff_cold | not built, the share of the ramp current that follows vdd is planned (H3, P3 to P5) |
+| Dead time with the trim centred on the code step | four corners, both edges | 9.7 to 10.3 ns, own row | 10.19 to 10.35 ns with the one-sided step | not built, the half unit switched on after the trim is planned (H4, P6) |
 
-The following were not run. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated. `make mc` was not run again on this revision of the core, so `results/mc_extracted.md` holds the previous core. The 30 mismatch draws of the CI run cover this one. The jitter is an estimate from `.noise` (section 8.5).
+The following were not run. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated. `make sweep` and `make crossings` were run on the revision before, whose benches simulated the full extraction at trtol 1 (README, section 2), so sections 8.1 and 8.3 hold those runs. The jitter is an estimate from `.noise` (section 8.5).

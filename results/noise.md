@@ -1,10 +1,55 @@
 # Dead-time jitter estimate
 
-Written by `make noise` (scripts/noise.tcl), which runs tb/noise.sp on the schematic core with the wire loads of its extraction at each corner. The figures are an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient. The comparator's noise is its first stage's output noise, input-referred by the stage's gain at 1 kHz, with vref held noiseless. The divider's noise is that of vref, and the reset noise is that of the ramp capacitor with the reset switch on. Each is integrated from 1 kHz to 10 GHz, and their root sum of squares over the ramp slope at the crossing (vref over 9 ns) gives the jitter. The noise of the DAC current over the ramp and of the bias sink is not included.
+Written by `make noise` (scripts/noise.tcl), which runs tb/noise.sp at each corner with the core's cells from the schematic netlist. The figures are an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
-| Corner | Comparator (uV rms) | Divider (uV rms) | Ramp reset (uV rms) | Total (uV rms) | Slope (mV/ns) | Jitter (ps rms) |
-|---|---|---|---|---|---|---|
-| tt | 235 | 54.3 | 112 | 266 | 33.3 | 7.99 |
-| ss_hot | 337 | 59.9 | 130 | 366 | 30 | 12.2 |
-| ss_cold | 201 | 45.7 | 96.8 | 228 | 30 | 7.6 |
-| ff_cold | 188 | 50.3 | 98.2 | 218 | 36.7 | 5.95 |
+## What was run
+
+The terms are listed below. The two cores of the current runs are the whole dtcore with the wire loads of its extraction, at the trimmed code of the corner, with the ramp released and held halfway to the trip point.
+
+| Term | Run | Band |
+|---|---|---|
+| Comparator | .noise of the first stage's output against a noiseless vref, input-referred by the stage's gain at 1 kHz, at the trip point | 1 kHz to 10 GHz |
+| Divider | .noise of vref | 1 kHz to 10 GHz |
+| Ramp reset | kT/C of the ramp node, with C the node's capacitance at 1 MHz in the core | all, fresh at each ramp |
+| Ramp current | .noise of the DAC current into the ramp node of the core fed by the bench's cascoded NMOS sink on iref, weighted by the ramp's window | 1 kHz to 10 GHz |
+| vbp | .noise of vbp in the same core, weighted by the window, times the DAC unit's relative gain from vbp at 1 kHz | 1 kHz to 10 GHz |
+| vbp without the sink | the same in a second core fed by a noiseless current | 1 kHz to 10 GHz |
+
+The ramp integrates the DAC current for the ramp time T, from release to the crossing, so a current spectrum counts with the window's weight |sin(pi f T)/(pi f T)|^2. T is the ramp node's capacitance times the trip level over the DAC current, 7.4 to 8.1 ns, and the ramp table gives beside it the ramp time of the model fitted on the extracted core. A mean current error moves the crossing by T times the relative error, and a voltage error moves it by the error over the slope, the trip level over T. The spectra have 100 points a decade.
+
+Every band starts at 1 kHz. The trim is made once and the ramp then runs afresh at each PWM edge, so noise slower than about a millisecond moves the dead time over the life of a trim rather than from one edge to the next, and it is counted with the drift after the trim (Outcal datasheet, section 8.3, Drift after the trim). The last column of the jitter table gives the total with every band starting at 1 Hz instead. The terms are taken as uncorrelated and added in root sum of squares. The DAC units column is what remains of the ramp current after vbp's share, so it also holds the small share of vbc. The mirror and filter column is vbp's share in the core without the sink, and the bias sink column is what the sink adds to it.
+
+The kit's rppd resistors (r3_cmc) and MOS (PSP 103) make noise in .noise. The divider, which is rppd alone, gives the kT/C of the capacitance on vref, which a third ramp cell measures. The DAC current's density falls more than twenty times from 1 kHz to 10 MHz, as flicker noise gives way to thermal noise.
+
+## Left out
+
+The noise of the edge logic, the start path, the output channels and the clock is not included, nor noise on the supplies, which are ideal. .noise holds one operating point, so the switching of the reset and of the DAC current is not modelled, and the comparator is taken at its trip point with the ramp held rather than while the ramp moves through it. The mirror that biases the comparator takes an ideal reference, so the sink's noise reaches the estimate through the DAC current only. The comparator and divider runs hold the bare cells, without the wire loads.
+
+## Results
+
+The ramp at each corner is listed below.
+
+| Corner | Code | DAC current (uA) | Ramp capacitance (fF) | Ramp time (ns) | Ramp time, model (ns) | Slope (mV/ns) | Unit gain from vbp (1/V) |
+|---|---|---|---|---|---|---|---|
+| tt | 13 | 14.8 | 387 | 7.86 | 8.02 | 38.2 | 8.8 |
+| ss_hot | 14 | 15.1 | 419 | 7.54 | 7.58 | 36.1 | 7.27 |
+| ss_cold | 14 | 15.2 | 412 | 7.37 | 7.5 | 36.8 | 10.1 |
+| ff_cold | 12 | 14.5 | 357 | 8.11 | 8.36 | 40.7 | 10.2 |
+
+The noise of each term is listed below, in uV rms at the comparator's input and in ppm rms of the DAC current after the window. The densities are those of the DAC current.
+
+| Corner | Comparator (uV) | Divider (uV) | Divider, kT/C (uV) | Ramp reset (uV) | vbp (uV) | Ramp current (ppm) | Density at 1 kHz (pA/rtHz) | Density at 10 MHz (pA/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 236 | 54.3 | 54.5 | 103 | 41.5 | 1062 | 42.3 | 1.72 |
+| ss_hot | 337 | 59.9 | 59.9 | 115 | 45.6 | 1143 | 40 | 1.84 |
+| ss_cold | 201 | 45.7 | 45.8 | 88.3 | 35.4 | 1017 | 46.4 | 1.64 |
+| ff_cold | 188 | 50.3 | 50.6 | 95 | 38.2 | 996 | 42.2 | 1.62 |
+
+The jitter of each term and the total are listed below, in ps rms. The ramp current column is the root sum of squares of the DAC units, mirror and filter, and bias sink columns.
+
+| Corner | Comparator | Divider | Ramp reset | DAC units | Mirror and filter | Bias sink | Ramp current | Total | Total from 1 Hz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.16 | 1.42 | 2.71 | 7.99 | 2.05 | 1.31 | 8.35 | 10.8 | 11.2 |
+| ss_hot | 9.35 | 1.66 | 3.18 | 8.35 | 1.82 | 1.11 | 8.62 | 13.2 | 13.6 |
+| ss_cold | 5.47 | 1.24 | 2.4 | 7.15 | 1.87 | 1.29 | 7.5 | 9.67 | 10.1 |
+| ff_cold | 4.63 | 1.24 | 2.33 | 7.64 | 2.21 | 1.42 | 8.08 | 9.68 | 10 |
