@@ -149,7 +149,8 @@ sweep: all lvs
 	tclsh model/sweep.tcl check $(JOBS)
 
 # Dead-time jitter estimate from .noise of the comparator, the reference
-# divider and the ramp reset at the four corners, into results/noise.md
+# divider, the ramp node and the ramp current at the four corners, into
+# results/noise.md
 noise: all
 	tclsh scripts/noise.tcl
 

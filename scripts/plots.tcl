@@ -298,11 +298,8 @@ proc crossing {samples index level direction start} {
     return ""
 }
 
-set pwm_rise 200
-set pwm_fall 450
-
 proc plot_edges {} {
-    global work started pwm_rise pwm_fall
+    global work started
     set result [run_result "whole tt"]
     if {[figure "whole tt" works] != 1} { fail "run whole tt reports works = [figure {whole tt} works]" }
     set dead_rise [figure "whole tt" dead_rise_ns]
@@ -322,6 +319,11 @@ proc plot_edges {} {
         lassign $fields time pwm hs ls
         lappend samples [list [expr {$time * 1e9}] $pwm $hs $ls]
     }
+
+    # PWM edges after the trim, where pwm first rises and then falls
+    set pwm_rise [crossing $samples 1 0.6 rise 0]
+    set pwm_fall [crossing $samples 1 0.6 fall 0]
+    if {$pwm_rise eq "" || $pwm_fall eq "" || $pwm_fall < $pwm_rise} { fail "$waves: no PWM rise and fall" }
 
     # 50 % crossings of the driver supply, as the dead time is measured
     set middle [expr {3.3 / 2}]
@@ -352,6 +354,7 @@ proc plot_edges {} {
     set label "extracted core, tb/whole.sp --param wave=1 at tt, ngspice, [today]"
     draw output_edges [list data $data label $label \
         middle $middle ls_off $ls_off hs_on $hs_on hs_off $hs_off ls_on $ls_on \
+        rise_from [expr {$pwm_rise - 4}] fall_from [expr {$pwm_fall - 4}] \
         dead_rise [format %.2f $dead_rise] dead_fall [format %.2f $dead_fall]]
 }
 

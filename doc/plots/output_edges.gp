@@ -21,7 +21,7 @@ set style arrow 1 heads size screen 0.008, 90 lc "black"
 
 set title "PWM rising"
 set ylabel "voltage (V)"
-set xrange [196:226]
+set xrange [real(rise_from):real(rise_from) + 30]
 set arrow 1 from real(ls_off), middle to real(hs_on), middle arrowstyle 1
 set label 2 sprintf("dead time %s ns", dead_rise) at (real(ls_off) + real(hs_on)) / 2, middle + 0.25 center font ",8"
 plot data index 0 using 1:2 with lines lw 1.5 lc "gray40" title "pwm", \
@@ -31,7 +31,7 @@ plot data index 0 using 1:2 with lines lw 1.5 lc "gray40" title "pwm", \
 unset label 1
 set title "PWM falling"
 unset ylabel
-set xrange [446:476]
+set xrange [real(fall_from):real(fall_from) + 30]
 set arrow 1 from real(hs_off), middle to real(ls_on), middle arrowstyle 1
 set label 2 sprintf("dead time %s ns", dead_fall) at (real(hs_off) + real(ls_on)) / 2, middle + 0.25 center font ",8"
 plot data index 1 using 1:2 with lines lw 1.5 lc "gray40" title "pwm", \

@@ -41,4 +41,4 @@ The runs above found trtol without effect because ngspice lowers trtol to 1 as s
 
 In `supply` at tt, trtol 7 moved the shortest and longest dead time by 0.001 to 0.007 ns in case 1 (208 s to 142 s) and by 0.003 to 0.007 ns in case 3, with the ripple shift 0.016 ns larger (378 s to 227 s). In `trim` at tt with 8 uA the code, cycles, flag and pin level did not change (82 s to 44 s). The KLU solver gave no gain on `whole` at tt (77 s against 76 s at trtol 3). A maximum step of 400 ps on top of trtol 7 in `supply` gave wrong figures: a longest dead time of 35.3 ns in case 1 and failed measures in case 3.
 
-`whole` stays at trtol 1, because its dead times and turn-off delay are the specification's and trtol 3 and 7 moved them by up to 0.02 and 0.04 ns. `supply` and `trim` run at 7, where every figure stays within 0.02 ns of trtol 1 and their rows lie 0.6 ns or more from their limits. Neither changes its maximum step.
+Every bench now runs at trtol 7: `supply` and `trim`, whose rows lie 0.6 ns or more from their limits, and `whole`, where trtol 7 moved the dead times by up to 0.04 ns against limits 1.1 ns or more away and cut the run by a third, which the CI budget needed. With it the 40 tied-off switches of the reference units were left out too, which moved no figure of `whole` at tt by more than 0.0003 ns. The model's own whole-circuit run reads the same deck, so it compares the model, fitted from benches that run at trtol 7, with a transistor run at the same tolerance. No bench changes its maximum step.
