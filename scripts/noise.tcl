@@ -6,8 +6,27 @@
 set root    [file normalize [file join [file dirname [info script]] ..]]
 set corners {tt ss_hot ss_cold ff_cold}
 
-# trimmed codes of the whole bench
-set codes {tt 13 ss_hot 14 ss_cold 14 ff_cold 12}
+# Trimmed codes of the transistor run that make model records, in the
+# order of its corner columns
+set summary [file join $root results model.md]
+if {![file exists $summary]} { fail "no $summary (run make model)" }
+set handle [open $summary]
+set text [read $handle]
+close $handle
+if {![regexp -line {^\| Figure \| (.*) \|$} $text -> header] ||
+    ![regexp -line {^\| Trimmed code, transistors \| (.*) \|$} $text -> row]} {
+    fail "$summary holds no trimmed codes of the transistors"
+}
+set codes {}
+foreach corner [split $header |] code [split $row |] {
+    set corner [string trim $corner]
+    set code [string trim $code]
+    if {![string is integer -strict $code]} { fail "$summary: code '$code' at $corner is no number" }
+    dict set codes $corner $code
+}
+foreach corner $corners {
+    if {![dict exists $codes $corner]} { fail "$summary holds no trimmed code at $corner" }
+}
 
 set tables {
     ramp   {noise_current_ua noise_ramp_ff noise_ramp_ns noise_slope_mv_ns noise_unit_gain}
