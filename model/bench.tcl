@@ -201,24 +201,23 @@ proc sigma {values} {
 # Transistors: reset, trim and one PWM pulse of the whole circuit
 # ----------------------------------------------------------------------------
 
-# The whole testbench as it stands, with its 50 ns PWM pulse and the run
-# ending at 280 ns. With a supply after the trim, the clock stops after ten
-# cycles, vdd moves to the new supply from 210 to 220 ns, and the PWM pulse
-# waits until 4.2 us, more than twice the 1.8 us of the vbp filter, so the
-# drift is read settled. The clock and PWM sources keep their swing.
+# The whole testbench as it stands. With a supply after the trim, the clock
+# stops after ten cycles, vdd moves to the new supply from 210 to 220 ns,
+# and the 50 ns PWM pulse waits until 4.2 us, more than twice the 1.8 us of
+# the vbp filter, so the drift is read settled. The clock and PWM sources
+# keep their swing.
 proc whole_run {name {supply ""}} {
     global root
     set handle [open [file join $root tb whole.sp]]
     set text [read $handle]
     close $handle
-    lassign [expr {$supply eq "" ? {200 250 280} : {4200 4250 4280}}] rise fall stop
-    set count [regsub -line {^(Vpwm\s+pwm_src\s+0\s+)pwl\(.*\)$} $text "\\1pwl(0 0 ${rise}n 0 ${rise}.15n {vdd} ${fall}n {vdd} ${fall}.15n 0)" text]
-    incr count [regsub -line {^(tran \S+ )\S+(.*)$} $text "\\1${stop}n\\2" text]
     if {$supply ne ""} {
+        set count [regsub -line {^(Vpwm\s+pwm_src\s+0\s+)pwl\(.*\)$} $text "\\1pwl(0 0 4200n 0 4200.15n {vdd} 4250n {vdd} 4250.15n 0)" text]
+        incr count [regsub -line {^(tran \S+ )\S+(.*)$} $text "\\14280n\\2" text]
         incr count [regsub -line {^(Vvdd\s+vdd\s+0\s+)\{vdd\}$} $text "\\1pwl(0 {vdd} 210n {vdd} 220n $supply)" text]
         incr count [regsub -line {^(Vclk\s+clk_src\s+0\s+pulse\(0 \{vdd\} 5n 100p 100p 9.9n 20n)\)$} $text {\1 10)} text]
+        if {$count != 4} { fail "tb/whole.sp has no PWM source, supply, clock or transient line to change" }
     }
-    if {$count != ($supply eq "" ? 2 : 4)} { fail "tb/whole.sp has no PWM source, supply, clock or transient line to change" }
     set log [simulate $name tb/whole.sp {} "" $text]
     set works [figure $log works]
     if {$works != 1} { fail "the whole circuit did not trim and switch (works = $works)" }

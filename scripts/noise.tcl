@@ -46,6 +46,15 @@ proc figure {value} {
     return [format %.3g $value]
 }
 
+# base units of the DAC, as the model sets them
+proc base_units {root} {
+    set handle [open [file join $root model dt_model.sv]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {BASE_UNITS\s*=\s*(\d+)} $text -> units]} { fail "model/dt_model.sv sets no BASE_UNITS" }
+    return $units
+}
+
 # Ramp time of the model, its ramp capacitance times vref over the DAC
 # current of the trimmed code
 proc model_ramp_ns {root corner code} {
@@ -56,7 +65,7 @@ proc model_ramp_ns {root corner code} {
         if {[regexp {^(\w+)\s+(\S+)$} $line -> name value]} { set params($name) $value }
     }
     close $handle
-    set current [expr {$params(unit_current) * (16 + $code)}]
+    set current [expr {$params(unit_current) * ([base_units $root] + $code)}]
     return [expr {1e9 * $params(ramp_capacitance) * $params(vref_fraction) * $params(vdd) / $current}]
 }
 

@@ -3,17 +3,12 @@
 # simnet.tcl    simulated copy of an extraction, shorted dummies out
 # ----------------------------------------------------------------------------
 #
-# usage: tclsh scripts/simnet.tcl ?EXTRACTED? ?OUTPUT?
+# usage: tclsh scripts/simnet.tcl EXTRACTED OUTPUT
 #
 # A MOS whose drain, gate, source and bulk all sit on one supply rail carries
 # no current and no charge, and LVS drops it, but ngspice still evaluates its
 # model at every step. The copy leaves out exactly those devices. Every other
 # line, the wiring capacitance on the rails included, is copied unchanged.
-
-set root [file normalize [file join [file dirname [info script]] ..]]
-lassign $argv input output
-if {$input eq ""}  { set input  [file join $root build extracted dtcore.spice] }
-if {$output eq ""} { set output [file join $root build extracted dtcore_sim.spice] }
 
 set rails {vdd vss}
 
@@ -21,6 +16,9 @@ proc fail {message} {
     puts stderr "simnet: $message"
     exit 2
 }
+
+if {[llength $argv] != 2} { fail "usage: simnet.tcl EXTRACTED OUTPUT" }
+lassign $argv input output
 
 if {![file exists $input]} { fail "no $input (run make lvs)" }
 set handle [open $input]
