@@ -30,8 +30,9 @@ C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -300 -200 0 0 {name=p4 lab=vbc}
 C {ipin.sym} -300 -160 0 0 {name=p5 lab=code[4:0]}
-C {opin.sym} -260 -120 0 0 {name=p6 lab=out}
-C {opin.sym} -260 -80 0 0 {name=p7 lab=dump}
+C {ipin.sym} -300 -120 0 0 {name=p8 lab=cal}
+C {opin.sym} -260 -80 0 0 {name=p6 lab=out}
+C {opin.sym} -260 -40 0 0 {name=p7 lab=dump}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP1[4:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l1 sig_type=std_logic lab=code[4:0]}
@@ -130,3 +131,41 @@ C {lab_pin.sym} 940 1000 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 970 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1000 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1030 0 1 {name=l97 sig_type=std_logic lab=vdd}
+
+T {half unit, off while cal is high} 1300 -340 0 0 0.3 0.3 {}
+T {The search ends with the delay of its code at or above the clock's
+high time and that of the next code below it. Half a unit more
+current after the search moves the trimmed delay to the middle of
+that step. Two unit sources in series carry half a unit. The
+switches see cal once, after the search, so they take the full
+swing without the vbc drivers of the code bits.} 1300 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -120 0 0 {name=MH1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -120 0 0 {name=l300 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1360 -150 0 1 {name=l301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 -120 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 -90 0 1 {name=l303 sig_type=std_logic lab=half1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=MH2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 0 0 0 {name=l304 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1360 -30 0 1 {name=l305 sig_type=std_logic lab=half1}
+C {lab_pin.sym} 1360 0 0 1 {name=l306 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 30 0 1 {name=l307 sig_type=std_logic lab=half2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -60 0 0 {name=MH3 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -60 0 0 {name=l308 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1520 -90 0 1 {name=l309 sig_type=std_logic lab=half2}
+C {lab_pin.sym} 1520 -60 0 1 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -30 0 1 {name=l311 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 60 0 0 {name=MH4 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 60 0 0 {name=l312 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1520 30 0 1 {name=l313 sig_type=std_logic lab=half2}
+C {lab_pin.sym} 1520 60 0 1 {name=l314 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 90 0 1 {name=l315 sig_type=std_logic lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 200 0 0 {name=MH5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 200 0 0 {name=l316 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1360 170 0 1 {name=l317 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 200 0 1 {name=l318 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 230 0 1 {name=l319 sig_type=std_logic lab=calb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MH6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 200 0 0 {name=l320 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 1520 170 0 1 {name=l321 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 1520 200 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 230 0 1 {name=l323 sig_type=std_logic lab=vss}

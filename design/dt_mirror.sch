@@ -30,8 +30,9 @@ at every frequency. Each bottom plate is on its supply.} 680 -160 0 0 0.25 0.25 
 C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=iref}
-C {opin.sym} -260 -200 0 0 {name=p4 lab=vbp}
-C {opin.sym} -260 -160 0 0 {name=p5 lab=vbc}
+C {ipin.sym} -300 -200 0 0 {name=p6 lab=rst}
+C {opin.sym} -260 -160 0 0 {name=p4 lab=vbp}
+C {opin.sym} -260 -120 0 0 {name=p5 lab=vbc}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1[19:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=vbpd}
@@ -102,7 +103,7 @@ T {24 units of the divider strip in series, 474 kohm, with the
 3.8 pF of C8 give 1.8 us (1.4 us with bcs passives), so a
 disturbance of the diode node by the pin capacitance reaches vbp
 at least five times smaller. vbp settles to 0.1 % about 15 us
-after power-on with wcs passives, and reset must be held that long.
+after power-on with wcs passives without the start-up switch.
 Wiring from vbp to vss must stay below 2 % of C8.} 360 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=RF[23:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 330 0 1 {name=l50 sig_type=std_logic lab=vbpd,filter[22:0]}
@@ -128,3 +129,31 @@ C {lab_pin.sym} 40 460 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 430 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 460 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 490 0 1 {name=l41 sig_type=std_logic lab=vdd}
+
+T {start-up switch across the filter} 760 200 0 0 0.3 0.3 {}
+T {Closed while rst is high, so that vbp follows the diode node from
+power-up and the filter starts settled at reset release. A
+transmission gate, because at ss, -40 C and 1.08 V an NMOS alone has
+less than its threshold of drive while C8 holds vbp near vdd.
+Minimum devices keep the charge that vbp takes at release below
+0.4 mV.} 760 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 380 0 0 {name=MT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 380 0 0 {name=l200 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 820 350 0 1 {name=l201 sig_type=std_logic lab=vbpd}
+C {lab_pin.sym} 820 380 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 410 0 1 {name=l203 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 380 0 0 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 380 0 0 {name=l204 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 980 350 0 1 {name=l205 sig_type=std_logic lab=vbpd}
+C {lab_pin.sym} 980 380 0 1 {name=l206 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 410 0 1 {name=l207 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 520 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 520 0 0 {name=l208 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 820 490 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 520 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 550 0 1 {name=l211 sig_type=std_logic lab=rstb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=MT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 520 0 0 {name=l212 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 980 490 0 1 {name=l213 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 980 520 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 550 0 1 {name=l215 sig_type=std_logic lab=vss}

@@ -8,23 +8,26 @@ V {}
 S {}
 E {}
 L 4 -60 -40 60 -40 {}
-L 4 -60 40 60 40 {}
-L 4 -60 -40 -60 40 {}
-L 4 60 -40 60 40 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -40 -60 60 {}
+L 4 60 -40 60 60 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
 L 4 60 -20 80 -20 {}
 L 4 60 0 80 0 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=vdd dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vss dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=iref dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=rst dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=vbp dir=out}
 B 5 77.5 -2.5 82.5 2.5 {name=vbc dir=out}
 T {vdd} -55 -26 0 0 0.15 0.15 {}
 T {vss} -55 -6 0 0 0.15 0.15 {}
 T {iref} -55 14 0 0 0.15 0.15 {}
+T {rst} -55 34 0 0 0.15 0.15 {}
 T {vbp} 55 -26 0 1 0.15 0.15 {}
 T {vbc} 55 -6 0 1 0.15 0.15 {}
 T {@symname} -50 -60 0 0 0.2 0.2 {}
-T {@name} -50 45 0 0 0.2 0.2 {}
+T {@name} -50 65 0 0 0.2 0.2 {}

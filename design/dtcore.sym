@@ -8,19 +8,23 @@ V {}
 S {}
 E {}
 L 4 -60 -60 60 -60 {}
-L 4 -60 60 60 60 {}
-L 4 -60 -60 -60 60 {}
-L 4 60 -60 60 60 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -60 -60 100 {}
+L 4 60 -60 60 100 {}
 L 4 -80 -40 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 20 -60 20 {}
 L 7 -80 40 -60 40 {}
+L 4 -80 60 -60 60 {}
+L 4 -80 80 -60 80 {}
 L 4 60 -20 80 -20 {}
 L 4 60 20 80 20 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=vss dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=iref dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=rst dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=cal dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=start dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=code[4:0] dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=ramp dir=out}
@@ -30,7 +34,9 @@ T {vss} -55 -26 0 0 0.15 0.15 {}
 T {iref} -55 -6 0 0 0.15 0.15 {}
 T {start} -55 14 0 0 0.15 0.15 {}
 T {code[4:0]} -55 34 0 0 0.15 0.15 {}
+T {rst} -55 54 0 0 0.15 0.15 {}
+T {cal} -55 74 0 0 0.15 0.15 {}
 T {ramp} 55 -26 0 1 0.15 0.15 {}
 T {trip} 55 14 0 1 0.15 0.15 {}
 T {@symname} -50 -80 0 0 0.2 0.2 {}
-T {@name} -50 65 0 0 0.2 0.2 {}
+T {@name} -50 105 0 0 0.2 0.2 {}

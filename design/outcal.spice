@@ -49,7 +49,7 @@ Xcalrst   cal      cal_b    rst      vdd vss sg13g2_or2_2
 * Dead-time core and edge logic
 * ----------------------------------------------------------------------------
 
-Xcore     vdd vss iref start code4 code3 code2 code1 code0 ramp trip dtcore
+Xcore     vdd vss iref rst cal start code4 code3 code2 code1 code0 ramp trip dtcore
 Xedge     vdd vss clk pwm cal trip start dec hs_in ls_in dt_edge
 
 * ----------------------------------------------------------------------------

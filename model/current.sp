@@ -22,7 +22,7 @@ Vcode2 code2 0  0
 Vcode1 code1 0  0
 Vcode0 code0 0  0
 
-Xdut   vdd 0 iref start code4 code3 code2 code1 code0 ramp trip dtcore
+Xdut   vdd 0 iref 0 vdd start code4 code3 code2 code1 code0 ramp trip dtcore
 Ctrip  trip  0  3f
 
 .control

@@ -51,7 +51,7 @@ Xbc0   code0 cin0  vlog 0 sg13g2_buf_2
 * Core and the inputs of the edge logic on trip
 * ----------------------------------------------------------------------------
 
-Xdut   vdd 0 iref start code4 code3 code2 code1 code0 ramp trip dtcore
+Xdut   vdd 0 iref 0 vlog start code4 code3 code2 code1 code0 ramp trip dtcore
 Xload1 load1 trip vlog 0 sg13g2_inv_1
 Xload2 load2 trip vlog 0 sg13g2_inv_1
 Xload3 load3 trip vlog 0 sg13g2_inv_1

@@ -93,7 +93,7 @@ Xbc4   code4  cin4  vlog 0 sg13g2_buf_2
 * Core and its loads
 * ----------------------------------------------------------------------------
 
-Xdut   vdd 0 iref start code4 code3 code2 code1 code0 ramp trip dtcore
+Xdut   vdd 0 iref 0 vlog start code4 code3 code2 code1 code0 ramp trip dtcore
 
 Cramp  ramp  0  3f
 Ctrip  trip  0  3f

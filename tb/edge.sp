@@ -31,7 +31,7 @@ Vss       vss      0        0
 .include iref_sink.inc
 
 Xedge     vdd vss  clk pwm cal trip start dec hs_in ls_in dt_edge
-Xcore     vdd vss  iref start code4 code3 code2 code1 code0 ramp trip dtcore
+Xcore     vdd vss  iref 0 cal start code4 code3 code2 code1 code0 ramp trip dtcore
 
 Xdecload  dec_n    dec      vdd vss sg13g2_inv_1
 Xhsload   hs_n     hs_in    vdd vss sg13g2_inv_8

@@ -60,7 +60,7 @@ Vcode2   code2  0     {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 Vcode1   code1  0     {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 Vcode0   code0  0     {vdd * (code - 2 * floor(code / 2))}
 
-Xcore    vdd 0 iref start code4 code3 code2 code1 code0 core_ramp core_trip dtcore
+Xcore    vdd 0 iref 0 0 start code4 code3 code2 code1 code0 core_ramp core_trip dtcore
 Vcharge  core_ramp 0  dc 0.15 ac 1
 Hcharge  charge 0     Vcharge 1
 
@@ -70,7 +70,7 @@ Hcharge  charge 0     Vcharge 1
 Iquiet   quiet_iref 0 {iref}
 Rquiet   quiet_iref 0 20meg noisy=0
 Cquiet   quiet_iref 0 2p
-Xquiet   vdd 0 quiet_iref start code4 code3 code2 code1 code0 quiet_ramp quiet_trip dtcore
+Xquiet   vdd 0 quiet_iref 0 0 start code4 code3 code2 code1 code0 quiet_ramp quiet_trip dtcore
 Vquiet   quiet_ramp 0 dc 0.15 ac 1
 
 * one DAC unit on noiseless copies of vbp and vbc
