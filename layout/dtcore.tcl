@@ -183,7 +183,7 @@ proc array_v {layer x y} {
     array_via $layer [expr {$array_ox + $x}] [expr {$array_oy + $y}]
 }
 
-proc array_unit_common {} {
+proc array_unit_common {{source_on_rail 1}} {
 
     # ntap rail
     array_u ntap 0 0.10 6.4 0.46
@@ -223,31 +223,37 @@ proc array_unit_common {} {
     array_u metal1 1.40 3.44 5.00 3.70
 
     # source to rail
-    array_u metal1 5.30 0.13 5.52 3.33
+    if {$source_on_rail} {
+        array_u metal1 5.30 0.13 5.52 3.33
+    } else {
+        array_u metal1 5.30 2.35 5.52 3.33
+    }
 }
 
-# kind: base, bit, dummy or ref
+# kind: base, bit, dummy or ref, or one of the two sources of the half
+# unit: half_switch (source off the rail, with the switches) and
+# half_rail (switches tied off)
 proc array_unit {kind ox oy} {
     global array_ox array_oy
     set array_ox $ox
     set array_oy $oy
-    array_unit_common
+    array_unit_common [expr {$kind ne "half_switch"}]
 
     switch $kind {
-        base - bit {
+        base - bit - half_switch {
             array_u metal1 0.92 1.17 1.14 3.33
             array_v via1 0.45 1.30
             array_u metal1 1.50 1.17 1.72 2.40
             array_v via1 1.61 2.25
             array_v via1 3.20 3.57
             array_v via1 0.58 1.80
-            if {$kind eq "bit"} {
-                array_v via1 1.32 0.80
-            } else {
+            if {$kind eq "base"} {
                 array_u metal1 1.17 0.43 1.47 0.65
+            } else {
+                array_v via1 1.32 0.80
             }
         }
-        dummy - ref {
+        dummy - ref - half_rail {
             array_u metal1 0.40 1.40 0.60 1.70
             array_u metal1 0.32 0.43 0.56 1.02
             array_u metal1 1.17 0.43 1.72 0.95
@@ -265,7 +271,7 @@ proc array_unit {kind ox oy} {
                 array_u metal1 0.92 0.95 1.14 1.45
                 array_u metal1 0.92 2.10 1.14 3.33
                 array_v via1 3.20 3.57
-                array_v via1 1.03 2.25
+                if {$kind eq "ref"} { array_v via1 1.03 2.25 }
             }
         }
     }
@@ -817,6 +823,81 @@ proc array_mirror {} {
     array_rect metal2 [expr {$end_x - 0.2}] [expr {$first_y - 0.2}] [expr {$end_x + 0.2}] [expr {$first_y + 0.2}]
     array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$end_x + 0.15}] [expr {$first_y + 0.15}]
     array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$vbp_x + 1.0}] [expr {$exit_y + 0.15}]
+
+    array_switch [expr {$end_x + 1.55}] $top $line_y $exit_y
+}
+
+# ===============================================================
+# Start-up switch across the filter
+# ===============================================================
+
+# MT1 and MT2 short RF while rst is high, and MT3/MT4 make rstb. They
+# stand in the strip between the ring and the filter, where the vbpd
+# line and the filter's vbp exit both cross column B, so neither net
+# gets more wire. The ring is the NMOS tie and the well takes vdd from
+# the strap above. Column A (x = 0) is the inverter.
+proc array_switch {x top line_y exit_y} {
+    global array_ox array_oy array_driver_x
+    set array_ox $x
+    set array_oy $top
+    set b 1.3
+
+    # MT4, MT3 and their poly with the rst pad on the left
+    array_u ndiff -0.405 0.44 0.405 0.74
+    array_u pdiff -0.405 2.70 0.405 3.20
+    array_u poly -0.065 0.26 0.065 3.38
+    array_u poly -0.465 1.45 0.065 1.75
+    array_u pc -0.395 1.52 -0.235 1.68
+
+    # MT1 takes rst from column A under the drain strips. MT2's poly
+    # turns back to a pad on the rstb strip.
+    array_u ndiff [expr {$b - 0.405}] 0.44 [expr {$b + 0.405}] 0.94
+    array_u pdiff [expr {$b - 0.405}] 2.70 [expr {$b + 0.405}] 3.20
+    array_u poly [expr {$b - 0.065}] 0.26 [expr {$b + 0.065}] 1.25
+    array_u poly -0.065 1.12 [expr {$b + 0.065}] 1.25
+    array_u poly [expr {$b - 0.065}] 2.00 [expr {$b + 0.065}] 3.38
+    array_u poly 0.38 2.00 [expr {$b + 0.065}] 2.30
+    array_u pc 0.45 2.07 0.61 2.23
+
+    # diffusion contacts
+    foreach dx [list -0.335 0.175 [expr {$b - 0.335}] [expr {$b + 0.175}]] y {0.51 0.51 0.61 0.61} {
+        array_u ndc $dx $y [expr {$dx + 0.16}] [expr {$y + 0.16}]
+        array_u pdc $dx 2.87 [expr {$dx + 0.16}] 3.03
+    }
+
+    # vss to the ring, vdd to the tap rail, rstb between the drains
+    array_u metal1 -0.365 -0.40 -0.145 0.72
+    array_u metal1 -0.365 2.82 -0.145 3.93
+    array_u metal1 0.145 0.46 0.365 3.08
+    array_u metal1 0.145 2.00 0.68 2.30
+
+    # vbpd on the left of column B, vbp on the right
+    array_u metal1 [expr {$b - 0.365}] 0.56 [expr {$b - 0.145}] 3.08
+    array_v via1 [expr {$b - 0.255}] [expr {$line_y - $top}]
+    array_u metal1 [expr {$b + 0.145}] 0.56 [expr {$b + 0.365}] 3.08
+    set y [expr {$exit_y - $top}]
+    array_u metal2 [expr {$b + 0.105}] [expr {$y - 0.24}] [expr {$b + 0.405}] [expr {$y + 0.24}]
+    array_v via1 [expr {$b + 0.255}] $y
+    array_v via2 [expr {$b + 0.255}] $y
+
+    # Magic reads a well narrower than 2.28 um back from GDS as a
+    # pnpMPA, so this one is taller than the PMOS need.
+    array_u nwell -0.85 1.95 [expr {$b + 1.45}] 4.40
+    array_u ntap -0.60 3.60 [expr {$b + 1.20}] 3.96
+    for {set tap_x -0.48} {$tap_x < $b + 1.0} {set tap_x [expr {$tap_x + 0.5}]} {
+        array_u nsc $tap_x 3.70 [expr {$tap_x + 0.16}] 3.86
+    }
+    array_u metal1 -0.60 3.63 [expr {$b + 1.20}] 3.93
+    array_stack [expr {$x + $b + 0.85}] [expr {$top + 3.78}]
+
+    # rst from the left edge on Metal2 under the line of vbpd
+    array_u metal1 -0.90 0.45 -0.60 1.75
+    array_u metal1 -0.90 1.45 -0.165 1.75
+    array_u metal2 -0.90 0.45 -0.60 0.75
+    array_v via1 -0.75 0.60
+    array_rect metal2 [expr {$array_driver_x - 2.0}] [expr {$top + 0.5}] [expr {$x - 0.75}] [expr {$top + 0.7}]
+    array_label rst metal2 [expr {$array_driver_x - 2.0}] [expr {$top + 0.5}] \
+        [expr {$array_driver_x - 1.8}] [expr {$top + 0.7}]
 }
 
 # ===============================================================
@@ -918,6 +999,10 @@ set analog_top_y      26.6
 set analog_strip_lo_y 30.6
 set analog_strip_y    36.8
 set analog_strip_hi_y 77.0
+
+# Half unit of the DAC, below the cell beside the ramp riser
+set analog_half_x     24.4
+set analog_half_y     -4.6
 
 # Ramp capacitor left of the input pair, between the cell's lower edge
 # and the vbp track, right edge fixed beside the ramp riser
@@ -1306,6 +1391,102 @@ proc analog_mim_tab {plate_x plate_y island_x island_y xv yv} {
 }
 
 # ===============================================================
+# Half unit
+# ===============================================================
+
+# MH1 and MH2 are drawn as two DAC units, so that the half current
+# comes from the same source geometry as the array's. The switched
+# unit sits at the ramp riser, which reaches down to its out switch,
+# and MH1 to its right with its own switches tied off. The cal
+# inverter MH5/MH6 hangs below on the units' ntap rail, its output
+# straight under the gate of MH4.
+proc analog_half {} {
+    global analog_half_x analog_half_y analog_track analog_width analog_vss_y analog_vdd_y
+    global array_ox array_oy
+    set bx $analog_half_x
+    set oy $analog_half_y
+    set ax [expr {$bx + 6.4}]
+
+    # MH2 with MH3 (out) and MH4 (dump), then MH1
+    array_unit half_switch $bx $oy
+    array_unit half_rail $ax $oy
+    analog_rect metal1 [expr {$bx + 5.30}] [expr {$oy + 2.60}] [expr {$ax + 1.14}] [expr {$oy + 3.00}]
+    analog_rect nwell [expr {$bx - 0.5}] [expr {$oy - 0.3}] [expr {$ax + 6.7}] [expr {$oy + 4.1}]
+
+    # MH6 and MH5 as in a code driver slice, the well widened to 2.4 um
+    # for the reason given at the start-up switch
+    set sx [expr {$bx - 0.135}]
+    set sy [expr {$oy - 3.9}]
+    set array_ox $sx
+    set array_oy $sy
+    array_u nwell 0.0 2.2 2.4 4.8
+    array_u ndiff 0.795 0.8 1.605 1.1
+    array_u pdiff 0.795 3.1 1.605 3.6
+    array_u poly 1.135 0.62 1.265 3.78
+    array_u poly 0.80 2.1 1.265 2.5
+    foreach x {0.865 1.375} {
+        array_u ndc $x 0.87 [expr {$x + 0.16}] 1.03
+        array_u pdc $x 3.27 [expr {$x + 0.16}] 3.43
+    }
+    array_u pc 0.87 2.22 1.03 2.38
+    array_u metal1 0.80 2.15 1.10 2.45
+    array_u metal1 0.845 0.03 1.045 1.08
+    array_u metal1 0.845 3.22 1.045 4.33
+    array_u metal1 1.345 0.82 1.565 3.48
+    array_v via1 0.95 2.3
+    array_v via1 1.455 2.9
+
+    # ptap rail, and vss down from the cell's rail on the left
+    set vss_x 22.6
+    analog_rect ptap [expr {$vss_x - 0.3}] $sy [expr {$sx + 2.0}] [expr {$sy + 0.36}]
+    for {set x [expr {$vss_x - 0.18}]} {$x < $sx + 1.8} {set x [expr {$x + 0.5}]} {
+        analog_rect psc $x [expr {$sy + 0.10}] [expr {$x + 0.16}] [expr {$sy + 0.26}]
+    }
+    analog_rect metal1 [expr {$vss_x - 0.3}] [expr {$sy + 0.03}] [expr {$sx + 2.0}] [expr {$sy + 0.33}]
+    analog_rect metal1 [expr {$vss_x - 0.3}] [expr {$sy + 0.03}] [expr {$vss_x + 0.3}] [expr {$analog_vss_y + 0.7}]
+
+    # dump to vss
+    analog_via via1 $vss_x [expr {$oy + 2.25}]
+    analog_rect metal2 [expr {$vss_x - 0.15}] [expr {$oy + 2.15}] [expr {$bx + 1.76}] [expr {$oy + 2.35}]
+
+    # out onto the ramp riser
+    set y [expr {$oy + 1.30}]
+    analog_rect metal2 23.45 [expr {$y - 0.1}] [expr {$bx + 0.60}] [expr {$y + 0.1}]
+    analog_via via2 23.6 $y
+    array_via23 23.6 $y
+    analog_wire metal4 23.6 [expr {$y - 0.15}] 23.6 [expr {$analog_track(bottom,ramp) + 0.15}]
+
+    # vbp from its gate track down a riser of its own
+    set y [expr {$oy + 3.57}]
+    set riser 39.5
+    analog_rect metal2 [expr {$bx + 3.05}] [expr {$y - 0.1}] [expr {$riser + 0.15}] [expr {$y + 0.1}]
+    analog_via via2 $riser $y
+    array_via23 $riser $y
+    analog_via via3 $riser $analog_track(gate,vbp)
+    analog_wire metal4 $riser [expr {$y - 0.15}] $riser [expr {$analog_track(gate,vbp) + 0.15}]
+
+    # ntap rail out to the vdd riser, taken down to it
+    set y [expr {$oy + 0.28}]
+    analog_rect metal1 [expr {$ax + 6.4}] [expr {$oy + 0.13}] 55.2 [expr {$oy + 0.43}]
+    analog_rail_stack 55.0 $y
+    analog_wire metal4 55.0 [expr {$y - 0.2}] 55.0 [expr {$analog_vdd_y + 0.45}]
+
+    # calb from the inverter straight up to the gate of MH4
+    analog_wire metal2 [expr {$bx + 1.32}] [expr {$sy + 2.75}] [expr {$bx + 1.32}] [expr {$oy + 0.95}] 0.2
+
+    # cal from the port to the inverter and up to the gate of MH3
+    set y [expr {$sy + 2.3}]
+    set x [expr {$bx + 0.58}]
+    analog_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$sx + 1.1}] [expr {$y + 0.15}]
+    array_via via2 $x $y
+    analog_wire metal3 $x [expr {$y - 0.15}] $x [expr {$oy + 1.95}] 0.2
+    analog_rect metal2 [expr {$bx + 0.43}] [expr {$oy + 1.70}] [expr {$bx + 1.20}] [expr {$oy + 1.90}]
+    array_via via2 $x [expr {$oy + 1.80}]
+    analog_wire metal3 [expr {$x - 0.1}] $y $analog_width $y 0.24
+    analog_port cal metal3 [expr {$analog_width - 0.3}] [expr {$y - 0.15}] $analog_width [expr {$y + 0.15}]
+}
+
+# ===============================================================
 # Cell
 # ===============================================================
 
@@ -1384,6 +1565,8 @@ proc analog_draw {} {
     set y $analog_track(strip_hi,vss)
     analog_via via3 20.0 $y
     analog_wire metal4 20.0 59.85 20.0 [expr {$y + 0.15}]
+
+    analog_half
 
     # ports
     set edge [expr {$analog_width - 0.3}]
@@ -1544,6 +1727,8 @@ proc top_draw {} {
     set right [expr {$top_analog_x + 60.5}]
     top_label start metal3 [expr {$right - 0.3}] [expr {$dy + 10.45}] $right [expr {$dy + 10.75}]
     top_label trip  metal3 [expr {$right - 0.3}] [expr {$dy + 0.85}] $right [expr {$dy + 1.15}]
+    top_label cal   metal3 [expr {$right - 0.3}] [expr {$dy - 6.35}] $right [expr {$dy - 6.05}]
+    top_label rst   metal2 0.0 60.4 0.3 60.6
 
     save dtcore
 }

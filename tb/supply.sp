@@ -15,7 +15,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * case 1 steps the core supply to 1.08 V, case 2 to 1.32 V, and case 3
-* ripples it at 5 MHz and then at 1 MHz
+* ripples it at 5 MHz and then at 1 MHz. Case 4 trims at 1.08 V and steps to
+* 1.32 V, case 5 trims at 1.32 V and steps to 1.08 V, for the drift of the
+* trimmed dead time across the supply range.
 .param vdd=1.2 vddh=3.3 case=1
 .param iref=10u
 
@@ -24,10 +26,11 @@
 * ----------------------------------------------------------------------------
 
 * The core supply starts at 1.2 V at every corner, since the steps and the
-* ripple are set about the middle of its range. The corner sets process,
-* temperature, passives and the driver supply.
-.param core=1.2
-.param stepped={case == 1 ? 1.08 : (case == 2 ? 1.32 : core)}
+* ripple are set about the middle of its range, and at one end of the range
+* in the drift cases. The corner sets process, temperature, passives and the
+* driver supply.
+.param core={case == 4 ? 1.08 : (case == 5 ? 1.32 : 1.2)}
+.param stepped={case == 1 || case == 5 ? 1.08 : (case == 2 || case == 4 ? 1.32 : core)}
 .param ripple={case == 3 ? 30m : 0}
 
 * Every case trims quietly from 20 ns and drives a quiet rise at 200 ns and
@@ -52,6 +55,8 @@
 .csparam vddh_level={vddh}
 .csparam edges={case == 3 ? 9 : 6}
 .csparam quiet_end=260n
+.csparam settled={step_end + 900n}
+.csparam drift={case >= 4}
 .csparam tstop={tstop}
 
 * ----------------------------------------------------------------------------
@@ -124,6 +129,22 @@ let m_code2 = v(xdut.code2)
 let m_code1 = v(xdut.code1)
 let m_code0 = v(xdut.code0)
 .include dead_times.inc
+
+* trimmed dead time at the far end of the supply range, from the two edges
+* 950 ns and 1 us after the step
+if drift
+  let d_late = d_time gt settled
+  let d_lates = floor(mean(d_late) * edges + 0.5)
+  let settled_min_ns = 1e9 * vecmin(d_dead * d_late + (1 - d_late))
+  let settled_max_ns = 1e9 * vecmax(d_dead * d_late)
+  if d_found * (d_lates eq 2)
+    echo "settled_min_ns = $&settled_min_ns"
+    echo "settled_max_ns = $&settled_max_ns"
+  else
+    echo "settled_min_ns = failed"
+    echo "settled_max_ns = failed"
+  end
+end
 .endc
 
 .end
