@@ -6,10 +6,10 @@
 # usage: tclsh model/bench.tcl ?--fit-only? ?--draws N? ?--seeds N? ?--drift VDD?
 #            under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
 #            SIGNOFF_DIR
-#        tclsh model/bench.tcl ?--fit-only? ?--draws N? ?--seeds N? ?--drift VDD? --out DIR
-#            --point PROCESS VDD TEMP VDDH RES CAP
-#            from make model and make sweep, on build/extracted and
-#            build/netlist
+#        tclsh model/bench.tcl ?--fit-only? ?--draws N? ?--seeds N? ?--drift VDD?
+#            ?--core extracted|schematic? --out DIR --point PROCESS VDD TEMP VDDH RES CAP
+#            from make model and make sweep, on build/extracted (or the
+#            schematic core with its wire loads) and build/netlist
 #
 # Prints "name = value" lines. With --fit-only the transistor run and the
 # mismatch draws are left out and only the parameters are written, to
@@ -32,6 +32,7 @@ proc fail {message} {
 
 set fit_only 0
 set drift    ""
+set core     extracted
 set draws    2000
 set seeds    8
 set out      ""
@@ -43,6 +44,7 @@ while {[llength $argv]} {
         --draws    { set argv [lassign $argv draws] }
         --seeds    { set argv [lassign $argv seeds] }
         --drift    { set argv [lassign $argv drift] }
+        --core     { set argv [lassign $argv core] }
         --out      { set argv [lassign $argv out] }
         --point    { set point [lrange $argv 0 5]; set argv [lrange $argv 6 end] }
         default    { fail "unknown option $option" }
@@ -50,6 +52,7 @@ while {[llength $argv]} {
 }
 if {![string is integer -strict $draws] || $draws < 0} { fail "--draws takes a count, not '$draws'" }
 if {![string is integer -strict $seeds] || $seeds in {1 2} || $seeds < 0} { fail "--seeds takes 0 or a count of 3 or more, not '$seeds'" }
+if {$core ni {extracted schematic}} { fail "--core takes extracted or schematic, not '$core'" }
 if {$drift ne "" && (![string is double -strict $drift] || $drift < 1.08 || $drift > 1.32)} { fail "--drift takes a core supply of 1.08 to 1.32 V, not '$drift'" }
 
 if {[info exists ::env(SIGNOFF_HEADER)]} {
@@ -71,17 +74,31 @@ if {[info exists ::env(SIGNOFF_HEADER)]} {
     set work [file normalize $out]
     file mkdir $work
 
-    # the drawn core from its extraction, the other cells as schematics
+    # the drawn core from its extraction or its schematic, the other cells
+    # as schematics
+    set core_file [file join $root build {*}[dict get {extracted {extracted dtcore_sim.spice} schematic {netlist dtcore_loaded.spice}} $core]]
     set cells [file join $work cells.spice]
     set handle [open $cells w]
-    foreach part [list [file join $root build extracted dtcore_sim.spice] \
-                      {*}[lmap cell {dt_latch dt_shift dt_hvlatch dt_uvlo dt_driver} {file join $root build netlist $cell.spice}]] {
+    foreach part [list $core_file {*}[lmap cell {dt_latch dt_shift dt_hvlatch dt_uvlo dt_driver} {file join $root build netlist $cell.spice}]] {
         if {![file exists $part]} { fail "no $part (make all lvs)" }
         set source [open $part]
         puts $handle [read $source]
         close $source
     }
     close $handle
+
+    # An extraction older than the schematic can lack ports, which ngspice
+    # reports only as a node count.
+    set ports {}
+    foreach part [list [file join $root build netlist dtcore.spice] $core_file] {
+        set handle [open $part]
+        if {![regexp -line {^\.subckt\s+dtcore\s+(.*)$} [read $handle] -> names]} { fail "no dtcore in $part" }
+        close $handle
+        lappend ports [llength $names]
+    }
+    if {[lindex $ports 0] != [lindex $ports 1]} {
+        fail "dtcore has [lindex $ports 1] ports in $core_file and [lindex $ports 0] in its schematic (make lvs)"
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -246,20 +263,26 @@ if {![regexp {BASE_UNITS\s*=\s*(\d+)} $model_text -> base_units]} { fail "model/
 set log [simulate current model/current.sp]
 set numerator 0.0
 set denominator 0.0
-foreach row [rows $log current 5 2] {
-    lassign $row code current
+set steps {}
+foreach row [rows $log current 5 3] {
+    lassign $row code search run
     set units [expr {$base_units + $code}]
-    set numerator [expr {$numerator + abs($current) * $units}]
+    set numerator [expr {$numerator + abs($search) * $units}]
     set denominator [expr {$denominator + $units * $units}]
+    lappend steps [expr {abs($run) - abs($search)}]
 }
 set unit_current [expr {$numerator / $denominator}]
+set half_current [mean $steps]
+if {$half_current <= 0} { fail "the DAC current does not rise when cal falls" }
 
 lassign [lindex [rows $log bias 1 4] 0] i_low vsg_low i_high vsg_high
 set gm_over_id [expr {log(abs($i_high) / abs($i_low)) / ($vsg_high - $vsg_low)}]
 
 # Threshold and gain-factor spread of the unit source from the kit's
 # coefficients, sigma = A / sqrt(W L), with W and L of dt_dac_unit M1.
-# Its current then spreads by gm / Id times the threshold spread.
+# Its current then spreads by gm / Id times the threshold spread. The half
+# unit's sources MH1 and MH2 in series count as one device of their summed
+# area at the same gm / Id.
 set handle [open [file join $pdk libs.tech ngspice models sg13g2_moslv_mismatch.lib]]
 set kit [read $handle]
 close $handle
@@ -275,6 +298,18 @@ if {![regexp {name=M1 l=([0-9.]+)u w=([0-9.]+)u} $schematic -> length width]} {
 }
 set area [expr {$width * $length}]
 set sigma_unit [expr {hypot($gm_over_id * $a_vth / sqrt($area), $a_beta / sqrt($area))}]
+
+set handle [open [file join $root design dt_dac.sch]]
+set schematic [read $handle]
+close $handle
+set area 0.0
+foreach device {MH1 MH2} {
+    if {![regexp "name=$device l=(\[0-9.\]+)u w=(\[0-9.\]+)u" $schematic -> length width]} {
+        fail "no half-unit source $device in design/dt_dac.sch"
+    }
+    set area [expr {$area + $width * $length}]
+}
+set sigma_half [expr {hypot($gm_over_id * $a_vth / sqrt($area), $a_beta / sqrt($area))}]
 
 # ----------------------------------------------------------------------------
 # Ramp: t_cross - t_start = t0 + Cr vref / I, t_trip - t_cross = tc + kc / sqrt(I / Cr)
@@ -380,6 +415,7 @@ if {$seeds} {
 set parameters [list \
     vdd              $vdd \
     unit_current     $unit_current \
+    half_current     $half_current \
     ramp_capacitance $ramp_capacitance \
     vref_fraction    $vref_fraction \
     ramp_offset      $ramp_offset \
@@ -396,6 +432,7 @@ set parameters [list \
     channel_on       $channel_on \
     channel_off      $channel_off \
     sigma_unit       $sigma_unit \
+    sigma_half       $sigma_half \
     sigma_offset     $sigma_offset \
     sigma_on         $sigma_on \
     sigma_off        $sigma_off \
@@ -407,6 +444,8 @@ foreach {name value} $parameters { puts $handle [format "%-17s %.6g" $name $valu
 close $handle
 
 puts [format "unit_current_ua = %.5f" [expr {$unit_current * 1e6}]]
+puts [format "half_current_ua = %.5f" [expr {$half_current * 1e6}]]
+puts [format "half_units = %.4f" [expr {$half_current / $unit_current}]]
 puts [format "ramp_capacitance_pf = %.5f" [expr {$ramp_capacitance * 1e12}]]
 puts [format "vref_fraction = %.5f" $vref_fraction]
 puts [format "ramp_offset_ns = %.4f" [expr {$ramp_offset * 1e9}]]
@@ -416,6 +455,7 @@ puts [format "capture_ns = %.4f" [expr {$capture * 1e9}]]
 puts [format "channel_on_ns = %.4f" [expr {$channel_on * 1e9}]]
 puts [format "channel_off_ns = %.4f" [expr {$channel_off * 1e9}]]
 puts [format "sigma_unit_pct = %.4f" [expr {$sigma_unit * 100}]]
+puts [format "sigma_half_pct = %.4f" [expr {$sigma_half * 100}]]
 puts [format "sigma_offset_mv = %.4f" [expr {$sigma_offset * 1e3}]]
 puts [format "sigma_on_ps = %.3f" [expr {$sigma_on * 1e12}]]
 puts [format "sigma_off_ps = %.3f" [expr {$sigma_off * 1e12}]]
@@ -431,7 +471,7 @@ if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} { fail "iveri
 if {[catch {exec vvp -n $binary +trim=[file join $work model.params] +draws=$draws +seed=1} model_log]} {
     fail "vvp: $model_log"
 }
-foreach name {code dead_rise_ns dead_fall_ns yield_pct sigma_rise_ns sigma_fall_ns dead_lowest_ns dead_highest_ns code_step_ns vref_drift_ns} {
+foreach name {code dead_rise_ns dead_fall_ns yield_pct sigma_rise_ns sigma_fall_ns dead_lowest_ns dead_highest_ns code_step_ns half_step_ns vref_drift_ns} {
     set model($name) [figure $model_log $name]
 }
 
@@ -443,6 +483,7 @@ puts "model_code = $model(code)"
 puts "model_dead_rise_ns = $model(dead_rise_ns)"
 puts "model_dead_fall_ns = $model(dead_fall_ns)"
 puts "model_code_step_ns = $model(code_step_ns)"
+puts "model_half_step_ns = $model(half_step_ns)"
 puts "model_vref_drift_ns = $model(vref_drift_ns)"
 puts "transistor_code = $transistor(code)"
 puts "transistor_dead_rise_ns = $transistor(dead_rise_ns)"

@@ -100,14 +100,16 @@ module trim_tb;
         $display("cycles = %0d", cycles);
         $display("dead_rise_ns = %.4f", rise * 1.0e9);
         $display("dead_fall_ns = %.4f", fall * 1.0e9);
-        $display("ramp_delay_ns = %.4f", model.ramp_delay(1, trimmed) * 1.0e9);
+        $display("ramp_delay_ns = %.4f", model.ramp_delay(1, trimmed, 1'b0) * 1.0e9);
+        $display("half_step_ns = %.4f",
+                 (model.ramp_delay(1, trimmed, 1'b1) - model.ramp_delay(1, trimmed, 1'b0)) * 1.0e9);
         // vref follows a 10 % higher supply after the trim, all else held
         model.vdd[1] = 1.1 * model.vdd[1];
         $display("vref_drift_ns = %.4f", (model.dead_rise(trimmed) - rise) * 1.0e9);
         model.vdd[1] = model.vdd[1] / 1.1;
         $display("code_step_ns = %.4f",
-                 (model.ramp_delay(1, trimmed == 0 ? 5'd0 : trimmed - 5'd1)
-                  - model.ramp_delay(1, trimmed == 0 ? 5'd1 : trimmed)) * 1.0e9);
+                 (model.ramp_delay(1, trimmed == 0 ? 5'd0 : trimmed - 5'd1, 1'b0)
+                  - model.ramp_delay(1, trimmed == 0 ? 5'd1 : trimmed, 1'b0)) * 1.0e9);
 
         // mismatch draws, dead time 8 to 12 ns on both edges and no overlap
         good = 0;

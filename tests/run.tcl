@@ -218,7 +218,7 @@ if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
     report model.compiles {}
     set status [catch {exec vvp -n $binary +trim=[file join $root tests cases model_step.params] +draws=200} output]
     set problems {}
-    foreach {figure expected} {code 16 cycles 8 dead_rise_ns 10.1250 dead_fall_ns 10.1250 yield_pct 100.00} {
+    foreach {figure expected} {code 16 cycles 8 dead_rise_ns 9.9692 dead_fall_ns 9.9692 yield_pct 100.00} {
         if {![regexp -line "^$figure = (\\S+)$" $output -> value] || $value != $expected} {
             lappend problems "$figure is [expr {[info exists value] ? $value : {missing}}], not $expected"
         }
@@ -230,7 +230,7 @@ if {[catch {exec iverilog -g2012 -o $binary {*}$sources} message]} {
         set status [catch {exec vvp -n $binary +trim=[file join $root tests cases $case.params] +draws=0} output]
         set problems {}
         if {!$status} { lappend problems "the model ran on $case.params" }
-        if {![regexp {holds 21 of the 22 parameters} $output]} { lappend problems "no clear message: [string range $output 0 200]" }
+        if {![regexp {holds 23 of the 24 parameters} $output]} { lappend problems "no clear message: [string range $output 0 200]" }
         report model.$name $problems
     }
 }
