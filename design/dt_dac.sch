@@ -22,8 +22,9 @@ T {code[2], 4 units} 920 370 0 0 0.25 0.25 {}
 T {code[1], 2 units} 920 570 0 0 0.25 0.25 {}
 T {code[0], 1 unit} 920 770 0 0 0.25 0.25 {}
 T {dummy units, every terminal on vdd: the ring
-around the 9 x 7 array and the 16 unused sites
-inside it, a source and two switches each} 920 970 0 0 0.25 0.25 {}
+around the 9 x 7 array less the mirror units in
+its top side, and the 16 unused sites inside it,
+a source and two switches each} 920 970 0 0 0.25 0.25 {}
 
 C {iopin.sym} -300 -320 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p2 lab=vss}
@@ -121,12 +122,12 @@ C {lab_pin.sym} 720 840 0 0 {name=l84 sig_type=std_logic lab=onb[0]}
 C {lab_pin.sym} 880 780 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 880 820 0 1 {name=l86 sig_type=std_logic lab=dump}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MDS[51:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MDS[42:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 970 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1000 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1030 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MDW[103:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MDW[85:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 1000 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 970 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1000 0 1 {name=l96 sig_type=std_logic lab=vdd}

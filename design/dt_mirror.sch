@@ -7,7 +7,7 @@ E {}
 T {------------------------------------------------------------
 dt_mirror.sch    PMOS cascode mirror and cascode gate rail
 ------------------------------------------------------------} -320 -420 0 0 0.4 0.4 {}
-T {reference, 20 unit sources} 60 -260 0 0 0.3 0.3 {}
+T {reference, 36 unit sources} 60 -260 0 0 0.3 0.3 {}
 T {same 1u/4u device as the DAC unit,
 repeated so that each has its own draw} 60 -220 0 0 0.25 0.25 {}
 T {cascode, wide so that it sits in weak inversion} 60 -100 0 0 0.3 0.3 {}
@@ -34,7 +34,7 @@ C {ipin.sym} -300 -200 0 0 {name=p6 lab=rst}
 C {opin.sym} -260 -160 0 0 {name=p4 lab=vbp}
 C {opin.sym} -260 -120 0 0 {name=p5 lab=vbc}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1[19:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1[35:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=vbpd}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -112,19 +112,28 @@ C {sg13g2_pr/cap_cmim.sym} 560 360 0 0 {name=C8 model=cap_cmim w=50e-6 l=50e-6 m
 C {lab_pin.sym} 560 330 0 1 {name=l52 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 560 390 0 1 {name=l53 sig_type=std_logic lab=vdd}
 
+T {supply share} 360 440 0 0 0.3 0.3 {}
+T {Four units of the divider strip from the diode node to vss draw
+(vdd - Vsg) / 79 kohm through the diode, about 8 uA at 1.2 V. This
+share of the mirror current follows vdd as vref does, which cancels
+the growth of the ramp time with the supply.} 360 470 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RS[3:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 570 0 1 {name=l54 sig_type=std_logic lab=vbpd,share[2:0]}
+C {lab_pin.sym} 400 630 0 1 {name=l55 sig_type=std_logic lab=share[2:0],vss}
+
 T {layout dummies, every terminal on vdd: the switch pair
 of each reference unit, and the units around the reference} -200 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MD[39:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MD[71:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 270 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 330 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 460 0 0 {name=MDS[23:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 460 0 0 {name=MDS[16:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 460 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 430 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 460 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 490 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 460 0 0 {name=MDW[47:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 460 0 0 {name=MDW[33:0] l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 460 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 430 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 460 0 1 {name=l40 sig_type=std_logic lab=vdd}

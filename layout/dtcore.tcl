@@ -24,19 +24,21 @@ set array_driver_x 2.0
 set array_driver_y 11.5
 set array_slice_h  5.1
 
-# Unit plan, top row first. Columns 0 and 10 and rows 0, 8 and 12
-# are dummies (D). Rows 1 to 7 hold the DAC: B is a base unit, a
-# digit is the code bit of a binary unit, and the 16 sites that the
-# base leaves free are dummies too. Every group, the base and the
-# inner dummies are point symmetric about the LSB unit in the
-# centre, so each centroid sits there. Rows 9 to 11 hold the 20
-# mirror units (R).
+# Unit plan, top row first. Columns 0 and 10 and rows 0 and 12 are
+# dummies (D). Rows 1 to 7 hold the DAC: B is a base unit, a digit
+# is the code bit of a binary unit, and the 16 sites that the base
+# leaves free are dummies too. Every group, the base and the inner
+# dummies are point symmetric about the LSB unit in the centre, so
+# each centroid sits there. Rows 8 to 11 hold the 36 mirror units
+# (R). Row 8 was a dummy row, and its active units now border the
+# DAC's top row, while row 12 and the side columns stay a dummy ring
+# around the mirror.
 set array_plan {
     {D D D D D D D D D D D}
-    {D D R R R R R R R D D}
-    {D R R R D D D R R R D}
-    {D D R R R R R R R D D}
-    {D D D D D D D D D D D}
+    {D R R R R R R R R R D}
+    {D R R R R R R R R R D}
+    {D R R R R R R R R R D}
+    {D R R R R R R R R R D}
     {D B 2 D 4 B 3 D 4 B D}
     {D 4 D 1 B 4 D 3 B 4 D}
     {D D 4 B 2 D 4 B 3 D D}
@@ -383,7 +385,8 @@ proc array_units {} {
 
 # The out spine stands in the dummy column 10, so that the out rows
 # stop short of the vbp spine. A vdd track on the ntap rail of rows 2
-# to 7 shields each out row from the vbp row below it.
+# to 8 shields each out row, and the mirror's x track in row 8, from
+# the vbp row below it.
 proc array_routing {} {
     global array_x0 array_y0 array_unit_w array_unit_h array_columns
     global array_bus array_rows_of array_slot array_bus_top
@@ -404,14 +407,14 @@ proc array_routing {} {
         array_rect metal2 $array_x0 [expr {$oy + 2.15}] [expr {$vss_x + 0.2}] [expr {$oy + 2.35}]
         array_via via2 [expr {$vss_x + 0.05}] [expr {$oy + 2.25}]
     }
-    foreach row {1 2 3 4 5 6 7 9 10 11} {
+    for {set row 1} {$row <= 11} {incr row} {
         set oy [array_row_y $row]
         array_rect metal2 $array_x0 [expr {$oy + 3.47}] [expr {$vbp_x + 0.2}] [expr {$oy + 3.67}]
         array_via via2 [expr {$vbp_x + 0.05}] [expr {$oy + 3.57}]
     }
 
     # vdd shields
-    for {set row 2} {$row <= 7} {incr row} {
+    for {set row 2} {$row <= 8} {incr row} {
         set oy [array_row_y $row]
         array_rect metal2 [array_column_x 1] [expr {$oy + 0.13}] $last [expr {$oy + 0.43}]
         for {set column 1} {$column <= 9} {incr column} {
@@ -434,9 +437,9 @@ proc array_routing {} {
     array_rect metal3 [expr {$out_x - 0.15}] [expr {[array_row_y 1] + 1.15}] [expr {$out_x + 0.15}] [expr {[array_row_y 7] + 1.45}]
     array_rect metal3 [expr {$vss_x - 0.2}] [expr {$array_y0 - 1.0}] [expr {$vss_x + 0.2}] $top7
     # The DAC rows take vbp and the mirror rows vbpd, so the spine breaks
-    # between rows 7 and 9.
+    # between rows 7 and 8.
     array_rect metal3 [expr {$vbp_x - 0.2}] [expr {[array_row_y 1] + 3.2}] [expr {$vbp_x + 0.2}] $top7
-    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {[array_row_y 9] + 3.2}] [expr {$vbp_x + 0.2}] $top11
+    array_rect metal3 [expr {$vbp_x - 0.2}] [expr {[array_row_y 8] + 3.2}] [expr {$vbp_x + 0.2}] $top11
 
     # gate tracks, each from its bus line up to its top unit
     foreach {net layer riser} $array_bus {
@@ -698,15 +701,15 @@ proc array_mirror {} {
     set n $array_cascode_fingers
     set width [expr {$n * 0.58 + 0.3}]
 
-    # mirror node x on the middle track of rows 9 to 11, up to the cascode
+    # mirror node x on the middle track of rows 8 to 11, up to the cascode
     set join_x [expr {$mx + 4.3}]
-    foreach row {9 10 11} {
+    foreach row {8 9 10 11} {
         set y [expr {$array_y0 + $row * $array_unit_h + 2.25}]
         array_rect metal2 [expr {$join_x - 0.15}] [expr {$y - 0.1}] [expr {$array_x0 + 10 * $array_unit_w}] [expr {$y + 0.1}]
         array_via via2 $join_x $y
     }
     set source_y [expr {$cy + 1.0}]
-    array_rect metal3 [expr {$join_x - 0.1}] [expr {$array_y0 + 9 * $array_unit_h + 2.1}] \
+    array_rect metal3 [expr {$join_x - 0.1}] [expr {$array_y0 + 8 * $array_unit_h + 2.1}] \
         [expr {$join_x + 0.1}] [expr {$source_y + 0.15}]
     array_via via2 $join_x $source_y
 
@@ -823,6 +826,42 @@ proc array_mirror {} {
     array_rect metal2 [expr {$end_x - 0.2}] [expr {$first_y - 0.2}] [expr {$end_x + 0.2}] [expr {$first_y + 0.2}]
     array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$end_x + 0.15}] [expr {$first_y + 0.15}]
     array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$vbp_x + 1.0}] [expr {$exit_y + 0.15}]
+
+    # Supply share RS from vbpd to vss in two rows above the filter: in
+    # at the left end of column A's upper unit, across to column B, back
+    # and out at the left end of column A's lower unit. vbpd rises on
+    # Metal2 between R1 and column A, and vss comes up from the ring on
+    # Metal3 beside it.
+    set share_y0 [expr {$first_y + 1.5 * $array_filter_per_column}]
+    set share_y1 [expr {$share_y0 + 1.5}]
+    set share_x [list $array_filter_a $array_filter_b $array_filter_b $array_filter_a]
+    set share_y [list $share_y1 $share_y1 $share_y0 $share_y0]
+    for {set u 0} {$u < 4} {incr u} {
+        array_resistor array_rs$u 38.6 [lindex $share_x $u] [lindex $share_y $u]
+    }
+    set a_left  [expr {$array_filter_a - $half}]
+    set a_right [expr {$array_filter_a + $half}]
+    set b_left  [expr {$array_filter_b - $half}]
+    set b_right [expr {$array_filter_b + $half}]
+    foreach y [list $share_y0 $share_y1] {
+        array_rect metal2 [expr {$a_right - 0.15}] [expr {$y - 0.15}] [expr {$b_left + 0.15}] [expr {$y + 0.15}]
+    }
+    array_rect metal2 [expr {$b_right - 0.15}] [expr {$share_y0 - 0.15}] [expr {$b_right + 0.15}] [expr {$share_y1 + 0.15}]
+
+    set feed_x [expr {$a_left - 1.85}]
+    array_rect metal2 [expr {$feed_x - 0.15}] [expr {$vbpd_y - 0.15}] [expr {$feed_x + 0.15}] [expr {$share_y1 + 0.15}]
+    array_rect metal2 [expr {$feed_x - 0.15}] [expr {$share_y1 - 0.15}] [expr {$a_left + 0.15}] [expr {$share_y1 + 0.15}]
+
+    set ground_x [expr {$a_left - 0.95}]
+    set ring_y [expr {$top - 0.2}]
+    array_rect metal2 [expr {$ground_x - 0.2}] [expr {$share_y0 - 0.15}] [expr {$a_left + 0.15}] [expr {$share_y0 + 0.15}]
+    array_via via2 $ground_x $share_y0
+    array_rect metal3 [expr {$ground_x - 0.15}] [expr {$ring_y - 0.2}] [expr {$ground_x + 0.15}] [expr {$share_y0 + 0.15}]
+    foreach layer {metal2 metal3} {
+        array_rect $layer [expr {$ground_x - 0.2}] [expr {$ring_y - 0.2}] [expr {$ground_x + 0.2}] [expr {$ring_y + 0.2}]
+    }
+    array_via via1 $ground_x $ring_y
+    array_via via2 $ground_x $ring_y
 
     array_switch [expr {$end_x + 1.55}] $top $line_y $exit_y
 }

@@ -56,7 +56,7 @@ proc base_units {root} {
 }
 
 # Ramp time of the model, its ramp capacitance times vref over the DAC
-# current of the trimmed code
+# current of the trimmed code with the half unit on, as after the trim
 proc model_ramp_ns {root corner code} {
     set path [file join $root results model $corner.params]
     if {![file exists $path]} { fail "no $path (run make model)" }
@@ -65,7 +65,7 @@ proc model_ramp_ns {root corner code} {
         if {[regexp {^(\w+)\s+(\S+)$} $line -> name value]} { set params($name) $value }
     }
     close $handle
-    set current [expr {$params(unit_current) * ([base_units $root] + $code)}]
+    set current [expr {$params(unit_current) * ([base_units $root] + $code) + $params(half_current)}]
     return [expr {1e9 * $params(ramp_capacitance) * $params(vref_fraction) * $params(vdd) / $current}]
 }
 
