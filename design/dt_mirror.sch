@@ -104,13 +104,19 @@ T {24 units of the divider strip in series, 474 kohm, with the
 disturbance of the diode node by the pin capacitance reaches vbp
 at least five times smaller. vbp settles to 0.1 % about 15 us
 after power-on with wcs passives without the start-up switch.
-Wiring from vbp to vss must stay below 2 % of C8.} 360 220 0 0 0.25 0.25 {}
+C9 and the wiring from vbp to vss make the filter a divider
+that follows vdd as the diode node does at DC once the supply
+share moves Vsg, about 0.96 : 1, so a supply step finds the
+trimmed current at once. Keep vbp's wiring to vss near 50 fF.} 360 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=RF[23:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 330 0 1 {name=l50 sig_type=std_logic lab=vbpd,filter[22:0]}
 C {lab_pin.sym} 400 390 0 1 {name=l51 sig_type=std_logic lab=filter[22:0],vbp}
 C {sg13g2_pr/cap_cmim.sym} 560 360 0 0 {name=C8 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 330 0 1 {name=l52 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 560 390 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 680 360 0 0 {name=C9 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 330 0 1 {name=l56 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 390 0 1 {name=l57 sig_type=std_logic lab=vss}
 
 T {supply share} 360 440 0 0 0.3 0.3 {}
 T {Four units of the divider strip from the diode node to vss draw

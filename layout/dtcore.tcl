@@ -1639,11 +1639,14 @@ set top_analog_y   12.0
 
 # MIMs to vdd right of the analog cell, bottom to top: C8 of dt_mirror
 # (vbp), C1 of dt_mirror (vbc) and C3 of dt_ramp (vref). Their bottom
-# plates are joined into one vdd plate and no other net runs under them.
+# plates are joined into one vdd plate, and only the vss feed of C9
+# runs under them. C9 of dt_mirror (vbp to vss) stands above C8's
+# right end.
 set top_mim_x      162.0
 set top_mim_vbp    50.0
 set top_mim_vbc    32.55
 set top_mim_vref   15.5
+set top_mim_vss    11.0
 
 proc top_rect {layer x1 y1 x2 y2} {
     array_rect $layer $x1 $y1 $x2 $y2
@@ -1720,6 +1723,35 @@ proc top_mims {} {
     }
 }
 
+# C9 completes the compensated bias filter: with C8 it divides a supply
+# step onto vbp in the ratio the diode node follows at DC, so the step
+# reaches the DAC gates at once. The top plate is bridged from C8's on
+# TopMetal1, and vss comes from the analog cell's rail on Metal4 under
+# C8, where the vdd plate shields it from vbp.
+proc top_divider {} {
+    global top_analog_x top_analog_y top_mim_x top_mim_vbp top_mim_vss
+    set edge  [expr {$top_analog_x + 60.5}]
+    set plate [expr {$top_mim_vss + 1.2}]
+    set x     [expr {$top_mim_x + $top_mim_vbp + 1.2 - $plate}]
+    set y     [expr {0.3 + $top_mim_vbp + 1.8}]
+    analog_mim C9m $top_mim_vss $top_mim_vss $x $y
+
+    # top plate bridge
+    set middle [expr {$x + $plate / 2.0}]
+    top_rect metal6 [expr {$middle - 1.0}] [expr {$y - 2.0}] [expr {$middle + 1.0}] [expr {$y + 1.4}]
+
+    # vss from the rail onto the lower edge of the plate
+    set y_rail [expr {$top_analog_y + 5.7}]
+    set riser  [expr {$x + 1.0}]
+    top_rect metal1 $edge [expr {$top_analog_y + 5.0}] [expr {$edge + 1.0}] [expr {$top_analog_y + 6.4}]
+    top_stack [expr {$edge + 0.6}] $y_rail 1 4 1
+    top_rect metal4 [expr {$edge + 0.15}] [expr {$y_rail - 0.5}] [expr {$riser + 0.5}] [expr {$y_rail + 0.5}]
+    top_rect metal4 [expr {$riser - 0.5}] [expr {$y_rail - 0.5}] [expr {$riser + 0.5}] [expr {$y + 0.6}]
+    foreach offset {-0.3 0.3} {
+        analog_via via4 [expr {$riser + $offset}] [expr {$y + 0.3}]
+    }
+}
+
 proc top_draw {} {
     global top_analog_x top_analog_y
 
@@ -1754,6 +1786,7 @@ proc top_draw {} {
     top_rect metal2 96.7 32.07 96.9 62.5
 
     top_mims
+    top_divider
 
     # ports
     top_label vdd   metal4 1.0 63.0 3.0 64.0

@@ -14,10 +14,10 @@
 .include ../design/outcal.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* case 1 steps the core supply to 1.08 V, case 2 to 1.32 V, and case 3
-* ripples it at 5 MHz and then at 1 MHz. Case 4 trims at 1.08 V and steps to
-* 1.32 V, case 5 trims at 1.32 V and steps to 1.08 V, for the drift of the
-* trimmed dead time across the supply range.
+* Case 1 trims at 1.32 V and steps the core supply to 1.08 V, case 2 trims
+* at 1.08 V and steps it to 1.32 V, so each step spans the whole range and
+* the edges after it show the drift of the trimmed dead time as well. Case 3
+* ripples the supply at 5 MHz and then at 1 MHz around 1.2 V.
 .param vdd=1.2 vddh=3.3 case=1
 .param iref=10u
 
@@ -25,12 +25,11 @@
 * Timeline
 * ----------------------------------------------------------------------------
 
-* The core supply starts at 1.2 V at every corner, since the steps and the
-* ripple are set about the middle of its range, and at one end of the range
-* in the drift cases. The corner sets process, temperature, passives and the
-* driver supply.
-.param core={case == 4 ? 1.08 : (case == 5 ? 1.32 : 1.2)}
-.param stepped={case == 1 || case == 5 ? 1.08 : (case == 2 || case == 4 ? 1.32 : core)}
+* The core supply starts at one end of its range in the step cases and at
+* 1.2 V under ripple, whatever the corner's supply. The corner sets process,
+* temperature, passives and the driver supply.
+.param core={case == 1 ? 1.32 : (case == 2 ? 1.08 : 1.2)}
+.param stepped={case == 1 ? 1.08 : (case == 2 ? 1.32 : core)}
 .param ripple={case == 3 ? 30m : 0}
 
 * Every case trims quietly from 20 ns and drives a quiet rise at 200 ns and
@@ -56,7 +55,7 @@
 .csparam edges={case == 3 ? 9 : 6}
 .csparam quiet_end=260n
 .csparam settled={step_end + 900n}
-.csparam drift={case >= 4}
+.csparam drift={case <= 2}
 .csparam tstop={tstop}
 
 * ----------------------------------------------------------------------------
