@@ -119,13 +119,15 @@ C {lab_pin.sym} 680 330 0 1 {name=l56 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 680 390 0 1 {name=l57 sig_type=std_logic lab=vss}
 
 T {supply share} 360 440 0 0 0.3 0.3 {}
-T {Four units of the divider strip from the diode node to vss draw
-(vdd - Vsg) / 79 kohm through the diode, about 8 uA at 1.2 V. This
+T {Five units of the divider strip from the diode node to vss draw
+(vdd - Vsg) / 99 kohm through the diode, about 6.6 uA at 1.2 V. This
 share of the mirror current follows vdd as vref does, which cancels
-the growth of the ramp time with the supply.} 360 470 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RS[3:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 570 0 1 {name=l54 sig_type=std_logic lab=vbpd,share[2:0]}
-C {lab_pin.sym} 400 630 0 1 {name=l55 sig_type=std_logic lab=share[2:0],vss}
+the growth of the ramp time with the supply. Four units left the
+whole circuit 0.4 ns over-compensated at ss_cold, so the fifth
+centres the residual drift over the corners.} 360 470 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RS[4:0] w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 570 0 1 {name=l54 sig_type=std_logic lab=vbpd,share[3:0]}
+C {lab_pin.sym} 400 630 0 1 {name=l55 sig_type=std_logic lab=share[3:0],vss}
 
 T {layout dummies, every terminal on vdd: the switch pair
 of each reference unit, and the units around the reference} -200 240 0 0 0.25 0.25 {}

@@ -827,16 +827,19 @@ proc array_mirror {} {
     array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$end_x + 0.15}] [expr {$first_y + 0.15}]
     array_rect metal3 [expr {$end_x - 0.15}] [expr {$exit_y - 0.15}] [expr {$vbp_x + 1.0}] [expr {$exit_y + 0.15}]
 
-    # Supply share RS from vbpd to vss in two rows above the filter: in
-    # at the left end of column A's upper unit, across to column B, back
-    # and out at the left end of column A's lower unit. vbpd rises on
-    # Metal2 between R1 and column A, and vss comes up from the ring on
-    # Metal3 beside it.
+    # Supply share RS from vbpd to vss, five units (about 99 kohm) in
+    # three rows above the filter. vbpd enters column A's top unit at its
+    # left end. Its right end returns over the column on Metal2 between
+    # the upper rows to the left end of the unit below, and the string
+    # runs across to column B, back, and out at the left end of column
+    # A's lowest unit. vbpd rises on Metal2 between R1 and column A, and
+    # vss comes up from the ring on Metal3 beside it.
     set share_y0 [expr {$first_y + 1.5 * $array_filter_per_column}]
     set share_y1 [expr {$share_y0 + 1.5}]
-    set share_x [list $array_filter_a $array_filter_b $array_filter_b $array_filter_a]
-    set share_y [list $share_y1 $share_y1 $share_y0 $share_y0]
-    for {set u 0} {$u < 4} {incr u} {
+    set share_y2 [expr {$share_y1 + 1.5}]
+    set share_x [list $array_filter_a $array_filter_a $array_filter_b $array_filter_b $array_filter_a]
+    set share_y [list $share_y2 $share_y1 $share_y1 $share_y0 $share_y0]
+    for {set u 0} {$u < 5} {incr u} {
         array_resistor array_rs$u 38.6 [lindex $share_x $u] [lindex $share_y $u]
     }
     set a_left  [expr {$array_filter_a - $half}]
@@ -848,10 +851,16 @@ proc array_mirror {} {
     }
     array_rect metal2 [expr {$b_right - 0.15}] [expr {$share_y0 - 0.15}] [expr {$b_right + 0.15}] [expr {$share_y1 + 0.15}]
 
-    set feed_x [expr {$a_left - 1.85}]
-    array_rect metal2 [expr {$feed_x - 0.15}] [expr {$vbpd_y - 0.15}] [expr {$feed_x + 0.15}] [expr {$share_y1 + 0.15}]
-    array_rect metal2 [expr {$feed_x - 0.15}] [expr {$share_y1 - 0.15}] [expr {$a_left + 0.15}] [expr {$share_y1 + 0.15}]
+    # top unit back to the row below
+    set return_y [expr {$share_y1 + 0.75}]
+    array_rect metal2 [expr {$a_right - 0.15}] [expr {$return_y - 0.15}] [expr {$a_right + 0.15}] [expr {$share_y2 + 0.15}]
+    array_rect metal2 [expr {$a_left - 0.15}] [expr {$return_y - 0.15}] [expr {$a_right + 0.15}] [expr {$return_y + 0.15}]
+    array_rect metal2 [expr {$a_left - 0.15}] [expr {$share_y1 - 0.15}] [expr {$a_left + 0.15}] [expr {$return_y + 0.15}]
 
+    # vbpd feed and vss riser
+    set feed_x [expr {$a_left - 1.85}]
+    array_rect metal2 [expr {$feed_x - 0.15}] [expr {$vbpd_y - 0.15}] [expr {$feed_x + 0.15}] [expr {$share_y2 + 0.15}]
+    array_rect metal2 [expr {$feed_x - 0.15}] [expr {$share_y2 - 0.15}] [expr {$a_left + 0.15}] [expr {$share_y2 + 0.15}]
     set ground_x [expr {$a_left - 0.95}]
     set ring_y [expr {$top - 0.2}]
     array_rect metal2 [expr {$ground_x - 0.2}] [expr {$share_y0 - 0.15}] [expr {$a_left + 0.15}] [expr {$share_y0 + 0.15}]
