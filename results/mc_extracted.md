@@ -6,13 +6,13 @@ The whole testbench (reset, trim and one 50 ns PWM pulse) was run at ss, 1.08 V 
 |---|---|---|---|
 | works | 30 | 1 | 1 |
 | flips | 30 | 1 | 1 |
-| dead_rise_ns | 30 | 10.1986 | 10.5084 |
-| dead_fall_ns | 30 | 10.2089 | 10.4933 |
-| overlap_v | 30 | 4.67955E-09 | 5.51692E-09 |
-| toff_ns | 30 | 2.4186 | 2.48655 |
-| edge_ns | 30 | 1.09033 | 1.10638 |
+| dead_rise_ns | 30 | 10.1006 | 10.3321 |
+| dead_fall_ns | 30 | 10.0968 | 10.351 |
+| overlap_v | 30 | 4.90178E-09 | 5.63065E-09 |
+| toff_ns | 30 | 2.40941 | 2.4621 |
+| edge_ns | 30 | 1.08739 | 1.10676 |
 | cal_cycles | 30 | 8 | 8 |
-| code | 30 | 13 | 17 |
-| idd_cal_ua | 30 | 99.1923 | 105.649 |
+| code | 30 | 20 | 24 |
+| idd_cal_ua | 30 | 96.3702 | 101.375 |
 
 Every sample ran and worked (works = 1).
