@@ -7,7 +7,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2 vddh=3.3
-.param edge=100p period=40n high=20n first=20n early=8n
+.param edge=100p period=40n high=30n first=20n early=8n
 .csparam vdd_level={vdd}
 .csparam period={period}
 .csparam first={first}
@@ -22,7 +22,8 @@ Vlogic vlog  0  {vdd}
 .param iref=10u
 .include ../tb/iref_sink.inc
 
-* One start pulse a code, 20 ns high so that code 0 trips at every corner.
+* One start pulse a code, 30 ns high so that code 0 trips at every corner
+* and at the supply points of the sweep (ss at 1.32 V needs about 21 ns).
 * Codes 0, 8, 16, 24 and 31 follow, each set 8 ns before its start edge
 * while the ramp is in reset, as the trim search applies them.
 Vstart sdrv  0  PULSE(0 {vdd} {first} {edge} {edge} {high-edge} {period} 5)

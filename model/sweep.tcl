@@ -269,7 +269,7 @@ foreach name [dict keys $corners] {
 
 # drift after the trim
 puts $handle "\n## Dead time when supply and temperature move after the trim\n"
-puts $handle "The trim runs once at 1.2 V and 27 C. The code is then held while the supply or the temperature moves. The reference vref follows vdd, while the ramp current follows the bias reference, so the ramp delay rises with the supply.\n"
+puts $handle "The trim runs once at 1.2 V and 27 C. The code is then held while the supply or the temperature moves. The reference vref follows vdd, and so does the share of the mirror current that the supply share resistor draws, so the ramp delay moves little with the supply.\n"
 puts $handle "| Process | Supply (V) | Temperature (C) | Code | Dead time rise (ns) | Dead time fall (ns) |"
 puts $handle "|---|---|---|---|---|---|"
 set vdd_data [open results/drift_vdd.dat w]
