@@ -403,12 +403,13 @@ corner and gave S1 to S7. Each line names the run or test that covers it.
      - With fewer base units the code step at code 2 grows to about
        0.45 ns against the 0.25 ns of the plan's section 4.1.
      - high
-     - None in this revision. The dead-time rows hold with the larger
-       step at every corner, and the step is one-sided. A half unit that
-       is off during the trim and on after it centres the error on the
-       step. One that is on during the trim alone, as first written here,
-       moves it to between one half and one and a half steps (H4).
-     - Rows ``dead_time_rise`` and ``dead_time_fall``, ``make crossings``.
+     - The dead-time rows hold with the larger step at every corner. A
+       half unit that is off during the trim and on after it centres the
+       error on the step, and is built in the revision of section 6 (H4).
+       One that is on during the trim alone, as first written here, would
+       move the error to between one half and one and a half steps.
+     - Rows ``dead_time_rise`` and ``dead_time_fall``, ``make crossings``,
+       and the centred rows of H4.
    * - S5
      - The pin level of G4 was taken at 10 uA with typical resistors. At
        12 uA and worst resistors it is lower.
@@ -440,9 +441,9 @@ moved after the trim and with the noise of the ramp current, which gave H1
 to H7. A separate reading that had only the specification, the plan and
 those cases worked the planned mends at the worst corner and pairing, with
 small runs of its own on the kit's devices, and gave P1 to P6. The
-mends of H1, H3 and H4 are not built in this revision and stand in
-``signoff/pending`` (``powerup_bench``, ``supply_drift_rows``,
-``centred_trim_row``), with the fixes below as their plan.
+mends of H1, H3 and H4 were built in the revision after it, and the
+figures below come from its runs on the extracted core unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -461,11 +462,14 @@ mends of H1, H3 and H4 are not built in this revision and stand in
        about six codes off with no flag. Every bench starts from a settled
        operating point, so none showed it.
      - high
-     - Not built. A switch across the filter string, closed while reset
-       is held, and the hold stated with the gate load counted (P1). The
-       datasheet states 15 us until then.
-     - Planned ``powerup`` bench at ss_cold and ff_cold, code within one
-       of a settled trim. ``signoff/pending``: ``powerup_bench``.
+     - A transmission gate across the filter string, closed while ``rst``
+       is high (P1). The reset hold is 8 us, not the 5 us aimed at: the
+       minimum gate settles vbp with about 1 us at this corner, and 6 us
+       left the trim two codes off on the extracted core
+       (``doc/failures/powerup-bias-settling.md``).
+     - ``powerup`` at ss_cold with 8 uA and ff_cold with 12 uA, rows
+       ``powerup_code_*``, ``powerup_dead_*`` and ``powerup_works_*``:
+       @@H1RESULT in the CI run.
    * - H2
      - A core supply dip that trips the undervoltage detector disturbs vbp
        and the trim state, and the IP goes on with the old code.
@@ -481,21 +485,31 @@ mends of H1, H3 and H4 are not built in this revision and stand in
        follows vdd while the ramp current follows the bias reference, so
        the drift scales with the ramp time, about 1.7 ns at 20 ns.
      - high
-     - Not built. A share of the ramp current that follows vdd, sized on
-       transistors so that the drift crosses zero near tt (P3 to P5).
-     - Planned ``supply`` cases that trim at one end of the supply range
-       and switch at the other, both directions, row 9.5 to 10.5 ns.
-       ``signoff/pending``: ``supply_drift_rows``.
+     - A share of the mirror current through five rppd divider units
+       from the diode node to vss, (vdd - Vsg) / 99 kohm, which follows
+       vdd as vref does, with the diode grown to 36 unit sources so that
+       the codes stay in the middle of the range. C9 (180 fF, vbp to vss)
+       makes the filter pass the share's Vsg change at once. Three
+       shares were tried first (``doc/failures/supply-drift.md``). At
+       ss_cold the edge logic and channels still shorten the dead time
+       by about 0.4 ns from 1.08 to 1.32 V, which the ramp share does not
+       see.
+     - ``supply`` cases 1 and 2 trim at one end of the supply range and
+       step to the other, rows ``supply_drift_min`` and
+       ``supply_drift_max`` at tt, ss_cold and ff_cold. @@H3RESULT
    * - H4
      - The search ends with the ramp delay of the code at or above the
        clock's high time and that of the next code below it, so the error
        lies between zero and one code step (0.25 to 0.45 ns), twice that
        at 20 ns. S4 gave the remedy with the wrong sign.
      - medium
-     - Not built. A half unit that is off during the trim and on after it
-       centres the error on the step. S4 is corrected.
-     - Planned row of 9.7 to 10.3 ns on both edges at every corner.
-       ``signoff/pending``: ``centred_trim_row``.
+     - A half unit (two unit sources in series with their own steering
+       pair) that is off while ``cal`` is high and on after ``done``
+       centres the error on the step. The model carries it as its own
+       current. S4 is corrected.
+     - Rows ``centred_trim_rise`` and ``centred_trim_fall``, 9.7 to
+       10.3 ns on both edges at every corner: @@H4RESULT in the CI
+       run.
    * - H5
      - The jitter estimate left out the DAC current's noise (875 ppm rms
        over the band that one ramp integrates, about 7.9 ps at tt) and
@@ -527,11 +541,12 @@ mends of H1, H3 and H4 are not built in this revision and stand in
        -0.14 % at 5 us, a transmission gate -0.46 % at 2 us and +0.03 %
        at 3 us.
      - high
-     - A transmission gate across the filter string and a reset hold of
-       5 us. Its charge moves vbp by 60 to 355 uV when it opens, and its
-       leakage at 125 C by about 45 uV, both below 0.04 ns.
-     - Planned ``powerup`` bench at ss_cold with 8 uA and ff_cold with
-       12 uA.
+     - A transmission gate of 0.5/0.13 um devices across the filter
+       string. Its charge moves vbp by 60 to 355 uV when it opens, and its
+       leakage at 125 C by about 45 uV, both below 0.04 ns. Drawn with the
+       core's wiring it settles vbp more slowly than this reading's gate,
+       so the hold is 8 us (H1).
+     - ``powerup`` at ss_cold with 8 uA and ff_cold with 12 uA.
    * - P2
      - A dip to 0.4 V for 1 us starves the mirror's diode. A search that
        starts when the detector releases runs with the current 34 % low at
@@ -550,10 +565,13 @@ mends of H1, H3 and H4 are not built in this revision and stand in
        1.8, so a share sized from the model would over-compensate to about
        -0.67 ns.
      - medium
-     - Size the share from transistor runs at tt with typical passives,
-       and refit the model's supply terms against the transistors.
-     - Planned drift cases of ``supply``, and the model's drift check
-       (``make sweep``).
+     - The share was sized from transistor runs, the ``core`` testbench
+       at tt, ss_cold and ff_cold at 1.08 and 1.32 V and the ``supply``
+       drift cases, not from the model. The model takes the share through
+       its fit at each supply point.
+     - ``supply`` cases 1 and 2, and the model's drift with its transistor
+       check (``make sweep``, ``results/sweep.md`` and
+       ``results/drift_check.md``).
    * - P4
      - A share set by rppd follows the resistor while the trimmed current
        follows the MIM, so with the drift nulled at tt the residual is
@@ -562,22 +580,28 @@ mends of H1, H3 and H4 are not built in this revision and stand in
      - medium
      - Budget 0.25 ns of residual at 10 ns, and hold the drift cases at
        the passives' extremes as well.
-     - Planned drift cases at ss_hot with worst and ff_cold with best
-       passives.
+     - Drift cases at ss_cold with worst and ff_cold with best passives
+       in CI. Outside CI the same cases at ss_hot, worst passives and
+       125 C, gave 10.01 to 10.04 ns (case 1) and 10.19 to 10.21 ns
+       (case 2) on the extracted core (``tclsh scripts/sim.tcl --core
+       extracted --param case=N tb/supply.sp ss_hot``).
    * - P5
      - A share fed straight from vdd reacts to a step before a filtered
        vref would, about 0.35 ns per 100 mV at 10 ns.
      - medium
      - vref here is a compensated divider and follows vdd at every
-       frequency, so the share must follow vdd without a filter of its
-       own, or both with the same one.
+       frequency. The share enters at the diode and reaches the DAC
+       through the bias filter, which C9 makes a compensated divider as
+       well, so a step moves vbp at once by the share's Vsg change
+       (``doc/failures/supply-share-filter-lag.md``).
      - The step and ripple rows of ``supply``, rerun with the share.
    * - P6
      - The centred row of 9.7 to 10.3 ns has no budget: with the 16 base
        units the step reaches 0.45 ns, and half of it leaves 0.075 ns for
        the path terms of the plan's section 4.1.
      - medium
-     - Restate the budget for the 16 base units. The path terms today sit
-       within 0.1 ns of the ramp delay (dead times 10.19 to 10.35 ns with
-       the one-sided step), so the row holds only with the step centred.
-     - ``core`` and ``whole`` at every corner.
+     - With the step centred the error is half a step, 0.13 to 0.23 ns,
+       and the path terms take the rest of the 0.3 ns. They sit 0.07 to
+       0.2 ns above the ramp delay, so the row holds only with the step
+       centred.
+     - ``core`` and ``whole`` at every corner, rows of H4.

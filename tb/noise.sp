@@ -27,7 +27,7 @@ Cbias    bias   0     2p
 Vstart   start  0     {vdd}
 Vramp    ramp   0     dc 0.3 ac 1
 
-Xmirror  vdd 0 bias vbp vbc dt_mirror
+Xmirror  vdd 0 bias 0 vbp vbc dt_mirror
 Xramp    vdd 0 start ramp vref dt_ramp
 Xcomp    vdd 0 ramp vref vbp trip dt_comp
 Cnext    trip   0     3f

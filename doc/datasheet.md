@@ -28,9 +28,11 @@ The dead-time core (bias mirror, 5-bit current DAC, ramp capacitor with its rese
                                                        │ hs (5 pF)       │ ls (5 pF)
 ```
 
-The ramp current is (16 + code) units of about 0.5 uA. The comparator trips when the ramp crosses vref, a quarter of vdd. The search is clocked by the falling clock edge delayed by 1.4 to 3.4 ns, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of the search clock is gated by `cal`, so it stands still once the trim is done.
+The ramp current is (16 + code) units of about @@UNIT uA during the search, and half a unit more once `cal` has fallen, which puts the trimmed delay in the middle of its code step. The comparator trips when the ramp crosses vref, a quarter of vdd. The search is clocked by the falling clock edge delayed by 1.4 to 3.4 ns, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of the search clock is gated by `cal`, so it stands still once the trim is done.
 
 The bias rails follow the core supply at every frequency. The mirror's diode node feeds vbp through 474 kohm of rppd with 3.8 pF of MIM to vdd, so the charge that the bias reference pin takes when vdd moves does not reach the DAC and the comparator. vref (vdd / 4) and the cascode rail vbc (vdd / 6) are compensated dividers, with the capacitance to vdd and to vss in the inverse ratio of the resistances. Every bias MIM has its bottom plate on its supply.
+
+vref follows vdd, so a ramp current fixed by the reference alone would make the ramp time grow with the supply. Five units of the divider strip (99 kohm) from the diode node to vss draw a share of about 6.6 uA through the diode, (vdd - Vsg) / 99 kohm, which follows vdd as vref does. The diode holds 36 unit sources for the 16.6 uA, so the DAC units keep their current near half a microampere. The share moves the diode's Vsg with vdd as well, by a few percent of the supply change, so 180 fF of MIM from vbp to vss make the filter a divider with the same ratio and a supply step reaches the DAC at once. A transmission gate across the filter resistor is closed while `rst` is high, so the filter starts settled when the trim begins.
 
 ## 3 Pins
 
@@ -64,9 +66,13 @@ The IP is specified over the conditions below. The four sign-off corners combine
 | Trim clock high time (sets the dead time) | | 10 | | ns |
 | Load on each output | | 5 | | pF |
 | PWM frequency in the testbenches | | 2 | | MHz |
-| Reset held after the core supply and the bias current are up | 15 | | | us |
+| Reset held from the start of power-up | 8 | | | us |
 
-The reset time lets vbp settle through its 1.8 us filter (2.2 us with the worst resistors) to within 0.1 %. The benches start from the operating point, where the filter has settled. A power-up run at ss, -40 C, 1.08 V with the worst passives showed the DAC current near zero for about 2 us while the filter capacitor holds vbp near vdd, and then settling with about 3 us, so a reset released at 10 us ends about six codes off with no flag. The hold of 15 us covers that case, and a start-up switch that shortens it is planned (section 12).
+A transmission gate across the bias filter is closed while `rst` is high, so vbp follows the mirror's diode node during reset and the filter has settled when the trim starts. The hold is counted from the start of power-up, with the supplies and the bias reference reaching their levels within 1 us. The `powerup` bench ramps vdd, vddh and the reference from zero between 0.1 and 1.1 us, releases reset at 8 us, and compares the trim with one from a settled bias on the same circuit. The table below gives the CI run on the extracted core.
+
+@@POWERUPTABLE
+
+The gate settles vbp with about 1 us at ss, -40 C, where it has the least drive, and a release at 6 us left the trim two codes off there (`doc/failures/powerup-bias-settling.md`). Without the gate, a release at 8 us ended on code 31 with `at_limit` high.
 
 A core supply dip that trips the undervoltage detector clears both outputs but leaves the search and its code as they were, and it disturbs vbp. `rst` must then be asserted again for the same hold, so that the IP trims afresh once vbp has settled. A search started as soon as the supply returns would run with the DAC current up to a third low after a dip to 0.4 V, and the old code gives about 15 ns right after such a dip.
 
@@ -158,7 +164,7 @@ The figures of the logic testbenches and the OpenROAD flow of `cal_sar` are list
 
 ## 6 Trim sequence
 
-Reset holds `cal` high and both outputs low. The search starts on the second delayed falling clock edge after `rst` falls and tries one bit a clock cycle, MSB first. Each trial code is applied while the clock is low and the ramp is held in reset. The ramp starts at the next rising clock edge, and the decision flip-flop takes `trip` at the falling edge. A high decision means that the ramp crossed vref within the high time, so the trial bit is cleared. After five trials the code is frozen, `done` rises and `cal` falls. The whole trim takes 8 clock cycles from the release of reset at every corner.
+Reset holds `cal` high and both outputs low. The search starts on the second delayed falling clock edge after `rst` falls and tries one bit a clock cycle, MSB first. Each trial code is applied while the clock is low and the ramp is held in reset. The ramp starts at the next rising clock edge, and the decision flip-flop takes `trip` at the falling edge. A high decision means that the ramp crossed vref within the high time, so the trial bit is cleared. After five trials the code is frozen, `done` rises and `cal` falls. The falling `cal` switches on the half unit of the DAC, so every PWM edge after the trim runs with half a unit more current than the search saw. The search ends on the code whose delay is at or just above the high time, with the next code below it, so the half unit moves the trimmed delay from the slow edge of that step to its middle. The whole trim takes 8 clock cycles from the release of reset at every corner.
 
 ```
 clk      _|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__|‾‾|__
@@ -169,7 +175,7 @@ dec                        trial 16  8       4       2       1
 done     ______________________________________________/‾‾‾‾‾‾‾‾
 ```
 
-The trimmed code follows the ramp current and capacitance of the part. It is 13 at tt, 14 at both slow corners and 12 at ff_cold, and it stays between 7 and 23 when the bias current is 20 % off.
+The trimmed code follows the ramp current and capacitance of the part. It is @@CODES, and it stays between @@CODERANGE when the bias current is 20 % off.
 
 ## 7 Timing at a PWM edge
 
@@ -191,7 +197,7 @@ The output waveforms at both edges at tt are shown below (`make plots`, from `tc
 
 ### 8.1 Ramp delay and trim
 
-The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The four corners lie close together only because each pairs its passives with its supply. The slow corners take the worst capacitor (largest) with the lowest supply (smallest vref) and the fast corner the best capacitor with the highest supply, so the product of ramp capacitance and vref, which the ramp delay follows, moves by less than 1 % across them. A part with the worst capacitor at 1.32 V, or the best at 1.08 V, sees no such cancellation, and the bias reference moves the ramp current by its own 20 %. The DAC therefore spans 16 to 47 units, 2.5 to 1 between codes 2 and 29, against the 2.2 to 1 that capacitor, supply and reference need together, and the ramp capacitor puts the code of a 10 ns delay near the middle of that span in log terms. The code step is 2 to 6 % of the delay, largest at low codes, and the trim leaves at most one step of error, always above the target because the search keeps the last code that was still too slow.
+The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The four corners lie close together only because each pairs its passives with its supply. The slow corners take the worst capacitor (largest) with the lowest supply (smallest vref) and the fast corner the best capacitor with the highest supply, so the product of ramp capacitance and vref, which the ramp delay follows, moves by less than 1 % across them. A part with the worst capacitor at 1.32 V, or the best at 1.08 V, sees no such cancellation, and the bias reference moves the ramp current by its own 20 %. The DAC therefore spans 16 to 47 units, 2.5 to 1 between codes 2 and 29, against the 2.2 to 1 that capacitor, supply and reference need together, and the ramp capacitor puts the code of a 10 ns delay near the middle of that span in log terms. The code step is 2 to 6 % of the delay, largest at low codes. The search keeps the last code that was still too slow, and the half unit that joins after the trim takes the dead time back by half a step, so the error lies within half a step either way (section 6).
 
 The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core, run on the revision before, section 12). Every one lies at least two codes inside the range.
 
@@ -223,31 +229,23 @@ The model gives the spread over 2000 draws at each corner. The sigma of 0.078 to
 
 ### 8.3 Drift after the trim
 
-The trim is made once at start-up. vref follows vdd while the ramp current follows the bias reference, so the dead time follows a later change of the core supply by about 0.055 ns per % of vdd. Temperature moves the trimmed dead time much less. The model gives -0.55 ns for a supply change from 1.2 V to 1.08 V after the trim and +0.64 ns for a change to 1.32 V at tt, -0.45 to -0.66 ns and +0.56 to +0.69 ns at ss and ff, and less than 0.13 ns from -40 C to 125 C (`make sweep`, `results/sweep.md`, figure below, run on the revision before, section 12). The `supply` bench shows the same drift on transistors 1 us after a step (section 8.4). A user that needs the dead time within the stretch window of ±0.8 ns must hold the core supply within about ±10 % of its value at the trim, or trim again.
+The trim is made once at start-up, so a later change of the core supply or the temperature moves the dead time by whatever the trim no longer sees. vref follows vdd, and without a share of the ramp current that follows vdd as well, the ramp time grew with the supply by about 0.055 ns per % (+0.8 ns over the range at tt, `doc/failures/supply-drift.md`). The supply share in the mirror (section 2) cancels that growth for the ramp alone: the `core` testbench at a fixed code moves the delays near 10 ns by +0.04 to +0.07 ns from 1.08 to 1.32 V at tt on the extracted core (codes 10 to 12, before the fifth share unit). In the whole circuit the edge logic and the channels run from the same supply, and at ss, -40 C they shorten the dead time by about 0.4 ns over the range, which the ramp share does not see.
 
-The supply drift was checked on transistors at tt (`make sweep`, `results/drift_check.md`, extracted core, revision before). The whole circuit trims at 1.2 V, the supply then moves to 1.08 V or 1.32 V, and the PWM pulse follows 4 us later. The table below compares the check with the model.
+The `supply` testbench trims at one end of the core supply range and steps the supply to the other (section 8.4). The dead time of the two edges 950 ns and 1 us after the step, against the quiet edges at the trim's supply, is listed below from the CI run.
 
-| Supply after the trim | Dead time rise, transistors | Dead time rise, model | Dead time fall, transistors | Dead time fall, model |
-|---|---|---|---|---|
-| 1.08 V | 9.71 ns | 9.64 ns | 9.73 ns | 9.64 ns |
-| 1.32 V | 10.76 ns | 10.83 ns | 10.78 ns | 10.84 ns |
+@@DRIFTTABLE
 
-![drift](drift.png)
+The bias filter settles with 1.8 us (about 3 us at ss_cold), so the edges 1 us after the step do not show the whole of the settled drift. From the three capacitor sizes tried at ss_cold (`doc/failures/supply-share-filter-lag.md`), the settled dead time there lies about 0.1 ns further out than at 1 us, near 10.7 ns after a trim at 1.32 V and a move to 1.08 V. A user that needs the dead time within 9.5 to 10.5 ns at ss, -40 C must trim at the supply where the IP runs, or trim again after a change of more than about half the range.
+
+@@SWEEPTEXT
 
 ### 8.4 Supply steps and ripple
 
-The bias rails follow the core supply at every frequency (section 2), so a supply step moves the dead time straight to its settled value. The `supply` testbench trims the whole circuit at 1.2 V, takes a quiet PWM rise and fall, then steps the core supply to 1.08 V (case 1) or 1.32 V (case 2) in 10 ns and takes PWM edges 20 ns, 100 ns, 950 ns and 1 us after the step. Case 3 resets and trims again under 60 mV peak to peak of ripple at 5 MHz and then at 1 MHz, with PWM edges at the peak, the zero crossings and the trough. The table below gives the results of the CI run, on the extracted core with the other cells as schematics.
+The bias rails follow the core supply at every frequency (section 2), so a supply step moves the dead time at once to close to its value 1 us later. The `supply` testbench trims the whole circuit at 1.32 V (case 1) or 1.08 V (case 2), takes a quiet PWM rise and fall, then steps the core supply across the whole range to 1.08 V or 1.32 V in 10 ns and takes PWM edges 20 ns, 100 ns, 950 ns and 1 us after the step. Case 3 resets and trims again at 1.2 V under 60 mV peak to peak of ripple at 5 MHz and then at 1 MHz, with PWM edges at the peak, the zero crossings and the trough. The table below gives the results of the CI run, on the extracted core with the other cells as schematics.
 
-| Case | Corner | Dead time at every edge | Largest shift from the quiet edge | Trimmed code |
-|---|---|---|---|---|
-| 1, step to 1.08 V | tt | 9.82 to 10.19 ns | 0.36 ns | 13 |
-| 1, step to 1.08 V | ss_cold | 9.98 to 10.19 ns | 0.21 ns | 16 |
-| 2, step to 1.32 V | tt | 10.18 to 10.59 ns | 0.40 ns | 13 |
-| 2, step to 1.32 V | ss_cold | 10.17 to 10.46 ns | 0.28 ns | 16 |
-| 3, ripple at 5 MHz, then 1 MHz | tt | 10.11 to 10.28 ns | 0.09 ns | 13 under both ripples |
-| 3, ripple at 5 MHz, then 1 MHz | ss_cold | 10.11 to 10.23 ns | 0.07 ns | 16 under both ripples |
+@@STEPTABLE
 
-The limits are 8.5 to 11.5 ns at every edge and 0.8 ns of shift under ripple (rows `supply_dead_min`, `supply_dead_max`, `supply_ripple_shift`). The bench holds the core supply at 1.2 V before the step, so ss_cold here differs from the corner of the same name in process, temperature and passives only, and trims to code 16. The shift after a step is the settled drift of section 8.3, reached by the first edge 20 ns after the step.
+The limits are 8.5 to 11.5 ns at every edge and 0.8 ns of shift under ripple (rows `supply_dead_min`, `supply_dead_max`, `supply_ripple_shift`), and 9.5 to 10.5 ns at the edges 950 ns and 1 us after the step (rows `supply_drift_min`, `supply_drift_max`, section 8.3). The bench sets the core supply itself, so ss_cold and ff_cold here differ from the corners of the same name in process, temperature and passives only. Before this revision the step cases trimmed at 1.2 V and stepped by 10 %. A step across the whole range is twice as large, and it holds the drift of section 8.3 as well.
 
 Before the rails were mended, a 10 % step ending 20 ns before a PWM edge gave 11.9 ns, outside the window, and a 3 % ripple at 3.3 MHz moved the trimmed code by two (`doc/failures/core-supply-step-bias.md`).
 
@@ -270,13 +268,15 @@ Of the ramp current, the DAC units give 7.2 to 8.4 ps, the mirror and vbp filter
 
 | Quantity | Equation |
 |---|---|
-| DAC current | I(code) = Iu (sum of the 16 base units and the units of the set groups), each unit 1 + its mismatch draw |
+| DAC current | I(code) = Iu (sum of the 16 base units and the units of the set groups), each unit 1 + its mismatch draw, plus Ih (1 + its draw) once `cal` is low |
 | Ramp delay, start to trip | t0 + Cr (vref + Vos) / I + tc + kc / sqrt(I / Cr) |
 | Decision | high when clk-to-start + ramp delay < high time + capture time |
 | Dead time at PWM rise | pwm-to-start + ramp delay + trip-to-hs_in + hs turn-on - (pwm-to-ls_in fall + ls turn-off) |
 | Dead time at PWM fall | the same with the sides exchanged |
 
-`model/bench.tcl` fits the parameters at each corner from block runs on the extracted core: the DAC current at five codes (`model/current.sp`), the ramp crossing and trip times at five codes (`model/ramp.sp`), the edge-logic delays and the capture time of the decision flip-flop by bisection (`model/path.sp`), and the channel delays (`tb/chain.sp`). The fit leaves at most 20 ps of error over the five codes. The spreads come from the kit's mismatch data. The unit current sigma is the kit's threshold and gain-factor coefficients for the unit's PMOS area, the threshold term weighted by the gm / Id that the DAC run shows. The comparator offset and the channel delay spreads come from 8 runs each with the kit's mismatch models. The fitted parameters of each corner are in `results/model/CORNER.params`.
+The decision takes the ramp delay without Ih, as the search runs with `cal` high, and both dead times take it with Ih.
+
+`model/bench.tcl` fits the parameters at each corner from block runs on the extracted core: the DAC current at five codes with `cal` high and low (`model/current.sp`), whose difference is the half unit Ih, the ramp crossing and trip times at five codes (`model/ramp.sp`), the edge-logic delays and the capture time of the decision flip-flop by bisection (`model/path.sp`), and the channel delays (`tb/chain.sp`). The fit leaves at most 20 ps of error over the five codes. The spreads come from the kit's mismatch data. The unit current sigma is the kit's threshold and gain-factor coefficients for the unit's PMOS area, the threshold term weighted by the gm / Id that the DAC run shows. The comparator offset and the channel delay spreads come from 8 runs each with the kit's mismatch models. The fitted parameters of each corner are in `results/model/CORNER.params`.
 
 The bench then trims the model, runs 2000 draws, and compares the trimmed dead time with its own whole-circuit run of reset, trim and one PWM pulse. The table below gives the comparison from `make model`.
 
@@ -295,7 +295,7 @@ The model leaves out the mismatch of the edge logic's standard cells, which the 
 
 ## 11 Layout
 
-The drawn core measures 213.2 by 103.2 um. The DAC units sit in a 9 by 7 array of one orientation, with the 16 base units and each binary group point-symmetric about the centre unit, the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror above it. Every terminal of a dummy unit and of the switch pair of each reference unit sits on vdd, so LVS drops those 270 MOS, and the benches simulate the extraction without them. The reference cascode, R1 and the 24 units of the vbp filter resistor sit in a block above the mirror. The filter MIM of vbp and the MIMs of vbc and vref to vdd share one vdd plate in a column of their own, with no other net under them. Six MIM capacitors over the array take vbc to vss, and the vref MIM to vss lies over the divider strip, so signal lines still run under those two. The comparator input pair is drawn in common centroid with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The layout passes the kit's KLayout DRC deck and the project's own rule script with no violation, and matches the schematic (`signoff run signoff/dtcore.toml` in the CI run, `make layout lvs`).
+The drawn core measures 213.2 by 103.2 um. The DAC units sit in a 9 by 7 array of one orientation, with the 16 base units and each binary group point-symmetric about the centre unit, and the 16 sites that the base gave up as dummy units. The 36 reference units of the mirror fill the four rows above the DAC inside a ring of dummy units. Every terminal of a dummy unit and of the switch pair of each reference unit sits on vdd, so LVS drops those 256 MOS, and the benches simulate the extraction without them. The reference cascode, R1, the 24 units of the vbp filter resistor and, above them, the five units of the supply share sit in a block above the mirror, with the start-up switch beside the two ends of the filter. The half unit of the DAC is drawn as two unit sources with their steering pair and the `cal` inverter below the comparator. The filter MIM of vbp and the MIMs of vbc and vref to vdd share one vdd plate in a column of their own, and the 11 um MIM from vbp to vss sits at its end, fed from the analog cell's vss rail on Metal4 under the filter MIM. Six MIM capacitors over the array take vbc to vss, and the vref MIM to vss lies over the divider strip, so signal lines still run under those two. The comparator input pair is drawn in common centroid with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The layout passes the kit's KLayout DRC deck and the project's own rule script with no violation, and matches the schematic (`signoff run signoff/dtcore.toml` in the CI run, `make layout lvs`).
 
 ![dtcore layout](dtcore_layout.png)
 
@@ -306,8 +306,6 @@ Every row of the specification is met in the CI run of this revision. The items 
 | Figure | Condition | Limit | Value | Status |
 |---|---|---|---|---|
 | Lowest level of a shifter node | ss, -40 C, 1.08 V core, 3.6 V driver (a crossing outside the corners) | -0.3 V min, own row | -0.39 V | unmet, `results/crossings_extracted.md`; a 2 um pull-down gave -0.21 V but cut the HV latch hold margin to 0.15 ns at ff_cold |
-| Trimmed code after power-up, reset released at the stated hold | ss_cold and ff_cold | within one of a settled trim | not built | the start-up switch across the vbp filter and the `powerup` bench are planned (design review, section 6, H1 and P1) |
-| Dead time with the trim at one end of the supply range and the edges at the other | tt, ss_cold, ff_cold, both directions | 9.5 to 10.5 ns, own row | +0.83 ns of drift from 1.08 to 1.32 V at ff_cold | not built, the share of the ramp current that follows vdd is planned (H3, P3 to P5) |
-| Dead time with the trim centred on the code step | four corners, both edges | 9.7 to 10.3 ns, own row | 10.19 to 10.35 ns with the one-sided step | not built, the half unit switched on after the trim is planned (H4, P6) |
+| Dead time 950 ns and 1 us after the core supply moves from the end of its range where the trim ran to the other end | ss_cold, trimmed at 1.32 V, run at 1.08 V | 10.5 ns max, own row | @@DRIFTMISS | unmet, section 8.3 and `doc/failures/supply-drift.md`; the supply share cancels the ramp's drift, but the edge logic and channels at ss, -40 C add about 0.35 ns as the supply falls |
 
-The following were not run. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated. `make sweep` and `make crossings` were run on the revision before, whose benches simulated the full extraction at trtol 1 (README, section 2), so sections 8.1 and 8.3 hold those runs. The jitter is an estimate from `.noise` (section 8.5).
+The following were not run. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated. The settled drift after a supply step at ss_cold was estimated from runs of 1 us (section 8.3), not simulated to the end of the bias filter's settling. The jitter is an estimate from `.noise` (section 8.5).
