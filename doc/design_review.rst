@@ -520,18 +520,21 @@ otherwise.
        sink, weighted by the ramp's averaging window, and splits it into
        the units, the mirror and filter, and the sink.
      - ``make noise`` (``results/noise.md``), an estimate: 9.7 to 13.2 ps
-       rms at the four corners.
+       rms at the four corners on the supply revision, and 9.3 to 12.6 ps
+       on the revision with the mends of H1, H3 and H4.
    * - H6
      - The README said that the two views trim to the same code at tt, but
        ``make sim CORNER=tt`` on the schematic core with wire loads gave
        code 14 and 10.11 ns against 13 and 10.21 ns extracted.
      - low
-     - The README gives both runs as they were made.
+     - The README gives both runs as they were made, and the wire-load
+       table was rewritten from the extraction of the mended core.
      - README section 3.
    * - H7
      - ``results/mc_extracted.md`` held the core before the supply mends.
      - low
-     - ``make mc SEEDS=30`` was run on this revision of the core.
+     - ``make mc SEEDS=30`` was run on the supply revision, and again on
+       the revision with the mends of H1, H3 and H4.
      - ``results/mc_extracted.md``.
    * - P1
      - An NMOS switch across the filter has the mirror's Vsg (0.49 V) as

@@ -55,6 +55,8 @@
 .csparam edges={case == 3 ? 9 : 6}
 .csparam quiet_end=260n
 .csparam settled={step_end + 900n}
+.csparam idle_start={case == 3 ? 0 : step_end + 150n}
+.csparam idle_end={case == 3 ? 0 : step_end + 940n}
 .csparam drift={case <= 2}
 .csparam tstop={tstop}
 
@@ -116,7 +118,24 @@ set num_threads=1
 * (doc/failures/whole-coarse-step.md).
 set xtrtol=7
 save rst pwm hs ls xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
-tran 100p $&tstop
+
+* Nothing switches between the edge 100 ns after a step and the one 950 ns
+* after it, so that stretch runs without the 100 ps limit, under ngspice's
+* own limit of a fiftieth of the run. ngspice sets the limit afresh at each
+* resume, and a stop stays true once passed, so every stop is deleted first.
+if idle_end > 0
+  stop when time > $&idle_start
+  tran 100p $&tstop
+  set nostepsizelimit
+  delete all
+  stop when time > $&idle_end
+  resume
+  unset nostepsizelimit
+  delete all
+  resume
+else
+  tran 100p $&tstop
+end
 
 let m_rst   = v(rst)
 let m_pwm   = v(pwm)

@@ -94,11 +94,13 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 | Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 11.73 to 12.00, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
 | Core layout: DRC, LVS, own rules | | clean, match, 0 violations | | extracted core, `make layout lvs` |
 | Trimmed code at the extreme pairings | 1.32 V, worst passives, 8 uA and 1.08 V, best passives, 12 uA, at -40 and 125 C | 25 to 28 and 4 to 5 | 2 to 29 | extracted core of the revision before, `make crossings` |
-| Dead-time jitter, estimate | four corners | 9.7 to 13.2 ps rms | | schematic with wire loads, `make noise` |
+| Dead-time jitter, estimate | four corners | 9.3 to 12.6 ps rms | | schematic with wire loads, `make noise` |
 
 Of the rows named in parentheses, `model_agreement`, `yield`, `logic_bench` and the flow rows are the specification's and the others are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
 
-The runs outside CI are recorded under `results/`. `make model` ran the model bench at the four corners on this revision (`results/model.md`, parameters in `results/model/`): the same trimmed codes as the transistors, errors of 0.010 to 0.065 ns and 100 % yield. `make mc SEEDS=30` ran `whole` at ss_cold with seeds 1 to 30 on this revision (`results/mc_extracted.md`): every draw works and flips, with codes 13 to 17 and dead times of 10.20 to 10.51 ns. `make noise` gave the jitter estimate on this revision (`results/noise.md`), with the noise of the DAC current, vbp and the bias sink. `make sweep` and `make crossings` were run on the revision before, whose benches simulated the full extraction with the dummies' inner node open, `whole`, `trim` and `supply` at trtol 1 and `whole` with a 250 ns PWM pulse. `make sweep` recorded from the model the yield and trimmed code at every corner, the dead time against the clock's high time, and the dead time when the supply or the temperature moves after the trim (`results/sweep.md`), and checked the supply drift on transistors at tt (`results/drift_check.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at 19 crossings of process, supply, temperature, passives and bias reference, among them the pairings that need the most and the fewest units (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code lay between 4 (ff, 1.08 V, best passives, 12 uA) and 28 (ss, 1.32 V, 125 C, worst passives, 8 uA), two codes or more inside each end, and the bias reference pin stayed at 0.348 V or more.
+The runs outside CI are recorded under `results/`, and every one of them ran on this revision of the core. `make model` ran the model bench at the four corners (`results/model.md`, parameters in `results/model/`): the same trimmed codes as the transistors except at ss_cold (21 against 22), errors of 0.017 to 0.172 ns and 100 % yield. `make mc SEEDS=30` ran `whole` at ss_cold with seeds 1 to 30 (`results/mc_extracted.md`): every draw works and flips, with codes 20 to 24 and dead times of 10.10 to 10.35 ns. `make noise` gave the jitter estimate (`results/noise.md`), 9.3 to 12.6 ps rms. `make sweep` recorded from the model the yield and trimmed code at every corner, the dead time against the clock's high time, and the dead time when the supply or the temperature moves after the trim (`results/sweep.md`), and checked the supply drift on transistors at tt (`results/drift_check.md`). `make crossings` ran `core`, `chain`, `startup`, `edge` and `trim` at 19 crossings of process, supply, temperature, passives and bias reference, among them the pairings that need the most and the fewest units (`results/crossings_extracted.md`). Every figure met its row except the lowest shifter node at ss, -40 C, 1.08 V core and 3.6 V driver (-0.39 V against -0.3 V), which stands in `signoff/pending`. The trimmed code lay between 7 (ff, 1.08 V, best passives, 12 uA) and 26 (ss, 1.32 V, 125 C, worst passives, 8 uA), and the bias reference pin stayed at 0.369 V or more. With the supply share the most units are needed at 1.08 V, which the crossings do not hold: the `trim` bench at ss, 1.08 V, worst passives and 8 uA gave code 27 at -40 C and at 125 C, two codes inside the end (`tclsh scripts/sim.tcl --core extracted --res wcs --cap wcs --param iref=8u tb/trim.sp ss 1.08 TEMP`).
+
+The drift mend was sized on the `core` testbench at 1.08 and 1.32 V and checked with the `supply` drift cases, whose runs are named in `doc/failures/supply-drift.md` and `doc/failures/supply-share-filter-lag.md`. The power-up hold was found with the `powerup` bench at holds of 5 to 8 us (`doc/failures/powerup-bias-settling.md`).
 
 The CI run of this revision (`.ci/run` on a clean clone with an empty HOME and nothing else running, 8 cores, exit 0 with 72 tests passed and both configurations ending SIGNOFF PASS) took 101.7 CPU-minutes (user and system time of all its processes) and 18.1 minutes of wall time, and two runs of the same benches on the revisions before it 109.6 and 111.3 CPU-minutes, so the figure varies by about a tenth from run to run, against a budget of 120 CPU-minutes, within which a 2-core machine of this kind can finish inside CI's time limit. The simulations of `signoff/outcal.toml` took about 100 of those minutes: `whole` 38 (38 runs of about 60 s: four corners, 30 mismatch draws, four corners at a 2.7 V driver supply), `supply` 20, `edge` 18, `model` 12, `trim` 8, `core` 3 and the short benches 1.4, each the sum of the runs' wall times with eight runs at a time. The two levers that the budget needed first were a smaller netlist and a shorter run. Every terminal of the core's dummy units and tied-off switches now sits on vdd, so LVS drops those 270 of its 495 MOS and the benches simulate the extraction without them, and `whole` ends 30 ns after a 50 ns PWM pulse at 280 ns instead of 480 ns. At tt, leaving out the 230 MOS of the dummy units took `whole` from 169 s to 128 s and the shorter run to 98 s, with the same code and every figure within 0.001 ns and 0.004 uA. The 40 tied-off switches of the reference units followed. The benches with the search block also run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1. That took `whole` from 98 s to 55 s at tt and moved its dead times by up to 0.04 ns, and cut `supply` and `trim` by a third to a half with their figures within 0.02 ns (`doc/failures/whole-coarse-step.md`). A larger maximum step still moves trim decisions and gave wrong figures in `supply`, so every bench keeps 100 ps. Without the shorted dummies, `supply` at ss_cold and `edge` at ff_cold stalled the solver on leakage-only nodes of the edge logic, and both now shunt every node with 100 Gohm instead of 1 Tohm (`doc/failures/supply-edge-convergence.md`). An earlier CI run of the same figures, with the jitter runs sharing the machine, read 122.2 CPU-minutes, so a busy machine reads about a tenth high.
 

@@ -28,7 +28,7 @@ The dead-time core (bias mirror, 5-bit current DAC, ramp capacitor with its rese
                                                        │ hs (5 pF)       │ ls (5 pF)
 ```
 
-The ramp current is (16 + code) units of about @@UNIT uA during the search, and half a unit more once `cal` has fallen, which puts the trimmed delay in the middle of its code step. The comparator trips when the ramp crosses vref, a quarter of vdd. The search is clocked by the falling clock edge delayed by 1.4 to 3.4 ns, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of the search clock is gated by `cal`, so it stands still once the trim is done.
+The ramp current is (16 + code) units of about 0.48 uA at tt (0.41 to 0.56 uA over the corners) during the search, and half a unit more once `cal` has fallen, which puts the trimmed delay in the middle of its code step. The comparator trips when the ramp crosses vref, a quarter of vdd. The search is clocked by the falling clock edge delayed by 1.4 to 3.4 ns, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of the search clock is gated by `cal`, so it stands still once the trim is done.
 
 The bias rails follow the core supply at every frequency. The mirror's diode node feeds vbp through 474 kohm of rppd with 3.8 pF of MIM to vdd, so the charge that the bias reference pin takes when vdd moves does not reach the DAC and the comparator. vref (vdd / 4) and the cascode rail vbc (vdd / 6) are compensated dividers, with the capacitance to vdd and to vss in the inverse ratio of the resistances. Every bias MIM has its bottom plate on its supply.
 
@@ -99,7 +99,7 @@ The dead time after the trim, its spread and the model's agreement are listed be
 | Highest level both outputs hold at once, mismatch | ss_cold, 30 draws | 1.5 V max | below 6 nV | CI, `whole` |
 | Both shifters flip on every edge, mismatch | ss_cold, 30 draws | every draw | every draw | CI, `whole` |
 | Trim yield, dead time 8 to 12 ns and no overlap | four corners, 2000 draws each | 99 % min | 100 % at every corner | model, `make model` and CI `model` |
-| Dead-time sigma over 2000 draws | four corners | | 0.078 to 0.091 ns | model, `make model` |
+| Dead-time sigma over 2000 draws | four corners | | 0.060 to 0.094 ns | model, `make model` |
 | Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.010 to 0.065 ns | CI, `model` |
 | Dead time with a 48 % and 52 % clock | four corners | | 9.65 to 9.99 ns and 10.50 to 10.84 ns | model, `make sweep` |
 
@@ -197,25 +197,24 @@ The output waveforms at both edges at tt are shown below (`make plots`, from `tc
 
 ### 8.1 Ramp delay and trim
 
-The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The four corners lie close together only because each pairs its passives with its supply. The slow corners take the worst capacitor (largest) with the lowest supply (smallest vref) and the fast corner the best capacitor with the highest supply, so the product of ramp capacitance and vref, which the ramp delay follows, moves by less than 1 % across them. A part with the worst capacitor at 1.32 V, or the best at 1.08 V, sees no such cancellation, and the bias reference moves the ramp current by its own 20 %. The DAC therefore spans 16 to 47 units, 2.5 to 1 between codes 2 and 29, against the 2.2 to 1 that capacitor, supply and reference need together, and the ramp capacitor puts the code of a 10 ns delay near the middle of that span in log terms. The code step is 2 to 6 % of the delay, largest at low codes. The search keeps the last code that was still too slow, and the half unit that joins after the trim takes the dead time back by half a step, so the error lies within half a step either way (section 6).
+The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The ramp delay follows the product of ramp capacitance and vref over the ramp current. The supply share makes the ramp current follow vdd as vref does, so the supply drops out of the product, and it dilutes the bias reference: 20 % off in the reference moves the mirror current by about 12 %. What remains is the capacitor, the share resistor and the process. The DAC spans 16 to 47 units, 2.5 to 1 between codes 2 and 29, and the trimmed codes at the pairings that need the most and the fewest units lie between 7 and 27. The code step is 2 to 6 % of the delay, largest at low codes. The search keeps the last code that was still too slow, and the half unit that joins after the trim takes the dead time back by half a step, so the error lies within half a step either way (section 6).
 
-The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core, run on the revision before, section 12). Every one lies at least two codes inside the range.
+The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core). The share is smallest at 1.08 V with the worst resistors, so the most units are now needed at the low supply, where the `trim` rows of the CI run hold the slow corners at 8 uA (@@TRIM8). Every code lies at least two codes inside the range.
 
 | Pairing | Process | vdd | Temperature | Passives | Reference | `core` code_10ns | `trim` code |
 |---|---|---|---|---|---|---|---|
-| most units | ss | 1.32 V | 125 C | wcs | 8 uA | 25.8 | 28 |
-| most units | ss | 1.32 V | -40 C | wcs | 8 uA | 25.1 | 27 |
-| most units | tt | 1.32 V | 125 C | wcs | 8 uA | 25.2 | 27 |
-| most units | tt | 1.32 V | -40 C | wcs | 8 uA | 24.6 | 26 |
-| most units | ff | 1.32 V | 27 C | wcs | 8 uA | 24.4 | 25 |
-| typical | tt | 1.20 V | 27 C | typ | 10 uA | 12.0 | 13 |
-| fewest units | ss | 1.08 V | -40 C | bcs | 12 uA | 4.1 | 5 |
-| fewest units | tt | 1.08 V | 27 C | bcs | 12 uA | 3.8 | 5 |
-| fewest units | tt | 1.08 V | 125 C | bcs | 12 uA | 3.9 | 5 |
-| fewest units | ff | 1.08 V | 125 C | bcs | 12 uA | 3.6 | 4 |
-| fewest units | ff | 1.08 V | -40 C | bcs | 12 uA | 3.4 | 4 |
+| most units | ss | 1.32 V | 125 C | wcs | 8 uA | 24.0 | 26 |
+| most units | ss | 1.32 V | -40 C | wcs | 8 uA | 23.7 | 25 |
+| most units | tt | 1.32 V | 125 C | wcs | 8 uA | 22.2 | 24 |
+| most units | tt | 1.32 V | -40 C | wcs | 8 uA | 22.1 | 23 |
+| most units | ff | 1.32 V | 27 C | wcs | 8 uA | 20.7 | 21 |
+| fewest units | ss | 1.08 V | -40 C | bcs | 12 uA | 9.1 | 11 |
+| fewest units | tt | 1.08 V | 27 C | bcs | 12 uA | 8.0 | 9 |
+| fewest units | tt | 1.08 V | 125 C | bcs | 12 uA | 7.8 | 9 |
+| fewest units | ff | 1.08 V | 125 C | bcs | 12 uA | 6.6 | 7 |
+| fewest units | ff | 1.08 V | -40 C | bcs | 12 uA | 6.8 | 7 |
 
-The trim lands about one code above the `core` figure, because the start path and the setup of the decision flip-flop take part of the 10 ns high time. The top end keeps three codes to spare and the bottom end four.
+The trim lands about one code above the `core` figure, because the start path and the setup of the decision flip-flop take part of the 10 ns high time.
 
 ![ramp delay](ramp_delay.png)
 
@@ -225,7 +224,7 @@ The dead time at every corner and over the 30 mismatch draws at ss_cold is shown
 
 ![dead time](dead_time.png)
 
-The model gives the spread over 2000 draws at each corner. The sigma of 0.078 to 0.091 ns is mostly the code step, whose error is spread evenly over one step (0.3 ns / sqrt 12 = 0.087 ns near the trimmed codes). The channel delays add 3 to 12 ps of sigma each. The DAC units (sigma 0.8 to 1.1 %) and the comparator offset (sigma 6.6 to 6.8 mV) only move the trimmed code, because the trim sees them.
+The model gives the spread over 2000 draws at each corner. The sigma of 0.060 to 0.094 ns is mostly the code step, whose error is spread evenly over one step (0.3 ns / sqrt 12 = 0.087 ns near the trimmed codes, less at the higher codes of the slow corners). The channel delays add 3 to 12 ps of sigma each. The DAC units (sigma 0.88 to 1.22 %) and the comparator offset (sigma 7.1 to 7.3 mV) only move the trimmed code, because the trim sees them. The half unit is off during the trim, so its mismatch (sigma 0.62 to 0.86 % of its own current) reaches the dead time, but as about 1.6 % of the ramp current it adds about 1 ps.
 
 ### 8.3 Drift after the trim
 
@@ -237,7 +236,14 @@ The `supply` testbench trims at one end of the core supply range and steps the s
 
 The bias filter settles with 1.8 us (about 3 us at ss_cold), so the edges 1 us after the step do not show the whole of the settled drift. From the three capacitor sizes tried at ss_cold (`doc/failures/supply-share-filter-lag.md`), the settled dead time there lies about 0.1 ns further out than at 1 us, near 10.7 ns after a trim at 1.32 V and a move to 1.08 V. A user that needs the dead time within 9.5 to 10.5 ns at ss, -40 C must trim at the supply where the IP runs, or trim again after a change of more than about half the range.
 
-@@SWEEPTEXT
+The model gives the settled drift when the trim runs at 1.2 V and 27 C and the supply or the temperature then moves (`make sweep`, `results/sweep.md`, figure below). From 1.08 to 1.32 V the dead time moves from 10.18 to 10.13 ns at tt, from 10.20 to 10.03 ns at ss and from 10.10 to 10.14 ns at ff, all at 27 C, and from -40 C to 125 C by less than 0.06 ns. The model fits its parameters at each supply point, so it holds the share. The sweep moves the supply at 27 C only, so it does not cover the 0.35 ns that the whole circuit adds at ss, -40 C. The transistor check of the same case at tt (`make sweep`, `results/drift_check.md`, extracted core) trims at 1.2 V, moves the supply, and takes the PWM pulse 4 us later. The table below compares it with the model.
+
+| Supply after the trim | Dead time rise, transistors | Dead time rise, model | Dead time fall, transistors | Dead time fall, model |
+|---|---|---|---|---|
+| 1.08 V | 10.23 ns | 10.18 ns | 10.21 ns | 10.18 ns |
+| 1.32 V | 10.15 ns | 10.13 ns | 10.16 ns | 10.14 ns |
+
+![drift](drift.png)
 
 ### 8.4 Supply steps and ripple
 
@@ -251,16 +257,16 @@ Before the rails were mended, a 10 % step ending 20 ns before a PWM edge gave 11
 
 ### 8.5 Jitter
 
-The dead-time jitter is an estimate from `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient. It adds in root sum of squares the comparator's input-referred noise at its trip point, the noise of the vref divider and the kT/C of the ramp node, each over the ramp slope. It also adds the noise of the DAC current into the ramp, with the mirror, the vbp filter and the bias sink, weighted by the averaging window of the 7.4 to 8.1 ns ramp. Every band runs from 1 kHz to 10 GHz, so slower noise counts as drift after the trim (section 8.3), and a band down to 1 Hz would add 0.3 to 0.4 ps. The kit's rppd resistors and MOS make noise in `.noise`. The edge logic, the output channels, the clock and the supplies are not included. The terms at each corner are listed below in ps rms (`make noise`, `results/noise.md`, core cells from the schematic with the wire loads of the extraction).
+The dead-time jitter is an estimate from `.noise`, since ngspice has no periodic noise analysis and its devices are silent in transient. It adds in root sum of squares the comparator's input-referred noise at its trip point, the noise of the vref divider and the kT/C of the ramp node, each over the ramp slope. It also adds the noise of the DAC current into the ramp, with the mirror, the vbp filter and the bias sink, weighted by the averaging window of the 7.0 to 8.0 ns ramp. Every band runs from 1 kHz to 10 GHz, so slower noise counts as drift after the trim (section 8.3), and a band down to 1 Hz would add 0.3 to 0.4 ps. The kit's rppd resistors and MOS make noise in `.noise`. The edge logic, the output channels, the clock and the supplies are not included. The terms at each corner are listed below in ps rms (`make noise`, `results/noise.md`, core cells from the schematic with the wire loads of the extraction).
 
 | Corner | Comparator | Divider | Ramp reset | Ramp current | Total |
 |---|---|---|---|---|---|
-| tt | 6.16 | 1.42 | 2.71 | 8.35 | 10.8 |
-| ss_hot | 9.35 | 1.66 | 3.18 | 8.62 | 13.2 |
-| ss_cold | 5.47 | 1.24 | 2.40 | 7.50 | 9.67 |
-| ff_cold | 4.63 | 1.24 | 2.33 | 8.08 | 9.68 |
+| tt | 6.05 | 1.41 | 2.67 | 8.32 | 10.7 |
+| ss_hot | 8.52 | 1.60 | 3.06 | 8.60 | 12.6 |
+| ss_cold | 5.06 | 1.18 | 2.29 | 7.41 | 9.34 |
+| ff_cold | 4.62 | 1.23 | 2.31 | 7.79 | 9.43 |
 
-Of the ramp current, the DAC units give 7.2 to 8.4 ps, the mirror and vbp filter 1.8 to 2.2 ps and the bias sink 1.1 to 1.4 ps.
+Of the ramp current, the DAC units give 7.1 to 8.4 ps, the mirror, the supply share and the vbp filter 1.8 to 2.1 ps and the bias sink 0.66 to 0.77 ps. The share dilutes the sink's noise in the mirror current, which is why the sink's term fell from 1.1 to 1.4 ps before the share.
 
 ## 9 Model
 
@@ -280,12 +286,14 @@ The decision takes the ramp delay without Ih, as the search runs with `cal` high
 
 The bench then trims the model, runs 2000 draws, and compares the trimmed dead time with its own whole-circuit run of reset, trim and one PWM pulse. The table below gives the comparison from `make model`.
 
-| Corner | Code, model and transistors | Dead time rise, model / transistors (ns) | Dead time fall, model / transistors (ns) | Error (ns) |
+| Corner | Code, model / transistors | Dead time rise, model / transistors (ns) | Dead time fall, model / transistors (ns) | Error (ns) |
 |---|---|---|---|---|
-| tt | 13 | 10.193 / 10.232 | 10.210 / 10.191 | 0.039 |
-| ss_hot | 14 | 10.286 / 10.344 | 10.309 / 10.345 | 0.058 |
-| ss_cold | 14 | 10.253 / 10.318 | 10.269 / 10.326 | 0.065 |
-| ff_cold | 12 | 10.241 / 10.251 | 10.246 / 10.238 | 0.010 |
+| tt | 15 / 15 | 10.151 / 10.168 | 10.168 / 10.164 | 0.017 |
+| ss_hot | 21 / 21 | 10.136 / 10.181 | 10.159 / 10.191 | 0.045 |
+| ss_cold | 21 / 22 | 10.264 / 10.116 | 10.280 / 10.108 | 0.172 |
+| ff_cold | 10 / 10 | 10.092 / 10.072 | 10.097 / 10.071 | 0.027 |
+
+At ss_cold the model's trim ends one code below the transistors', on the longer delay, so the two dead times differ by most of a code step. The half unit is fitted at 0.209 to 0.279 uA, 0.50 to 0.51 of a unit, and moves the ramp delay by 0.11 to 0.17 ns.
 
 The model leaves out the mismatch of the edge logic's standard cells, which the 30 whole-circuit mismatch runs hold.
 
