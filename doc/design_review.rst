@@ -469,7 +469,8 @@ otherwise.
        (``doc/failures/powerup-bias-settling.md``).
      - ``powerup`` at ss_cold with 8 uA and ff_cold with 12 uA, rows
        ``powerup_code_*``, ``powerup_dead_*`` and ``powerup_works_*``:
-       @@H1RESULT in the CI run.
+       codes 27 and 8, equal to the settled trims, and dead times of
+       9.95 to 10.31 ns in the CI run.
    * - H2
      - A core supply dip that trips the undervoltage detector disturbs vbp
        and the trim state, and the IP goes on with the old code.
@@ -496,7 +497,11 @@ otherwise.
        see.
      - ``supply`` cases 1 and 2 trim at one end of the supply range and
        step to the other, rows ``supply_drift_min`` and
-       ``supply_drift_max`` at tt, ss_cold and ff_cold. @@H3RESULT
+       ``supply_drift_max`` at tt, ss_cold and ff_cold. In the CI run
+       the edges 950 ns and 1 us after the step lay at 9.93 to 10.15 ns
+       except at ss_cold trimmed at 1.32 V and run at 1.08 V, where they
+       read 10.59 ns against 10.5 ns. That row stays in
+       ``signoff/pending`` with its best figure.
    * - H4
      - The search ends with the ramp delay of the code at or above the
        clock's high time and that of the next code below it, so the error
@@ -508,7 +513,7 @@ otherwise.
        centres the error on the step. The model carries it as its own
        current. S4 is corrected.
      - Rows ``centred_trim_rise`` and ``centred_trim_fall``, 9.7 to
-       10.3 ns on both edges at every corner: @@H4RESULT in the CI
+       10.3 ns on both edges at every corner: 10.07 to 10.19 ns in the CI
        run.
    * - H5
      - The jitter estimate left out the DAC current's noise (875 ppm rms

@@ -8,7 +8,7 @@ The dead-time core (mirror, DAC, ramp and comparator) is one cell, `dtcore`, dra
 
 ```
  ┌─ dtcore, drawn and extracted ─────────────────────────────────────────────┐
- │ iref ─► MIRROR ─vbpd─ 1.8 us filter ─vbp─► DAC (16 base + 5-bit code) ─► ramp (cap_cmim, reset switch)
+ │ iref ─► MIRROR + vdd share ─vbpd─ 1.8 us filter ─vbp─► DAC (16 base + 5-bit code + half after trim) ─► ramp (cap_cmim, reset switch)
  │           vbc rail (compensated rppd divider)                            │   │
  │                        vdd ─► rppd divider ─ vref ───────────► COMPARATOR ─ trip
  └───────────────────────────────────────────────────────────────────────────┘
@@ -24,11 +24,11 @@ The dead-time core (mirror, DAC, ramp and comparator) is one cell, `dtcore`, dra
                                                        │ hs (5 pF)       │ ls (5 pF)
 ```
 
-The search is clocked by the falling clock edge, delayed past the settling of the decision, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of that clock is gated by `cal` and stands still after the trim. The bias rails follow the core supply at every frequency: the mirror's diode node feeds vbp through a 1.8 us rppd and MIM filter referred to vdd, and vref and vbc are compensated dividers, so a supply step moves the dead time straight to its settled value. The layout of the core is shown below (`make plot`, from `build/layout/dtcore.gds`).
+The search is clocked by the falling clock edge, delayed past the settling of the decision, so each trial code reaches the DAC while the ramp is held in reset. The delay chain of that clock is gated by `cal` and stands still after the trim. The bias rails follow the core supply at every frequency: the mirror's diode node feeds vbp through a 1.8 us rppd and MIM filter referred to vdd, and vref and vbc are compensated dividers, so a supply step moves the dead time straight to its settled value. A share of the mirror current, drawn from the diode node through five rppd units, follows vdd as vref does, so the ramp time does not grow with the supply, and a MIM from vbp to vss lets the filter pass the share at once. A transmission gate across the filter is closed while `rst` is high, so the filter has settled when the trim starts, and a half DAC unit that is off during the search and on after it centres the trimmed dead time on its code step. The layout of the core is shown below (`make plot`, from `build/layout/dtcore.gds`).
 
 ![dtcore layout](doc/dtcore_layout.png)
 
-The DAC units sit in a 9 by 7 array of one orientation, the 16 base units and each binary group point-symmetric about the centre unit, with the 16 sites that the base gave up and a ring around the array as dummy units, and the 20 reference units of the mirror in three rows above it. Every terminal of a dummy unit and of the switch pair of each reference unit sits on vdd, so LVS drops those 270 MOS, and the benches simulate a copy of the extraction without them (`build/extracted/dtcore_sim.spice`, written by `scripts/simnet.tcl`). The reference cascode, R1 and the 24 rppd units of the vbp filter sit above the mirror, and the MIMs from vbp, vbc and vref to vdd share one vdd plate in a column of their own. Six MIM capacitors over the array take vbc to vss. The comparator's input pair is drawn in common centroid (ABBA) with dummies, the load pair with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The ramp capacitor sits next to the comparator input, with start and startb below a grounded track.
+The DAC units sit in a 9 by 7 array of one orientation, the 16 base units and each binary group point-symmetric about the centre unit, with the 16 sites that the base gave up as dummy units, and the 36 reference units of the mirror in four rows above it, inside a ring of dummy units. Every terminal of a dummy unit and of the switch pair of each reference unit sits on vdd, so LVS drops those 256 of the 507 MOS, and the benches simulate a copy of the extraction without them (`build/extracted/dtcore_sim.spice`, written by `scripts/simnet.tcl`). The reference cascode, R1, the 24 rppd units of the vbp filter with the start-up switch beside their ends, and the five units of the supply share sit above the mirror, and the MIMs from vbp, vbc and vref to vdd share one vdd plate in a column of their own, with the MIM from vbp to vss at its end. The half unit sits below the comparator. Six MIM capacitors over the array take vbc to vss. The comparator's input pair is drawn in common centroid (ABBA) with dummies, the load pair with dummies, and the reference and cascode-rail dividers as 18 equal rppd units interleaved in one strip with two dummies at each end. The ramp capacitor sits next to the comparator input, with start and startb below a grounded track.
 
 The ports of the top level `outcal` are listed below.
 
@@ -46,7 +46,7 @@ The ports of the top level `outcal` are listed below.
 
 ## 2 Results
 
-The datasheet, `doc/datasheet.md`, gives every figure with its condition, limit, source and run, the trim sequence, the timing at a PWM edge, the model, the drift after the trim, the supply steps and ripple, the jitter estimate and the plots. Its main figures are repeated below. They were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone, both ending SIGNOFF PASS), by `make model`, `make crossings` and `make noise`. Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`, and the runs outside CI are recorded in `results/`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
+The datasheet, `doc/datasheet.md`, gives every figure with its condition, limit, source and run, the trim sequence, the timing at a PWM edge, the model, the drift after the trim, the supply steps and ripple, the jitter estimate and the plots. Its main figures are repeated below. They were made by `signoff run signoff/outcal.toml` and `signoff run signoff/dtcore.toml` in the CI run of this revision (`.ci/run` on a clean clone; `signoff/dtcore.toml` ended SIGNOFF PASS, and `signoff/outcal.toml` ended SIGNOFF OPEN, so it is not signed off, with every failed item in `signoff/pending`), by `make model`, `make crossings`, `make mc`, `make sweep` and `make noise`. Their reports are `build/signoff/NAME/report.json`, with every value in `build/signoff/NAME/spec/values.csv`, and the runs outside CI are recorded in `results/`. The corners are tt (1.2 V, 27 C, 3.3 V driver), ss_hot (1.08 V, 125 C, 3.0 V), ss_cold (1.08 V, -40 C, 3.0 V) and ff_cold (1.32 V, -40 C, 3.6 V), with the kit's worst and best passives at the slow and fast corners.
 
 In the Source column, "extracted core" means that the bench simulated the capacitance-only extraction of the drawn `dtcore`, less the MOS whose four terminals sit on one rail, together with the schematics of the cells that are not drawn (edge logic, channels, detector and the kit's standard cells). "Model" means the real-number model with its parameters fitted from block runs on the extracted core.
 
@@ -54,46 +54,49 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 |---|---|---|---|---|
 | Trims and switches (`main_tt`) | tt | 1 | 1 | extracted core, `whole` |
 | Trims and switches (`main_corners`) | four corners | 1 at all four | 1 | extracted core, `whole` |
-| Dead time at PWM rise | four corners | 10.23 to 10.34 ns | 8.5 to 11.5 ns | extracted core, `whole` |
-| Dead time at PWM fall | four corners | 10.19 to 10.35 ns | 8.5 to 11.5 ns | extracted core, `whole` |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.20 to 10.51 ns | 8.0 to 12.0 ns | extracted core, `whole` |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.21 to 10.49 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM rise | four corners | 10.07 to 10.18 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM fall | four corners | 10.07 to 10.19 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time, centred trim (`centred_trim_rise`, `centred_trim_fall`) | four corners | 10.07 to 10.19 ns | 9.7 to 10.3 ns | extracted core, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.10 to 10.33 ns | 8.0 to 12.0 ns | extracted core, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 10.10 to 10.35 ns | 8.0 to 12.0 ns | extracted core, `whole` |
 | Shifters flip, mismatch | ss_cold, 30 draws | 1 in every draw | 1 | extracted core, `whole` |
 | Output overlap, mismatch | ss_cold, 30 draws | below 6 nV | 1.5 V at most | extracted core, `whole` |
 | Trim cycles | four corners | 8 at every corner | 64 at most | extracted core, `whole` |
 | Turn-off delay | ss_hot, ss_cold | 2.45 to 3.20 ns | 4 ns at most | extracted core, `whole` |
 | Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | extracted core, `whole` |
-| Core current while trimming | tt | 116.4 uA, 158.8 uA with the search logic's 42.4 uA from `flow` | 200 uA at most | extracted core, `whole`; `flow` |
-| Trimmed code | tt, ss_hot, ss_cold, ff_cold | 13, 14, 14, 12 | | extracted core, `whole` |
-| Dead time, stretch | four corners | 10.19 to 10.35 ns | 9.2 to 10.8 ns | extracted core, `whole` |
+| Core current while trimming | tt | 118.6 uA, 161.0 uA with the search logic's 42.4 uA from `flow` | 200 uA at most | extracted core, `whole`; `flow` |
+| Trimmed code | tt, ss_hot, ss_cold, ff_cold | 15, 21, 22, 10 | | extracted core, `whole` |
+| Dead time, stretch | four corners | 10.07 to 10.19 ns | 9.2 to 10.8 ns | extracted core, `whole` |
 | Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | extracted core, `whole` |
-| Model against transistors (`model_agreement`) | four corners | 0.010 to 0.065 ns | 0.3 ns at most | model and extracted core, `model` |
+| Model against transistors (`model_agreement`) | four corners | 0.012 to 0.140 ns | 0.3 ns at most | model and extracted core, `model` |
 | Trim yield, 2000 draws (`yield`) | four corners | 100 % at every corner | 99 % at least | model, `model` |
 | Logic testbenches (`logic_bench`) | four model corners | 0 failures | 0 | Icarus, `logic` |
 | Flow violations (`flow_violations`) | kit's OpenROAD flow | 0 | 0 | `flow` |
 | Setup and hold slack (`flow_setup_slack`, `flow_hold_slack`) | slow and fast, 5 % derate | 0.065 and 0.13 ns | 0 ns at least | `flow` |
-| Dead time after supply steps to 1.08 and 1.32 V (`supply_dead_min`, `supply_dead_max`) | tt, ss_cold, edges 20 ns to 1 us after the step | 9.82 to 10.59 ns | 8.5 to 11.5 ns | extracted core, `supply` |
-| Dead time shift under 60 mV ripple at 5 and 1 MHz (`supply_ripple_shift`) | tt, ss_cold, through trim and PWM | 0.07 to 0.10 ns | 0.8 ns at most | extracted core, `supply` |
-| Bias reference pin level (`iref_pin_level`) | four corners, 8 and 12 uA | 0.325 to 0.765 V | 0.3 V at least | extracted core, `trim` |
-| Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 20 to 23 and 7 to 9 | 2 to 29 | extracted core, `trim` |
+| Dead time after supply steps across the range to 1.08 and 1.32 V (`supply_dead_min`, `supply_dead_max`) | tt, ss_cold, edges 20 ns to 1 us after the step | 9.93 to 10.63 ns | 8.5 to 11.5 ns | extracted core, `supply` |
+| Dead time with the trim at one end of the supply range and the edges at the other (`supply_drift_min`, `supply_drift_max`) | tt, ss_cold, ff_cold, edges 950 ns and 1 us after the step | 9.93 to 10.15 ns, and 10.59 ns at ss_cold trimmed at 1.32 V (unmet, `signoff/pending`) | 9.5 to 10.5 ns | extracted core, `supply` |
+| Dead time shift under 60 mV ripple at 5 and 1 MHz (`supply_ripple_shift`) | tt, ss_cold, through trim and PWM | 0.06 to 0.08 ns | 0.8 ns at most | extracted core, `supply` |
+| Bias reference pin level (`iref_pin_level`) | four corners, 8 and 12 uA | 0.352 to 0.747 V | 0.3 V at least | extracted core, `trim` |
+| Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 13 to 27 and 8 to 17 | 2 to 29 | extracted core, `trim` |
+| Trim after power-up, reset released at 8 us (`powerup_*`) | ss_cold 8 uA, ff_cold 12 uA | codes 27 and 8, as the settled trims; dead times 9.95 to 10.31 ns | code within one, 8.5 to 11.5 ns | extracted core, `powerup` |
 | Trim cycles, reference 8 uA and 12 uA (`trim_cycles`) | four corners | 8 | 64 at most | extracted core, `trim` |
 | at_limit low, reference 8 uA and 12 uA (`trim_limit_clear`) | four corners | low | low | extracted core, `trim` |
 | at_limit high with no bias current (`trim_limit_no_bias`) | tt | high, code 31 | high | extracted core, `trim` |
 | Search clock margin over dec (`sar_clock_margin`) | four corners | 1.29 to 2.99 ns | 1.2 ns at least | schematic, `sarclk` |
-| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 11.74 to 12.11 | 2 to 29 | extracted core, `core` |
+| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 9.87 to 18.63 | 2 to 29 | extracted core, `core` |
 | Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` |
 | Requests settle after PWM pulses (`edge_settled`) | four corners | yes | | extracted core, `edge` |
 | Requests never high together (`edge_no_overlap`) | four corners | never | | extracted core, `edge` |
-| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.020 to 0.040 ns | -0.2 to 0.2 ns | extracted core, `edge` |
-| Ready after ramp reset (`edge_ready_margin`) | four corners | 2.97 to 5.32 ns | 0.5 ns at least | extracted core, `edge` |
-| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.041 to 0.121 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.024 to 0.056 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Ready after ramp reset (`edge_ready_margin`) | four corners | 2.94 to 5.53 ns | 0.5 ns at least | extracted core, `edge` |
+| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.053 to 0.127 ns | -0.2 to 0.2 ns | extracted core, `edge` |
 | Turn-on minus turn-off delay (`chain_skew`) | four corners | -0.023 to 0.067 ns | -0.4 to 0.4 ns | schematic, `chain` |
 | Lowest shifter node (`chain_lowest`) | four corners | -0.26 to -0.09 V | -0.3 V at least | schematic, `chain` |
 | Shifter flips at 3.6 V (`chain_flip_3v6`) | ss_cold, vddh 3.6 V | yes | | schematic, `chain` |
 | Outputs low during supply ramp (`startup_outputs_low`) | four corners | yes | | schematic, `startup` |
-| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 11.73 to 12.00, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
+| Core alone: code for 10 ns, monotonic | tt, ss_cold, ff_cold | 9.86 to 18.62, yes | 2 to 29 | extracted layout, `signoff/dtcore.toml` |
 | Core layout: DRC, LVS, own rules | | clean, match, 0 violations | | extracted core, `make layout lvs` |
-| Trimmed code at the extreme pairings | 1.32 V, worst passives, 8 uA and 1.08 V, best passives, 12 uA, at -40 and 125 C | 25 to 28 and 4 to 5 | 2 to 29 | extracted core of the revision before, `make crossings` |
+| Trimmed code at the extreme pairings | 1.32 V, worst passives, 8 uA and 1.08 V, best passives, 12 uA, at -40 and 125 C | 23 to 26 and 7 to 11 | 2 to 29 | extracted core, `make crossings` |
 | Dead-time jitter, estimate | four corners | 9.3 to 12.6 ps rms | | schematic with wire loads, `make noise` |
 
 Of the rows named in parentheses, `model_agreement`, `yield`, `logic_bench` and the flow rows are the specification's and the others are the project's own. The outcal table of the sign-off tool reads "met on the schematic" for these rows, because every bench also holds schematic cells. The tool's notes list the cells that were simulated from their SPICE netlist, and `dtcore` is never among them.
@@ -102,24 +105,24 @@ The runs outside CI are recorded under `results/`, and every one of them ran on 
 
 The drift mend was sized on the `core` testbench at 1.08 and 1.32 V and checked with the `supply` drift cases, whose runs are named in `doc/failures/supply-drift.md` and `doc/failures/supply-share-filter-lag.md`. The power-up hold was found with the `powerup` bench at holds of 5 to 8 us (`doc/failures/powerup-bias-settling.md`).
 
-The CI run of this revision (`.ci/run` on a clean clone with an empty HOME and nothing else running, 8 cores, exit 0 with 72 tests passed and both configurations ending SIGNOFF PASS) took 101.7 CPU-minutes (user and system time of all its processes) and 18.1 minutes of wall time, and two runs of the same benches on the revisions before it 109.6 and 111.3 CPU-minutes, so the figure varies by about a tenth from run to run, against a budget of 120 CPU-minutes, within which a 2-core machine of this kind can finish inside CI's time limit. The simulations of `signoff/outcal.toml` took about 100 of those minutes: `whole` 38 (38 runs of about 60 s: four corners, 30 mismatch draws, four corners at a 2.7 V driver supply), `supply` 20, `edge` 18, `model` 12, `trim` 8, `core` 3 and the short benches 1.4, each the sum of the runs' wall times with eight runs at a time. The two levers that the budget needed first were a smaller netlist and a shorter run. Every terminal of the core's dummy units and tied-off switches now sits on vdd, so LVS drops those 270 of its 495 MOS and the benches simulate the extraction without them, and `whole` ends 30 ns after a 50 ns PWM pulse at 280 ns instead of 480 ns. At tt, leaving out the 230 MOS of the dummy units took `whole` from 169 s to 128 s and the shorter run to 98 s, with the same code and every figure within 0.001 ns and 0.004 uA. The 40 tied-off switches of the reference units followed. The benches with the search block also run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1. That took `whole` from 98 s to 55 s at tt and moved its dead times by up to 0.04 ns, and cut `supply` and `trim` by a third to a half with their figures within 0.02 ns (`doc/failures/whole-coarse-step.md`). A larger maximum step still moves trim decisions and gave wrong figures in `supply`, so every bench keeps 100 ps. Without the shorted dummies, `supply` at ss_cold and `edge` at ff_cold stalled the solver on leakage-only nodes of the edge logic, and both now shunt every node with 100 Gohm instead of 1 Tohm (`doc/failures/supply-edge-convergence.md`). An earlier CI run of the same figures, with the jitter runs sharing the machine, read 122.2 CPU-minutes, so a busy machine reads about a tenth high.
+The CI run of this revision (`.ci/run` on a clean clone with an empty HOME and nothing else running, 8 cores, exit 0 with 72 tests passed, `signoff/dtcore.toml` ending SIGNOFF PASS and `signoff/outcal.toml` ending SIGNOFF OPEN on the one row in `signoff/pending`) took 145.5 CPU-minutes (user and system time of all its processes) and 23.7 minutes of wall time, against a budget of 120 CPU-minutes. The budget is not met, and the miss stands in `signoff/pending`. A run of the same revision before the idle stretch of the supply cases ran without the 100 ps limit took 149.7 CPU-minutes and 24.7 minutes. The simulations of `signoff/outcal.toml` took about 137 of those minutes: `whole` 50 (38 runs of about 79 s: four corners, 30 mismatch draws, four corners at a 2.7 V driver supply), `edge` 22, `supply` 22, `model` 15, `trim` 11, `powerup` 9, `core` 4 and the short benches 1.5, each the sum of the runs' wall times with eight runs at a time. `powerup` and the two drift cases of `supply` at ff_cold are new in this revision, about 15 minutes together. The machine of this run is slower than that of the last recorded CI run, which took 101.7 CPU-minutes: the revision before this one took 67 s for `whole` at tt here, with nothing else running, against 51 s there with four runs at a time, and the new core takes the same 66 s here, so most of the rise comes from the machine and the new benches rather than from the larger core. The idle stretch of the supply step cases, between the edge 100 ns after the step and the one 950 ns after it, now runs under ngspice's own step limit, which moved the figures by 1.3 ps at most and cut those runs by about a third. Cuts of the locked rows (30 mismatch draws, the 2.7 V driver at four corners) were not made, and a looser truncation error in `core` moved its delays by up to 0.16 ns and was not taken.
 
-The CPU time of each testbench at the typical corner, one ngspice thread, is listed below, measured as the user time of `tclsh scripts/sim.tcl --core extracted tb/BENCH.sp tt` (the plain runner for `startup`, `chain`, `sar` and `sarclk`) and of the command benches' own commands, on this revision with four runs at a time on an 8-core machine. `whole`, `trim` and `supply` run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1 in a deck that holds the search block (`doc/failures/whole-coarse-step.md`).
+The wall time of each testbench run at the typical corner in the CI run of this revision, eight runs at a time with one ngspice thread each, is listed below. `whole`, `trim`, `supply` and `powerup` run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1 in a deck that holds the search block (`doc/failures/whole-coarse-step.md`).
 
-| Testbench | What it runs | CPU time |
+| Testbench | What it runs | Wall time |
 |---|---|---|
-| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us | 235 s |
-| `supply` | whole circuit: trim, a quiet rise and fall, a core supply step with edges up to 1 us after it (cases 1 and 2, 1.3 us), or two trims and PWM under ripple (case 3, 1.5 us) | 139 s (cases 1 and 2), 219 s (case 3) |
-| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.28 us | 171 s |
-| `whole` | reset, trim, one 50 ns PWM pulse, 0.28 us | 51 s |
-| `core` | ramp delay at all 32 codes, 40 ns a code | 41 s |
-| `trim` | reset and trim of the whole circuit, 0.2 us | 38 s |
-| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC (wall time) | 102 s wall, 114 s CPU |
-| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 18 s |
-| `startup` | supply ramp and dip with the driver supply up | 10 s |
-| `chain` | each output channel alone | 6.4 s |
-| `sarclk` | search clock against dec | 5.7 s |
-| `sar` | trim search through d_cosim with a stand-in decision | 3.4 s |
+| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us | 333 s |
+| `powerup` | whole circuit twice: a trim from a settled bias, and one after the supplies and reference ramp up from zero, each released at 8 us (ss_cold and ff_cold, no tt run) | 265 to 284 s |
+| `supply` | whole circuit: trim at one end of the supply range, a quiet rise and fall, a step to the other end with edges up to 1 us after it (cases 1 and 2, 1.3 us), or two trims and PWM under ripple (case 3, 1.5 us) | 131 to 136 s (cases 1 and 2), 279 s (case 3) |
+| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.28 us | 239 s |
+| `whole` | reset, trim, one 50 ns PWM pulse, 0.28 us | 75 s |
+| `trim` | reset and trim of the whole circuit, 0.2 us | 64 s |
+| `core` | ramp delay at all 32 codes, 40 ns a code | 62 s |
+| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC | 133 s |
+| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 25 s |
+| `startup` | supply ramp and dip with the driver supply up | 12 s |
+| `chain` | each output channel alone | 6 s |
+| `sarclk` | search clock against dec | 5 s |
 | `noise` | `.noise` of the comparator, divider, ramp node and ramp current, outside CI | about 45 s a corner |
 
 ## 3 Use
@@ -157,7 +160,7 @@ The layout and the runs outside CI have targets of their own, listed below.
 
 The project needs the machine's `signoff` command, which judges every row of the specification from the project's benches (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, the one list of what is not met or not built yet, which CI prints.
 
-There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Both configurations name the copy of the extraction without the shorted dummies as the netlist to simulate (`extracted`), which the tool matches against the schematic too. `make lvs` extracts with that name left empty (`-D simulated=`) and then writes the copy. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Three of its benches are commands. `model` (`tclsh model/bench.tcl`) fits the model from its own block runs at each corner, compares its trimmed dead time with its own whole-circuit run and runs 2000 draws. `logic` (`tb/logic/run.sh`) runs the logic testbenches and `flow` (`flow/run.sh`) the OpenROAD flow, once each, since no process corner bears on them. The `supply` bench steps and ripples the core supply of the whole circuit (section 2), and `trim` also prints the level of the bias reference pin and `at_limit`. Every bench feeds the bias reference pin from a cascoded sink of the kit's NMOS with 2 pF of pin capacitance (`tb/iref_sink.inc`). Its planted faults are the reset-side pull-down of the level shifter entered with one finger instead of two, caught by `chain_skew`, which moves the channel delays that the model takes from `chain`, and `done` raised one cycle early in `cal_sar`, caught by `logic_bench`. Density and antenna rules are not run on the core.
+There are two configurations. `signoff/dtcore.toml` (kind analog) holds the drawn core alone: DRC with the kit's deck, LVS, extraction, the `core` rows at tt, ss_cold and ff_cold on the extracted netlist, and two planted faults (a binary group drawn and entered with 6 units instead of 8, caught by `core_monotonic`, and base units drawn without their gate stub to vbc, caught by LVS). `signoff/outcal.toml` (kind models) holds every row of the specification and the project's own rows, and gives `dtcore` its layout, so each bench simulates the extracted core with the other cells from their schematics. Both configurations name the copy of the extraction without the shorted dummies as the netlist to simulate (`extracted`), which the tool matches against the schematic too. `make lvs` extracts with that name left empty (`-D simulated=`) and then writes the copy. Its table therefore reads "met on the schematic" for rows whose bench also holds schematic cells. Three of its benches are commands. `model` (`tclsh model/bench.tcl`) fits the model from its own block runs at each corner, compares its trimmed dead time with its own whole-circuit run and runs 2000 draws. `logic` (`tb/logic/run.sh`) runs the logic testbenches and `flow` (`flow/run.sh`) the OpenROAD flow, once each, since no process corner bears on them. The `supply` bench steps and ripples the core supply of the whole circuit (section 2), `powerup` ramps the supplies and the reference from zero and trims after the 8 us reset hold, and `trim` also prints the level of the bias reference pin and `at_limit`. Every bench feeds the bias reference pin from a cascoded sink of the kit's NMOS with 2 pF of pin capacitance (`tb/iref_sink.inc`). Its planted faults are the reset-side pull-down of the level shifter entered with one finger instead of two, caught by `chain_skew`, which moves the channel delays that the model takes from `chain`, and `done` raised one cycle early in `cal_sar`, caught by `logic_bench`. Density and antenna rules are not run on the core.
 
 ## 5 Files
 

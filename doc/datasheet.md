@@ -12,7 +12,7 @@ The dead-time core (bias mirror, 5-bit current DAC, ramp capacitor with its rese
 
 ```
  ┌─ dtcore, drawn and extracted ─────────────────────────────────────────────┐
- │ iref ─► MIRROR ─vbpd─ 1.8 us filter ─vbp─► DAC (16 base + 5-bit code) ─► ramp (cap_cmim, reset switch)
+ │ iref ─► MIRROR + vdd share ─vbpd─ 1.8 us filter ─vbp─► DAC (16 base + 5-bit code + half after trim) ─► ramp (cap_cmim, reset switch)
  │           vbc rail (compensated rppd divider)                            │   │
  │                        vdd ─► rppd divider ─ vref ───────────► COMPARATOR ─ trip
  └───────────────────────────────────────────────────────────────────────────┘
@@ -70,7 +70,12 @@ The IP is specified over the conditions below. The four sign-off corners combine
 
 A transmission gate across the bias filter is closed while `rst` is high, so vbp follows the mirror's diode node during reset and the filter has settled when the trim starts. The hold is counted from the start of power-up, with the supplies and the bias reference reaching their levels within 1 us. The `powerup` bench ramps vdd, vddh and the reference from zero between 0.1 and 1.1 us, releases reset at 8 us, and compares the trim with one from a settled bias on the same circuit. The table below gives the CI run on the extracted core.
 
-@@POWERUPTABLE
+| Corner | Reference | Code after power-up | Code of the settled trim | Dead time rise | Dead time fall |
+|---|---|---|---|---|---|
+| ss_cold | 8 uA | 27 | 27 | 10.31 ns | 10.30 ns |
+| ff_cold | 12 uA | 8 | 8 | 9.97 ns | 9.95 ns |
+
+The rows `powerup_code_*` ask for the two codes within one, and `powerup_dead_*` for 8.5 to 11.5 ns.
 
 The gate settles vbp with about 1 us at ss, -40 C, where it has the least drive, and a release at 6 us left the trim two codes off there (`doc/failures/powerup-bias-settling.md`). Without the gate, a release at 8 us ended on code 31 with `at_limit` high.
 
@@ -91,17 +96,18 @@ The dead time after the trim, its spread and the model's agreement are listed be
 
 | Figure | Condition | Limit | Value | Source |
 |---|---|---|---|---|
-| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.23 to 10.34 ns | CI, `whole` |
-| Dead time at PWM fall | four corners, after trim | 8.5 to 11.5 ns | 10.19 to 10.35 ns | CI, `whole` |
+| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.07 to 10.18 ns | CI, `whole` |
+| Dead time at PWM fall | four corners, after trim | 8.5 to 11.5 ns | 10.07 to 10.19 ns | CI, `whole` |
+| Dead time at PWM rise and fall, centred trim, own rows | four corners | 9.7 to 10.3 ns | 10.07 to 10.19 ns | CI, `whole` |
 | Dead time at PWM rise and fall, stretch | four corners | 9.2 to 10.8 ns | met | CI, `whole` |
-| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.20 to 10.51 ns | CI, `whole` |
-| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.21 to 10.49 ns | CI, `whole` |
+| Dead time at PWM rise, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.10 to 10.33 ns | CI, `whole` |
+| Dead time at PWM fall, mismatch | ss_cold, 30 draws | 8.0 to 12.0 ns | 10.10 to 10.35 ns | CI, `whole` |
 | Highest level both outputs hold at once, mismatch | ss_cold, 30 draws | 1.5 V max | below 6 nV | CI, `whole` |
 | Both shifters flip on every edge, mismatch | ss_cold, 30 draws | every draw | every draw | CI, `whole` |
 | Trim yield, dead time 8 to 12 ns and no overlap | four corners, 2000 draws each | 99 % min | 100 % at every corner | model, `make model` and CI `model` |
 | Dead-time sigma over 2000 draws | four corners | | 0.060 to 0.094 ns | model, `make model` |
-| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.010 to 0.065 ns | CI, `model` |
-| Dead time with a 48 % and 52 % clock | four corners | | 9.65 to 9.99 ns and 10.50 to 10.84 ns | model, `make sweep` |
+| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.012 to 0.140 ns | CI, `model` |
+| Dead time with a 48 % and 52 % clock | four corners | | 9.65 to 9.88 ns and 10.43 to 10.72 ns | model, `make sweep` |
 
 ### 5.2 Trim
 
@@ -110,18 +116,18 @@ The figures of the trim search and its range are listed below.
 | Figure | Condition | Limit | Value | Source |
 |---|---|---|---|---|
 | Clock cycles from reset release to done | four corners | 64 max | 8 at every corner | CI, `whole` |
-| Trimmed code | tt, ss_hot, ss_cold, ff_cold | | 13, 14, 14, 12 | CI, `whole` |
-| Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 20 to 23 and 7 to 9 | CI, `trim` |
-| Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | 4 (fewest) to 28 (most) | `make crossings`, extracted core, revision before |
+| Trimmed code | tt, ss_hot, ss_cold, ff_cold | | 15, 21, 22, 10 | CI, `whole` |
+| Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 13 to 27 and 8 to 17 | CI, `trim` |
+| Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | 7 (fewest) to 26 (most) | `make crossings`, extracted core |
 | Trim cycles, reference 8 uA and 12 uA | four corners | 64 max | 8 | CI, `trim` |
-| Code for a 10 ns ramp delay | four corners | 2 to 29 | 11.74 to 12.11 | CI, `core` |
+| Code for a 10 ns ramp delay | four corners | 2 to 29 | 9.87 to 18.63 | CI, `core` |
 | Ramp delay falls at every code step | four corners | every step | every step | CI, `core`; core |
-| Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 116.4 uA | CI, `whole` |
+| Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 118.6 uA | CI, `whole` |
 | Current of the search logic at 50 MHz, from its power | tt, typical library, activity 0.1 on every input | | 42.4 uA (50.9 uW at 1.2 V) | CI, `flow` |
-| Core supply current while trimming, sum of both | tt | 200 uA max | 158.8 uA | CI, `whole` and `flow` |
+| Core supply current while trimming, sum of both | tt | 200 uA max | 161.0 uA | CI, `whole` and `flow` |
 | `at_limit` after a trim with the bias reference 20 % off | four corners, 8 and 12 uA | low | low | CI, `trim` |
 | `at_limit` after a trim with no bias current | tt | high | high (code 31) | CI, `trim` |
-| Level of the bias reference pin after the trim | four corners, 8 and 12 uA | 0.3 V min | 0.325 V (ss_cold, 12 uA) to 0.765 V | CI, `trim` |
+| Level of the bias reference pin after the trim | four corners, 8 and 12 uA | 0.3 V min | 0.352 V (ss_cold, 12 uA) to 0.747 V | CI, `trim` |
 | Search clock margin over dec | four corners | 1.2 ns min | 1.29 to 2.99 ns | CI, `sarclk`, schematic |
 
 ### 5.3 Output channels
@@ -146,9 +152,9 @@ The start, ready and gating figures of the edge logic are listed below.
 |---|---|---|---|---|
 | Requests settle after PWM pulses of 8 to 16 ns | four corners | | yes | CI, `edge` |
 | Requests never high together | four corners | never | never | CI, `edge` |
-| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.020 to 0.040 ns | CI, `edge` |
-| Ready after the ramp reset | four corners | 0.5 ns min | 2.97 to 5.32 ns | CI, `edge` |
-| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.041 to 0.121 ns | CI, `edge` |
+| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.024 to 0.056 ns | CI, `edge` |
+| Ready after the ramp reset | four corners | 0.5 ns min | 2.94 to 5.53 ns | CI, `edge` |
+| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.053 to 0.127 ns | CI, `edge` |
 
 ### 5.5 Calibration logic
 
@@ -175,7 +181,7 @@ dec                        trial 16  8       4       2       1
 done     ______________________________________________/‾‾‾‾‾‾‾‾
 ```
 
-The trimmed code follows the ramp current and capacitance of the part. It is @@CODES, and it stays between @@CODERANGE when the bias current is 20 % off.
+The trimmed code follows the ramp current and capacitance of the part. It is 15 at tt, 21 at ss_hot, 22 at ss_cold and 10 at ff_cold, and it stays between 8 and 27 when the bias current is 20 % off.
 
 ## 7 Timing at a PWM edge
 
@@ -199,7 +205,7 @@ The output waveforms at both edges at tt are shown below (`make plots`, from `tc
 
 The ramp delay against code is shown below at the four corners (`make plots`, `tb/core.sp` on the extracted core). The ramp delay follows the product of ramp capacitance and vref over the ramp current. The supply share makes the ramp current follow vdd as vref does, so the supply drops out of the product, and it dilutes the bias reference: 20 % off in the reference moves the mirror current by about 12 %. What remains is the capacitor, the share resistor and the process. The DAC spans 16 to 47 units, 2.5 to 1 between codes 2 and 29, and the trimmed codes at the pairings that need the most and the fewest units lie between 7 and 27. The code step is 2 to 6 % of the delay, largest at low codes. The search keeps the last code that was still too slow, and the half unit that joins after the trim takes the dead time back by half a step, so the error lies within half a step either way (section 6).
 
-The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core). The share is smallest at 1.08 V with the worst resistors, so the most units are now needed at the low supply, where the `trim` rows of the CI run hold the slow corners at 8 uA (@@TRIM8). Every code lies at least two codes inside the range.
+The trimmed codes at the pairings of process, supply, temperature, passives and bias reference that need the most and the fewest units are listed below (`make crossings`, `results/crossings_extracted.md`, extracted core). The share is smallest at 1.08 V with the worst resistors, so the most units are now needed at the low supply, where the `trim` rows of the CI run hold the slow corners at 8 uA (code 27 at ss_hot and ss_cold with 8 uA). Every code lies at least two codes inside the range.
 
 | Pairing | Process | vdd | Temperature | Passives | Reference | `core` code_10ns | `trim` code |
 |---|---|---|---|---|---|---|---|
@@ -232,7 +238,16 @@ The trim is made once at start-up, so a later change of the core supply or the t
 
 The `supply` testbench trims at one end of the core supply range and steps the supply to the other (section 8.4). The dead time of the two edges 950 ns and 1 us after the step, against the quiet edges at the trim's supply, is listed below from the CI run.
 
-@@DRIFTTABLE
+| Case | Corner | Trim at | Run at | Quiet edges | Edges 950 ns and 1 us after the step | Row 9.5 to 10.5 ns |
+|---|---|---|---|---|---|---|
+| 1 | tt | 1.32 V | 1.08 V | 10.15, 10.15 ns | 10.15, 10.14 ns | met |
+| 2 | tt | 1.08 V | 1.32 V | 9.98, 9.99 ns | 9.95, 9.95 ns | met |
+| 1 | ss_cold | 1.32 V | 1.08 V | 10.25, 10.22 ns | 10.59, 10.59 ns | unmet by 0.09 ns |
+| 2 | ss_cold | 1.08 V | 1.32 V | 10.32, 10.32 ns | 9.93, 9.93 ns | met |
+| 1 | ff_cold | 1.32 V | 1.08 V | 10.06, 10.08 ns | 10.12, 10.11 ns | met |
+| 2 | ff_cold | 1.08 V | 1.32 V | 10.15, 10.14 ns | 10.07, 10.06 ns | met |
+
+The drift over the whole supply range is within 0.1 ns at tt and ff_cold. At ss_cold the dead time moves by about 0.37 ns against the supply, and the trim at 1.32 V run at 1.08 V misses the row, which stands in section 12.
 
 The bias filter settles with 1.8 us (about 3 us at ss_cold), so the edges 1 us after the step do not show the whole of the settled drift. From the three capacitor sizes tried at ss_cold (`doc/failures/supply-share-filter-lag.md`), the settled dead time there lies about 0.1 ns further out than at 1 us, near 10.7 ns after a trim at 1.32 V and a move to 1.08 V. A user that needs the dead time within 9.5 to 10.5 ns at ss, -40 C must trim at the supply where the IP runs, or trim again after a change of more than about half the range.
 
@@ -249,7 +264,18 @@ The model gives the settled drift when the trim runs at 1.2 V and 27 C and the s
 
 The bias rails follow the core supply at every frequency (section 2), so a supply step moves the dead time at once to close to its value 1 us later. The `supply` testbench trims the whole circuit at 1.32 V (case 1) or 1.08 V (case 2), takes a quiet PWM rise and fall, then steps the core supply across the whole range to 1.08 V or 1.32 V in 10 ns and takes PWM edges 20 ns, 100 ns, 950 ns and 1 us after the step. Case 3 resets and trims again at 1.2 V under 60 mV peak to peak of ripple at 5 MHz and then at 1 MHz, with PWM edges at the peak, the zero crossings and the trough. The table below gives the results of the CI run, on the extracted core with the other cells as schematics.
 
-@@STEPTABLE
+| Case | Corner | Dead time at every edge | Largest shift from the quiet edge | Trimmed code |
+|---|---|---|---|---|
+| 1, 1.32 V to 1.08 V | tt | 10.06 to 10.15 ns | 0.09 ns | 15 |
+| 1, 1.32 V to 1.08 V | ss_cold | 10.22 to 10.63 ns | 0.40 ns | 20 |
+| 1, 1.32 V to 1.08 V | ff_cold | 10.04 to 10.12 ns | 0.05 ns | 10 |
+| 2, 1.08 V to 1.32 V | tt | 9.95 to 10.05 ns | 0.06 ns | 16 |
+| 2, 1.08 V to 1.32 V | ss_cold | 9.93 to 10.32 ns | 0.39 ns | 21 |
+| 2, 1.08 V to 1.32 V | ff_cold | 10.06 to 10.17 ns | 0.08 ns | 10 |
+| 3, ripple at 5 MHz, then 1 MHz | tt | 10.10 to 10.17 ns | 0.06 ns | 15 under both ripples |
+| 3, ripple at 5 MHz, then 1 MHz | ss_cold | 10.02 to 10.12 ns | 0.08 ns | 21 under both ripples |
+
+The step rows run at tt and ss_cold, and the drift rows at ff_cold as well.
 
 The limits are 8.5 to 11.5 ns at every edge and 0.8 ns of shift under ripple (rows `supply_dead_min`, `supply_dead_max`, `supply_ripple_shift`), and 9.5 to 10.5 ns at the edges 950 ns and 1 us after the step (rows `supply_drift_min`, `supply_drift_max`, section 8.3). The bench sets the core supply itself, so ss_cold and ff_cold here differ from the corners of the same name in process, temperature and passives only. Before this revision the step cases trimmed at 1.2 V and stepped by 10 %. A step across the whole range is twice as large, and it holds the drift of section 8.3 as well.
 
@@ -309,11 +335,11 @@ The drawn core measures 213.2 by 103.2 um. The DAC units sit in a 9 by 7 array o
 
 ## 12 Unmet and pending figures
 
-Every row of the specification is met in the CI run of this revision. The items below stand in `signoff/pending`.
+Every row of the specification is met in the CI run of this revision. One row of the project's own is not, so `signoff/outcal.toml` ends SIGNOFF OPEN and this revision is not signed off. The items below stand in `signoff/pending`, which also lists the CPU time of CI (README, section 2).
 
 | Figure | Condition | Limit | Value | Status |
 |---|---|---|---|---|
 | Lowest level of a shifter node | ss, -40 C, 1.08 V core, 3.6 V driver (a crossing outside the corners) | -0.3 V min, own row | -0.39 V | unmet, `results/crossings_extracted.md`; a 2 um pull-down gave -0.21 V but cut the HV latch hold margin to 0.15 ns at ff_cold |
-| Dead time 950 ns and 1 us after the core supply moves from the end of its range where the trim ran to the other end | ss_cold, trimmed at 1.32 V, run at 1.08 V | 10.5 ns max, own row | @@DRIFTMISS | unmet, section 8.3 and `doc/failures/supply-drift.md`; the supply share cancels the ramp's drift, but the edge logic and channels at ss, -40 C add about 0.35 ns as the supply falls |
+| Dead time 950 ns and 1 us after the core supply moves from the end of its range where the trim ran to the other end | ss_cold, trimmed at 1.32 V, run at 1.08 V | 10.5 ns max, own row | 10.59 ns (CI); 10.51 ns with four share units (`supply` on that extraction) | unmet, section 8.3 and `doc/failures/supply-drift.md`; the supply share cancels the ramp's drift, but the edge logic and channels at ss, -40 C add about 0.35 ns as the supply falls |
 
 The following were not run. Density and antenna rules were not run on the core layout. The drift of the dead time over the mismatch draws after a supply change was not simulated. The settled drift after a supply step at ss_cold was estimated from runs of 1 us (section 8.3), not simulated to the end of the bias filter's settling. The jitter is an estimate from `.noise` (section 8.5).

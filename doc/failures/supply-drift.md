@@ -22,4 +22,6 @@ The share is built as in the third attempt with the full reference. An rppd stri
 
 ## 5 Result
 
-The `supply` step cases on the extracted core give the figures of the datasheet's section 8.4 and the rows `supply_drift_min` and `supply_drift_max`.
+In the CI run the `supply` step cases on the extracted core moved the dead time by less than 0.1 ns over the whole supply range at tt and ff_cold, against 0.7 to 0.8 ns before (datasheet, section 8.3). At ss_cold it still moves by about 0.37 ns against the supply, so the trim at 1.32 V run at 1.08 V reads 10.59 ns 1 us after the step, 0.09 ns past the row, and `supply_drift_max` stays in `signoff/pending` with that figure. Four share units gave 10.51 ns there, a difference that comes from where the trim landed in its code step (10.13 to 10.16 ns against 10.22 to 10.25 ns on the quiet edges), not from the drift.
+
+The residual at ss_cold lies outside the ramp: the `core` testbench held the ramp delay within 0.05 ns over the range at that corner with four share units on the schematic core, and the edge logic and channels, which run from the same supply, do not. Copies of the deck on the schematic core with smaller vbp-to-vss capacitors (none and 100 fF instead of 180 fF) put the edges 1 us after the step inside the row at ss_cold, but only because the filter had not settled: fitted to the three runs, all settle near 10.7 ns after about 3 us. They were not taken. Mending the residual needs the path delays outside the trim loop to follow the supply in step, which is left for the next revision of the edge logic.
