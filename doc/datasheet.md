@@ -77,7 +77,7 @@ A transmission gate across the bias filter is closed while `rst` is high, so vbp
 
 The rows `powerup_code_*` ask for the two codes within one, and `powerup_dead_*` for 8.5 to 11.5 ns.
 
-The gate settles vbp with about 1 us at ss, -40 C, where it has the least drive, and a release at 6 us left the trim two codes off there (`doc/failures/powerup-bias-settling.md`). Without the gate, a release at 8 us ended on code 31 with `at_limit` high.
+The gate settles vbp with about 1 us at ss, -40 C, where it has the least drive, and a release at 6 us left the trim two codes off there on the extracted core (`doc/failures/powerup-bias-settling.md`). Without the gate, a release at 8 us ended on code 31 with `at_limit` high (schematic core with wire loads).
 
 A core supply dip that trips the undervoltage detector clears both outputs but leaves the search and its code as they were, and it disturbs vbp. `rst` must then be asserted again for the same hold, so that the IP trims afresh once vbp has settled. A search started as soon as the supply returns would run with the DAC current up to a third low after a dip to 0.4 V, and the old code gives about 15 ns right after such a dip.
 
@@ -249,7 +249,7 @@ The `supply` testbench trims at one end of the core supply range and steps the s
 
 The drift over the whole supply range is within 0.1 ns at tt and ff_cold. At ss_cold the dead time moves by about 0.37 ns against the supply, and the trim at 1.32 V run at 1.08 V misses the row, which stands in section 12.
 
-The bias filter settles with 1.8 us (about 3 us at ss_cold), so the edges 1 us after the step do not show the whole of the settled drift. From the three capacitor sizes tried at ss_cold (`doc/failures/supply-share-filter-lag.md`), the settled dead time there lies about 0.1 ns further out than at 1 us, near 10.7 ns after a trim at 1.32 V and a move to 1.08 V. A user that needs the dead time within 9.5 to 10.5 ns at ss, -40 C must trim at the supply where the IP runs, or trim again after a change of more than about half the range.
+The bias filter settles with 1.8 us (about 3 us at ss_cold), so the edges 1 us after the step do not show the whole of the settled drift. Three runs at ss_cold with different capacitors from vbp to vss, on the schematic core with wire loads, settle to a common value about 0.1 ns further out than the edges at 1 us, which puts the settled dead time near 10.7 ns after a trim at 1.32 V and a move to 1.08 V (`doc/failures/supply-drift.md`, an estimate fitted to runs of 1 us). A user that needs the dead time within 9.5 to 10.5 ns at ss, -40 C must trim at the supply where the IP runs, or trim again after a change of more than about half the range.
 
 The model gives the settled drift when the trim runs at 1.2 V and 27 C and the supply or the temperature then moves (`make sweep`, `results/sweep.md`, figure below). From 1.08 to 1.32 V the dead time moves from 10.18 to 10.13 ns at tt, from 10.20 to 10.03 ns at ss and from 10.10 to 10.14 ns at ff, all at 27 C, and from -40 C to 125 C by less than 0.06 ns. The model fits its parameters at each supply point, so it holds the share. The sweep moves the supply at 27 C only, so it does not cover the 0.35 ns that the whole circuit adds at ss, -40 C. The transistor check of the same case at tt (`make sweep`, `results/drift_check.md`, extracted core) trims at 1.2 V, moves the supply, and takes the PWM pulse 4 us later. The table below compares it with the model.
 
