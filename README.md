@@ -134,7 +134,7 @@ make sim CORNER=tt     # the whole circuit: reset, trim, one PWM pulse
 make test              # tests of the measurements, the runner, the netlists and the layout rules
 ```
 
-`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge`, `startup` or `trim` runs a block bench instead. `make sim` simulates the extracted core where `make lvs` has built it from the present layout script, and the schematic core with the wire loads of the last extraction (`design/dtcore_loads.txt`) otherwise, and prints which one it ran. `--core schematic` or `--core extracted` on `tclsh scripts/sim.tcl` chooses the view. At tt the extracted core trimmed to code 13 with dead times of 10.23 and 10.19 ns (CI run), and the schematic core with wire loads to code 14 with 10.12 and 10.09 ns (`tclsh scripts/sim.tcl --core schematic tb/whole.sp tt`, the view that `make sim` runs where no extraction is built), so the two views lie one code apart.
+`make sim CORNER=ss VDD=1.08 TEMP=-40` runs the same bench at another process corner, supply and temperature. `CORNER` is a process of the kit (tt, ss, ff, sf, fs) or a corner of the specification (tt, ss_hot, ss_cold, ff_cold), and `VDDH` sets the driver supply. A corner, supply or temperature outside the kit and the specification stops with a message. `BENCH=core`, `chain`, `edge`, `startup` or `trim` runs a block bench instead. `make sim` simulates the extracted core where `make lvs` has built it from the present layout script, and the schematic core with the wire loads of the last extraction (`design/dtcore_loads.txt`) otherwise, and prints which one it ran. `--core schematic` or `--core extracted` on `tclsh scripts/sim.tcl` chooses the view. At tt the extracted core trimmed to code 15 with dead times of 10.17 and 10.16 ns (CI run), and the schematic core with the wire loads of this revision's extraction to code 16 with 10.10 and 10.09 ns (`tclsh scripts/sim.tcl --core schematic tb/whole.sp tt`, the view that `make sim` runs where no extraction is built), so the two views lie one code apart.
 
 The layout and the runs outside CI have targets of their own, listed below.
 
