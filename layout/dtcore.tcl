@@ -30,9 +30,9 @@ set array_slice_h  5.1
 # leaves free are dummies too. Every group, the base and the inner
 # dummies are point symmetric about the LSB unit in the centre, so
 # each centroid sits there. Rows 8 to 11 hold the 36 mirror units
-# (R). Row 8 was a dummy row, and its active units now border the
-# DAC's top row, while row 12 and the side columns stay a dummy ring
-# around the mirror.
+# (R). Row 8 borders the DAC's top row with active units of the same
+# device, and row 12 and the side columns are a dummy ring around the
+# mirror.
 set array_plan {
     {D D D D D D D D D D D}
     {D R R R R R R R R R D}
