@@ -25,12 +25,13 @@
 * reference up from the operating point (ramped = 0) and gives the settled
 * code. The second ramps them up from zero (ramped = 1). Both release reset
 * at hold, with the clock started 15 ns before, so that the trim and the PWM
-* pulse after it are timed as in whole.
+* pulse after it are timed as in whole. The settled run ends some 10 ns
+* after done (near hold + 158 ns), the ramped one 20 ns after the PWM fall.
 .param ramped=0
 .param hold=8u
 .param ramp_start=100n ramp_end=1.1u
 .param level={1 - ramped}
-.param tstop={hold + (ramped ? 260n : 180n)}
+.param tstop={hold + (ramped ? 250n : 170n)}
 .csparam vdd_level={vdd}
 .csparam vddh_level={vddh}
 .csparam release={hold}
@@ -48,6 +49,17 @@ Vvddh     vddh      0   pwl(0 {level*vddh} {ramp_start} {level*vddh} {ramp_end} 
 * The ramp source cancels the sink's reference at first and fades out.
 .include iref_sink.inc
 Iramp     0         sink_gate pwl(0 {-ramped*iref} {ramp_start} {-ramped*iref} {ramp_end} 0)
+
+* Step pacer. ngspice takes one step limit a run: the 100 ps of the trim,
+* or a fiftieth of the run under nostepsizelimit, which stalls the ramp
+* where the logic wakes up. This source drives a node of its own and sets a
+* breakpoint every 2 ns from the start of the ramp to tstart, and ngspice
+* restarts from a tenth of the spacing after each one, so the ramp runs at
+* steps of 0.2 to 0.8 ns under its truncation error. The settled run gets
+* one pulse.
+.param paces={ramped ? (ramp_end - ramp_start + 100n)/4n : 1}
+Vpace     pace      0   pulse(0 1 {ramp_start} 2n 2n 0 4n {paces})
+Rpace     pace      0   1k
 
 * ----------------------------------------------------------------------------
 * Clock, reset and PWM
@@ -119,16 +131,14 @@ set settled_code = $&s_code
 alterparam ramped=1
 reset
 
-* The supply ramp runs at 100 ps up to tstart. With a limit of 10 or 125 ns
-* the run stalled in the ramp where the logic wakes up (0.3 us at ff_cold,
-* 0.59 us at ss_cold).
+* The supply ramp runs under the pacer's breakpoints. With a limit of 10 or
+* 125 ns alone the run stalled in the ramp where the logic wakes up (0.3 us
+* at ff_cold, 0.59 us at ss_cold), and at 100 ps the ramp took more than
+* half of the bench's time.
 save rst clk done pwm hs ls i(vvdd) xdut.hs_set xdut.hs_reset xdut.ls_set xdut.ls_reset xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
-stop when time > $&tstart
-tran 100p $&tstop $&tstart
 set nostepsizelimit
-delete all
 stop when time > $&idle_end
-resume
+tran 100p $&tstop $&tstart
 unset nostepsizelimit
 delete all
 resume

@@ -32,31 +32,40 @@
 .param stepped={case == 1 ? 1.08 : (case == 2 ? 1.32 : core)}
 .param ripple={case == 3 ? 30m : 0}
 
-* Every case trims quietly from 20 ns and drives a quiet rise at 200 ns and
-* fall at 250 ns. A step ramps for 10 ns to 290 ns, and the edges after it
+* Every case trims quietly from 0.5 ns and drives a quiet rise at 180 ns and
+* fall at 230 ns. A step ramps for 10 ns to 270 ns, and the edges after it
 * come 20 ns, 100 ns, 950 ns and 1 us later. The ripple cases reset again at
-* 300 ns, trim under 5 MHz from 330 ns and take four edges a quarter period
-* apart from its peak at 550 ns. The 5 MHz stops at 700 ns, and a third
-* reset at 720 ns starts 1 MHz, with edges on its peak at 970 ns, the zero
-* crossing after it and the trough.
-.param step_end=290n
-.param edge1={case == 3 ? 550n  : step_end + 20n}
-.param edge2={case == 3 ? 600n  : step_end + 100n}
-.param edge3={case == 3 ? 650n  : step_end + 950n}
-.param edge4={case == 3 ? 700n  : step_end + 1000n}
-.param edge5={case == 3 ? 970n  : 2}
-.param edge6={case == 3 ? 1220n : 3}
-.param edge7={case == 3 ? 1470n : 4}
-.param reset2={case == 3 ? 300n : 5}
-.param reset3={case == 3 ? 720n : 6}
+* 280 ns, trim under 5 MHz from 310 ns and take four edges a quarter period
+* apart from its peak at 530 ns. The 5 MHz stops at 680 ns, and a third
+* reset at 700 ns starts 1 MHz, with edges on its peak at 950 ns, the zero
+* crossing after it and the trough. Up to 20 ns before, the timeline was
+* the same 20 ns later, after a release of reset at 20 ns.
+.param step_end=270n
+.param edge1={case == 3 ? 530n  : step_end + 20n}
+.param edge2={case == 3 ? 580n  : step_end + 100n}
+.param edge3={case == 3 ? 630n  : step_end + 950n}
+.param edge4={case == 3 ? 680n  : step_end + 1000n}
+.param edge5={case == 3 ? 950n  : 2}
+.param edge6={case == 3 ? 1200n : 3}
+.param edge7={case == 3 ? 1450n : 4}
+.param reset2={case == 3 ? 280n : 5}
+.param reset3={case == 3 ? 700n : 6}
 .param tstop={case == 3 ? edge7 + 20n : edge4 + 20n}
 .csparam vdd_level={core}
 .csparam vddh_level={vddh}
 .csparam edges={case == 3 ? 9 : 6}
-.csparam quiet_end=260n
+.csparam quiet_end=240n
 .csparam settled={step_end + 900n}
-.csparam idle_start={case == 3 ? 0 : step_end + 150n}
-.csparam idle_end={case == 3 ? 0 : step_end + 940n}
+.csparam step_end={step_end}
+.csparam edge1={edge1}
+.csparam edge2={edge2}
+.csparam edge3={edge3}
+.csparam edge4={edge4}
+.csparam edge5={edge5}
+.csparam edge6={edge6}
+.csparam edge7={edge7}
+.csparam reset2={reset2}
+.csparam reset3={reset3}
 .csparam drift={case <= 2}
 .csparam tstop={tstop}
 
@@ -81,16 +90,16 @@ Vvddh    vddh     0        {vddh}
 
 * The clock only paces the trim, so it stops after the last one. The long
 * waits after a step and across a ripple period then cost little.
-.param clocks={case == 3 ? 48 : 11}
+.param clocks={case == 3 ? 47 : 10}
 Vclk    clk_src 0   pulse(0 {core} 5n 100p 100p 9.9n 20n {clocks})
 Rclk    clk_src clk 200
 
-* reset released at 20 ns, and asserted for 30 ns before each trim under
+* reset released at 0.5 ns, and asserted for 30 ns before each trim under
 * ripple
-Vrst    rst_src 0   pwl(0 {core} 20n {core} 20.1n 0 {reset2} 0 {reset2 + 0.1n} {core} {reset2 + 30n} {core} {reset2 + 30.1n} 0 {reset3} 0 {reset3 + 0.1n} {core} {reset3 + 30n} {core} {reset3 + 30.1n} 0)
+Vrst    rst_src 0   pwl(0 {core} 0.5n {core} 0.6n 0 {reset2} 0 {reset2 + 0.1n} {core} {reset2 + 30n} {core} {reset2 + 30.1n} 0 {reset3} 0 {reset3 + 0.1n} {core} {reset3 + 30n} {core} {reset3 + 30.1n} 0)
 Rrst    rst_src rst 200
 
-Vpwm    pwm_src 0   pwl(0 0 200n 0 200.15n {core} 250n {core} 250.15n 0 {edge1} 0 {edge1 + 0.15n} {core} {edge2} {core} {edge2 + 0.15n} 0 {edge3} 0 {edge3 + 0.15n} {core} {edge4} {core} {edge4 + 0.15n} 0 {edge5} 0 {edge5 + 0.15n} {core} {edge6} {core} {edge6 + 0.15n} 0 {edge7} 0 {edge7 + 0.15n} {core})
+Vpwm    pwm_src 0   pwl(0 0 180n 0 180.15n {core} 230n {core} 230.15n 0 {edge1} 0 {edge1 + 0.15n} {core} {edge2} {core} {edge2 + 0.15n} 0 {edge3} 0 {edge3 + 0.15n} {core} {edge4} {core} {edge4 + 0.15n} 0 {edge5} 0 {edge5 + 0.15n} {core} {edge6} {core} {edge6 + 0.15n} 0 {edge7} 0 {edge7 + 0.15n} {core})
 Rpwm    pwm_src pwm 200
 
 * ----------------------------------------------------------------------------
@@ -119,23 +128,26 @@ set num_threads=1
 set xtrtol=7
 save rst pwm hs ls xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
 
-* Nothing switches between the edge 100 ns after a step and the one 950 ns
-* after it, so that stretch runs without the 100 ps limit, under ngspice's
-* own limit of a fiftieth of the run. ngspice sets the limit afresh at each
-* resume, and a stop stays true once passed, so every stop is deleted first.
-if idle_end > 0
-  stop when time > $&idle_start
-  tran 100p $&tstop
-  set nostepsizelimit
-  delete all
-  stop when time > $&idle_end
-  resume
-  unset nostepsizelimit
-  delete all
-  resume
+* Idle windows run without the 100 ps limit (tran_idle.inc): from 50 ns
+* after an edge to 10 ns before the next, where an edge is 250 ns or more
+* after the one before. Windows that began 25 ns after an edge and ended
+* 1 ns before the next, 50 to 80 ns later, moved the dead time of that
+* edge by up to 0.015 ns at ss_cold, and these long ones by 0.001 ns.
+let t_stop = tstop
+if drift
+  let w1 = edge2 + 50n
+  let w2 = edge3 - 10n
+  compose idle_from values $&w1
+  compose idle_to values $&w2
 else
-  tran 100p $&tstop
+  let w1 = edge5 + 50n
+  let w2 = edge6 - 10n
+  let w3 = edge6 + 50n
+  let w4 = edge7 - 10n
+  compose idle_from values $&w1 $&w3
+  compose idle_to values $&w2 $&w4
 end
+.include tran_idle.inc
 
 let m_rst   = v(rst)
 let m_pwm   = v(pwm)

@@ -28,7 +28,9 @@ Vvddh   vddh    0   {vddh}
 
 Vclk    clk_src 0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk    clk_src clk 200
-Vrst    rst_src 0   pwl(0 {vdd} 20n {vdd} 20.1n 0)
+* reset released at 0.5 ns, from the settled reset state of the operating
+* point, as in whole
+Vrst    rst_src 0   pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 Rrst    rst_src rst 200
 Rpwm    pwm     0   200
 
@@ -52,8 +54,8 @@ set num_threads=1
 * (doc/failures/whole-coarse-step.md).
 set xtrtol=7
 save rst clk done at_limit iref xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
-* done rises near 178 ns at every corner
-tran 100p 200n
+* done rises near 158 ns at every corner
+tran 100p 175n
 
 * ----------------------------------------------------------------------------
 * Trimmed code and trim length

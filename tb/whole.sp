@@ -19,6 +19,7 @@
 .csparam vdd_level={vdd}
 .csparam vddh_level={vddh}
 .csparam wave={wave}
+.csparam t_end={wave ? 260n : 250n}
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -38,14 +39,16 @@ Vvddh   vddh    0   {vddh}
 Vclk    clk_src 0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk    clk_src clk 200
 
-* reset asserted for the operating point, released at 20 ns
-Vrst    rst_src 0   pwl(0 {vdd} 20n {vdd} 20.1n 0)
+* reset asserted for the operating point and released at 0.5 ns, 4.5 ns
+* before the first rising clock edge, as at 20 ns before: the operating
+* point is the settled reset state, so waiting in it adds only run time
+Vrst    rst_src 0   pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 Rrst    rst_src rst 200
 
-* one 50 ns pulse of the 2 MHz PWM soon after done (near 178 ns): rise at
-* 200 ns, fall at 250 ns, each 5 ns ahead of a clock edge. Both ramps have
+* one 50 ns pulse of the 2 MHz PWM soon after done (near 158 ns): rise at
+* 180 ns, fall at 230 ns, each 5 ns ahead of a clock edge. Both ramps have
 * reset long before the next edge, so a longer pulse adds only run time.
-Vpwm    pwm_src 0   pwl(0 0 200n 0 200.15n {vdd} 250n {vdd} 250.15n 0)
+Vpwm    pwm_src 0   pwl(0 0 180n 0 180.15n {vdd} 230n {vdd} 230.15n 0)
 Rpwm    pwm_src pwm 200
 
 * ----------------------------------------------------------------------------
@@ -75,10 +78,12 @@ set num_threads=1
 * the run by a third (doc/failures/whole-coarse-step.md).
 set xtrtol=7
 save rst clk done pwm hs ls i(vvdd) xdut.hs_set xdut.hs_reset xdut.ls_set xdut.ls_reset xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
-* The run ends 30 ns after the PWM fall. Keep the 100 ps maximum step and
-* the default tolerances: a 1 ns step moved the trimmed code of mismatch
-* draws at ss_cold, and chgtol=1e-13 that of tt.
-tran 100p 280n
+* The run ends 20 ns after the PWM fall, some 6 ns after the low side has
+* risen at ss_cold, and the waveform run for the plots 30 ns after it, for
+* the plot's window. Keep the 100 ps maximum step and the default
+* tolerances: a 1 ns step moved the trimmed code of mismatch draws at
+* ss_cold, and chgtol=1e-13 that of tt.
+tran 100p $&t_end
 
 * waveforms for the datasheet plots, only when asked for
 if wave
