@@ -9,7 +9,7 @@
 .include ../design/dt_edge.spice
 
 .param vdd=1.2 vddh=3.3
-.param tr=150p t0=130n gap=35n wfine=8.8n
+.param tr=150p t0=130n gap=40n wfine=8.8n
 * 100 Gohm from every node to ground (10 pA at 1 V). Without a shunt the
 * bias sink stalled the solver at ff_cold near 420 ns, and with 1 Tohm the
 * clock buffer did at 1.31 us once the shorted dummies left the core.
@@ -66,11 +66,12 @@ Rcode0    code0_s  code0    500
 * PWM pulse k rises at on(k). Pulses 0 to 16 are 8 to 16 ns in 0.5 ns steps,
 * 17 to 37 sweep 1 ns in 50 ps steps across the trip instant, and 38 is
 * long enough for the high side to settle on.
-* Pulses rise 35 ns apart. At ss_cold with code 16 the low side comes back
+* Pulses rise 40 ns apart. At ss_cold with code 16 the low side comes back
 * on 11.8 ns after a fall (pulse 38), so about 28 ns after the rise of the
 * widest pulse, of 16 ns, and each pulse is checked for it 1 ns before the
-* next. With 45 ns the figures at ss_cold were the same to 0.03 ns and the
-* run took 14 % longer.
+* next. At ss_hot a fall that waits for ready comes later: 35 ns left the
+* low side off before pulse 16 there, while 40 ns settled every pulse and
+* kept the figures of 45 ns within 0.01 ns.
 .func on(k)    {t0 + k*gap}
 .func width(k) {k < 17 ? 8n + 0.5n*k : (k < 38 ? wfine + 50p*(k - 17) : 60n)}
 .func off(k)   {on(k) + width(k)}

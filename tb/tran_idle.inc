@@ -18,11 +18,15 @@ if length(idle_to) ne idle_n
   echo "tran_idle: idle_from and idle_to differ in length"
   quit 1
 end
+* ngspice cannot index a vector of one value, so the windows are copied
+* with a spare value at the end, which no loop reads
+compose idle_f values $&idle_from 1
+compose idle_t values $&idle_to 1
 let idle_k = 0
 while idle_k lt idle_n
-  let idle_bad = (idle_to[idle_k] le idle_from[idle_k]) + (idle_to[idle_k] ge t_stop)
+  let idle_bad = (idle_t[idle_k] le idle_f[idle_k]) + (idle_t[idle_k] ge t_stop)
   if idle_k gt 0
-    let idle_bad = idle_bad + (idle_from[idle_k] lt idle_to[idle_k - 1])
+    let idle_bad = idle_bad + (idle_f[idle_k] lt idle_t[idle_k - 1])
   end
   if idle_bad
     echo "tran_idle: idle window $&idle_k is out of order or past the end"
@@ -32,20 +36,20 @@ while idle_k lt idle_n
 end
 
 let idle_k = 0
-let idle_at = idle_from[0]
+let idle_at = idle_f[0]
 stop when time > $&idle_at
 tran 100p $&t_stop
 while idle_k lt idle_n
   set nostepsizelimit
   delete all
-  let idle_at = idle_to[idle_k]
+  let idle_at = idle_t[idle_k]
   stop when time > $&idle_at
   resume
   unset nostepsizelimit
   delete all
   let idle_k = idle_k + 1
   if idle_k lt idle_n
-    let idle_at = idle_from[idle_k]
+    let idle_at = idle_f[idle_k]
     stop when time > $&idle_at
   end
   resume
@@ -56,7 +60,7 @@ end
 let idle_swing = vecmax(abs(v(pwm)))
 let idle_k = 0
 while idle_k lt idle_n
-  let idle_in = (time ge idle_from[idle_k]) * (time le idle_to[idle_k])
+  let idle_in = (time ge idle_f[idle_k]) * (time le idle_t[idle_k])
   let idle_high = vecmax(v(pwm) * idle_in - 1e3 * (1 - idle_in))
   let idle_low = vecmin(v(pwm) * idle_in + 1e3 * (1 - idle_in))
   if idle_high - idle_low gt idle_swing / 2
