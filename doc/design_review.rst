@@ -613,3 +613,171 @@ otherwise.
        0.2 ns above the ramp delay, so the row holds only with the step
        centred.
      - ``core`` and ``whole`` at every corner, rows of H4.
+
+7 Review of the second dead-time range
+======================================
+
+Before the second range is designed, a reading that had only the
+specification, the plan and the aims of the range worked it by hand at the
+worst corner and pairing, and gave R1 to R15. Its recommended design takes
+the 20 ns reference as one whole clock period: a divide-by-two of the
+buffered clock starts the ramp on its rising edge and takes the decision on
+its falling edge in range 1, so range 1 does not depend on the clock's duty
+while range 0 follows the high time by 0.2 ns for each 1 % of duty error.
+The added ramp capacitor equals the present one in the same MIM units, with
+its bottom plate switched to vss in range 1 and to the ramp node in range
+0. A range latch beside the q flip-flop is open only while the ramp is
+reset and no edge is pending, and it switches the capacitor and selects
+between the two trimmed codes at once. Range 0 is trimmed first, as now,
+and range 1 then takes two clock cycles a trial, so ``done`` rises about 19
+cycles after reset. Nothing of the range is built in this revision, so the
+last column names the check that is to cover each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A range-1 decision taken on the raw clock's next rising edge while
+       the ramp starts through the divider puts the divider's delay, about
+       0.2 to 0.3 ns at ss, 1.08 V, -40 C, into every range-1 dead time.
+     - high
+     - Start and decision both from the divided clock in range 1, so its
+       delay is common to both and only its rise against fall delay is
+       budgeted.
+     - Range-1 corner rows of ``whole``; a run at 48 % and 52 % clock
+       duty at ss_cold outside CI (range 0 moves by 0.4 ns, range 1 by
+       less than 0.1 ns).
+   * - R2
+     - A search that steps every cycle in range 1 reads a stale decision
+       and switches the DAC at the sampling instant; a wrong first trial
+       leaves the code up to 16 off.
+     - high
+     - Divider reset so that its first rising edge falls on the first
+       range-1 trial, a step only every second cycle in range 1, ``start``
+       held low while the range is switched for the search, and a reset
+       on every new state.
+     - The logic testbench with a whole-period window in range 1; the
+       reset test and the flow.
+   * - R3
+     - The pin or a clock-driven register switching the capacitor during
+       a ramp gives 19.8 ns on a range-0 edge (change 5 ns into its ramp)
+       and 15.2 ns on a range-1 edge (change 10 ns into its ramp).
+     - high
+     - The range latch: open only with ``cal`` low, ``ready`` high and
+       pwm equal to q, and its enable closing before the reset switch
+       opens.
+     - A range-change bench at four corners: changes 1 ns before a ramp,
+       5 ns into it, 1 ns after the trip and while an edge waits for
+       ``ready``, both ways, with no overlap and every edge in the window
+       of one range.
+   * - R4
+     - The capacitor switched from the edge logic while the code changes
+       on the next clock edge in the search block: range 1 with the
+       range-0 code gives 18.6 ns at the pairing that trims to code 27.
+     - medium
+     - Both codes leave the search block, and a code multiplexer after the
+       bridge buffers takes its select from the range latch.
+     - The range-change bench with the two codes four apart.
+   * - R5
+     - An edge that waits for ``ready`` gets the wait on top of its dead
+       time, and with the same reset switch on twice the capacitance range
+       1 waits twice as long: a 24 ns range-1 pulse gives 22.2 ns. No edge
+       can then lie inside the window for every pulse width.
+     - medium
+     - A second reset device in range 1 so that the wait is no longer than
+       in range 0, and the row stated as: an edge that finds the ramp idle
+       lies in its window, and one that waits lies between the window's
+       lower bound and the window plus the time to ``ready``, which the
+       datasheet gives for each range.
+     - ``edge`` and the range-change bench with pulse widths from the
+       dead time to 10 ns beyond it in range 1.
+   * - R6
+     - Range 0 is the clock's high time, so a 48 % clock gives 9.6 ns,
+       while range 1, one period, does not move. Their ratio is 1 / (2D).
+     - medium
+     - The datasheet states range 0 as the high time with its duty
+       requirement and range 1 as the period.
+     - The clock-duty run of R1.
+   * - R7
+     - One unit of the range-1 capacitor left open moves the ratio to
+       15/8; the trim takes it up by about three codes, and no row that
+       reads the dead time sees it.
+     - high
+     - A row on ``core`` at a fixed code: the ratio of the range-0 to the
+       range-1 ramp slope between 25 % and 75 % of vref, 2.00 within
+       0.04, at every corner.
+     - ``core`` at four corners and the planted fault of the range aimed
+       at that row.
+   * - R8
+     - One range-1 code step is 0.31 to 0.56 ns, so a model that lands one
+       code from the transistors misses 0.3 ns of agreement for that
+       reason alone.
+     - medium
+     - The model's agreement taken at the code that the transistors chose,
+       with the codes within one, and a comparator delay that follows the
+       ramp slope.
+     - ``model`` against the four corner runs of ``whole``, which hold
+       both codes.
+   * - R9
+     - A range-1 trim and a range-1 PWM period in every one of the 38
+       locked whole-circuit runs take the CI run to about 175 CPU-minutes
+       (about 78 s of CPU per microsecond of ``whole``).
+     - high
+     - Both trims in every run, since ``done`` waits for both; a pulse pair
+       that changes the range between its edges only in the four corner
+       runs and the first ten mismatch draws; the CPU time of each part of
+       ``whole`` measured before the stimulus is fixed.
+     - The CPU time of the CI run in the README.
+   * - R10
+     - The share cancels the ramp's drift exactly only near Vsg = 0.72 V;
+       with 0.80 V at ss, -40 C the ramp keeps -1.3 % of its time, -0.25 ns
+       in range 1, and the 0.35 ns of the edge logic and channels comes on
+       top.
+     - medium
+     - A capacitor switch with Ron times the added capacitance under
+       0.1 ns, and the supply bench in both ranges.
+     - ``supply`` in range 1, trimmed at one end of the range and run at
+       the other, 18.5 to 21.5 ns.
+   * - R11
+     - A capacitor ratio other than 2 spends one end of the code range:
+       15/8 puts the pairing that trims to code 7 on code 4.
+     - low
+     - Ratio 2 in equal units, which puts the range-1 codes near 6 to 24.
+     - Both trimmed codes of every ``whole`` run; the extreme pairings
+       outside CI.
+   * - R12
+     - A half unit switched on after the range-0 search runs the range-1
+       search with it and loses the centring (error 0 to +0.5 ns).
+     - low
+     - Half unit on only with ``done``.
+     - The logic testbench.
+   * - R13
+     - A bottom plate left floating in range 0 keeps its charge and takes
+       it to the ramp at the next change to range 1.
+     - low
+     - Two bottom-plate switches, so the plate is always driven, and a
+       change only with ``ready`` high.
+     - The range-change bench at ss_hot, with the bottom plate printed.
+   * - R14
+     - The case took the ramp capacitor as 4 pF, which is the vbp filter's
+       C8. The ramp capacitor is 0.26 pF of MIM, 0.40 pF with its wiring
+       and the comparator input in the model's fit. With 16 base units and
+       the code at 0.48 uA a unit, code 15 takes it to vref in 8.1 ns at
+       tt, and the comparator and the start path give the rest of the
+       10 ns, well inside the current row.
+     - none
+     - None.
+     - ``results/model/tt.params``.
+   * - R15
+     - Half the ramp slope doubles the time error from the comparator and
+       the divider, so the jitter estimate rises to about 16 to 25 ps rms
+       at 20 ns.
+     - low
+     - None; the datasheet gives the estimate for each range.
+     - ``make noise`` at the range-1 slope.

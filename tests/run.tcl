@@ -627,6 +627,63 @@ if {![llength $dead_cases]} {
 }
 
 # ----------------------------------------------------------------------------
+# Idle windows of the step limit
+# ----------------------------------------------------------------------------
+
+# Each case names its windows and what the run must end with: ran, or the
+# error for a window over a PWM edge (edge) or out of order (order).
+proc tran_idle_case {path} {
+    global root work
+    set name [file rootname [file tail $path]]
+    set folder [file join $work tran_idle $name]
+    file mkdir $folder
+
+    set want ""
+    set windows {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\*>\s+(ran|edge|order)\s*$} $line -> outcome]} { set want $outcome }
+        if {[regexp {^\*!\s+(from|to)\s+(.+)$} $line -> side times]} { dict set windows $side [string trim $times] }
+    }
+    if {$want eq "" || [dict size $windows] != 2} {
+        report tran_idle.$name [list "the case states no outcome or no windows"]
+        return
+    }
+
+    set deck [list "* idle window test $name" ".include \"$path\"" ".control" "set num_threads=1" \
+        "let t_stop = 200n" "compose idle_from values [dict get $windows from]" \
+        "compose idle_to values [dict get $windows to]" \
+        ".include \"[file join $root tb tran_idle.inc]\"" "let idle_ran = 1" {echo "idle_ran = $&idle_ran"} ".endc" ".end"]
+    lassign [run_deck $folder $deck] errors printed
+    set log [slurp [file join $folder run.log]]
+
+    set problems {}
+    set ran [expr {[dict exists $printed idle_ran] && [dict get $printed idle_ran] == 1}]
+    set edge [regexp {tran_idle: a PWM edge lies inside idle window} $log]
+    set order [regexp {tran_idle: idle window \S+ is out of order} $log]
+    switch -- $want {
+        ran {
+            if {!$ran} { lappend problems "the run did not reach its end" }
+            if {$edge || $order || [llength $errors]} { lappend problems "the run reported an error" }
+        }
+        edge {
+            if {$ran || !$edge} { lappend problems "a window over a PWM edge went unreported" }
+        }
+        order {
+            if {$ran || !$order} { lappend problems "windows out of order went unreported" }
+        }
+    }
+    report tran_idle.$name $problems
+}
+
+set idle_cases [lsort [glob -nocomplain [file join $root tests cases tran_idle *.sp]]]
+foreach path $idle_cases {
+    tran_idle_case $path
+}
+if {![llength $idle_cases]} {
+    report tran_idle.cases [list "no case in tests/cases/tran_idle"]
+}
+
+# ----------------------------------------------------------------------------
 # Simulated copy of the extraction
 # ----------------------------------------------------------------------------
 

@@ -54,7 +54,7 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 |---|---|---|---|---|
 | Trims and switches (`main_tt`) | tt | 1 | 1 | extracted core, `whole` |
 | Trims and switches (`main_corners`) | four corners | 1 at all four | 1 | extracted core, `whole` |
-| Dead time at PWM rise | four corners | 10.07 to 10.18 ns | 8.5 to 11.5 ns | extracted core, `whole` |
+| Dead time at PWM rise | four corners | 10.08 to 10.18 ns | 8.5 to 11.5 ns | extracted core, `whole` |
 | Dead time at PWM fall | four corners | 10.07 to 10.19 ns | 8.5 to 11.5 ns | extracted core, `whole` |
 | Dead time, centred trim (`centred_trim_rise`, `centred_trim_fall`) | four corners | 10.07 to 10.19 ns | 9.7 to 10.3 ns | extracted core, `whole` |
 | Dead time at PWM rise, mismatch | ss_cold, 30 draws | 10.10 to 10.33 ns | 8.0 to 12.0 ns | extracted core, `whole` |
@@ -64,18 +64,18 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 | Trim cycles | four corners | 8 at every corner | 64 at most | extracted core, `whole` |
 | Turn-off delay | ss_hot, ss_cold | 2.45 to 3.20 ns | 4 ns at most | extracted core, `whole` |
 | Output edge, 10 to 90 % | ss_hot | 1.48 ns | 2 ns at most | extracted core, `whole` |
-| Core current while trimming | tt | 118.6 uA, 161.0 uA with the search logic's 42.4 uA from `flow` | 200 uA at most | extracted core, `whole`; `flow` |
+| Core current while trimming | tt | 118.9 uA, 161.3 uA with the search logic's 42.4 uA from `flow` | 200 uA at most | extracted core, `whole`; `flow` |
 | Trimmed code | tt, ss_hot, ss_cold, ff_cold | 15, 21, 22, 10 | | extracted core, `whole` |
 | Dead time, stretch | four corners | 10.07 to 10.19 ns | 9.2 to 10.8 ns | extracted core, `whole` |
 | Driver supply 2.7 V, stretch | four corners at 2.7 V | works | | extracted core, `whole` |
-| Model against transistors (`model_agreement`) | four corners | 0.012 to 0.140 ns | 0.3 ns at most | model and extracted core, `model` |
+| Model against transistors (`model_agreement`) | four corners | 0.017 to 0.140 ns | 0.3 ns at most | model and extracted core, `model` |
 | Trim yield, 2000 draws (`yield`) | four corners | 100 % at every corner | 99 % at least | model, `model` |
 | Logic testbenches (`logic_bench`) | four model corners | 0 failures | 0 | Icarus, `logic` |
 | Flow violations (`flow_violations`) | kit's OpenROAD flow | 0 | 0 | `flow` |
 | Setup and hold slack (`flow_setup_slack`, `flow_hold_slack`) | slow and fast, 5 % derate | 0.065 and 0.13 ns | 0 ns at least | `flow` |
 | Dead time after supply steps across the range to 1.08 and 1.32 V (`supply_dead_min`, `supply_dead_max`) | tt, ss_cold, edges 20 ns to 1 us after the step | 9.93 to 10.63 ns | 8.5 to 11.5 ns | extracted core, `supply` |
 | Dead time with the trim at one end of the supply range and the edges at the other (`supply_drift_min`, `supply_drift_max`) | tt, ss_cold, ff_cold, edges 950 ns and 1 us after the step | 9.93 to 10.15 ns, and 10.59 ns at ss_cold trimmed at 1.32 V (unmet, `signoff/pending`) | 9.5 to 10.5 ns | extracted core, `supply` |
-| Dead time shift under 60 mV ripple at 5 and 1 MHz (`supply_ripple_shift`) | tt, ss_cold, through trim and PWM | 0.06 to 0.08 ns | 0.8 ns at most | extracted core, `supply` |
+| Dead time shift under 60 mV ripple at 5 and 1 MHz (`supply_ripple_shift`) | tt, ss_cold, through trim and PWM | 0.07 to 0.08 ns | 0.8 ns at most | extracted core, `supply` |
 | Bias reference pin level (`iref_pin_level`) | four corners, 8 and 12 uA | 0.352 to 0.747 V | 0.3 V at least | extracted core, `trim` |
 | Trimmed code, reference 8 uA and 12 uA (`trim_code_range`) | four corners | 13 to 27 and 8 to 17 | 2 to 29 | extracted core, `trim` |
 | Trim after power-up, reset released at 8 us (`powerup_*`) | ss_cold 8 uA, ff_cold 12 uA | codes 27 and 8, as the settled trims; dead times 9.95 to 10.31 ns | code within one, 8.5 to 11.5 ns | extracted core, `powerup` |
@@ -83,13 +83,13 @@ In the Source column, "extracted core" means that the bench simulated the capaci
 | at_limit low, reference 8 uA and 12 uA (`trim_limit_clear`) | four corners | low | low | extracted core, `trim` |
 | at_limit high with no bias current (`trim_limit_no_bias`) | tt | high, code 31 | high | extracted core, `trim` |
 | Search clock margin over dec (`sar_clock_margin`) | four corners | 1.29 to 2.99 ns | 1.2 ns at least | schematic, `sarclk` |
-| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 9.87 to 18.63 | 2 to 29 | extracted core, `core` |
-| Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` |
+| Code for 10 ns ramp delay (`core_trim_range`) | four corners | 9.86 to 18.62 | 2 to 29 | extracted core, `core` (ss_hot) and `signoff/dtcore.toml` |
+| Ramp delay monotonic in code (`core_monotonic`) | four corners | yes | | extracted core, `core` (ss_hot) and `signoff/dtcore.toml` |
 | Requests settle after PWM pulses (`edge_settled`) | four corners | yes | | extracted core, `edge` |
 | Requests never high together (`edge_no_overlap`) | four corners | never | | extracted core, `edge` |
-| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.024 to 0.056 ns | -0.2 to 0.2 ns | extracted core, `edge` |
-| Ready after ramp reset (`edge_ready_margin`) | four corners | 2.94 to 5.53 ns | 0.5 ns at least | extracted core, `edge` |
-| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.053 to 0.127 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Start delay, clock against PWM (`edge_start_skew`) | four corners | 0.024 to 0.059 ns | -0.2 to 0.2 ns | extracted core, `edge` |
+| Ready after ramp reset (`edge_ready_margin`) | four corners | 2.91 to 5.52 ns | 0.5 ns at least | extracted core, `edge` |
+| q delay minus decision capture (`edge_setup_skew`) | four corners | 0.039 to 0.126 ns | -0.2 to 0.2 ns | extracted core, `edge` |
 | Turn-on minus turn-off delay (`chain_skew`) | four corners | -0.023 to 0.067 ns | -0.4 to 0.4 ns | schematic, `chain` |
 | Lowest shifter node (`chain_lowest`) | four corners | -0.26 to -0.09 V | -0.3 V at least | schematic, `chain` |
 | Shifter flips at 3.6 V (`chain_flip_3v6`) | ss_cold, vddh 3.6 V | yes | | schematic, `chain` |
@@ -105,23 +105,23 @@ The runs outside CI are recorded under `results/`, and every one of them ran on 
 
 The drift mend was sized on the `core` testbench at 1.08 and 1.32 V and checked with the `supply` drift cases, whose runs are named in `doc/failures/supply-drift.md` and `doc/failures/supply-share-filter-lag.md`. The power-up hold was found with the `powerup` bench at holds of 5 to 8 us (`doc/failures/powerup-bias-settling.md`).
 
-The CI run of this revision (`.ci/run` on a clean clone with an empty HOME and nothing else running, 8 cores, exit 0 with 72 tests passed, `signoff/dtcore.toml` ending SIGNOFF PASS and `signoff/outcal.toml` ending SIGNOFF OPEN on the one row in `signoff/pending`) took 145.5 CPU-minutes (user and system time of all its processes) and 23.7 minutes of wall time, against a budget of 120 CPU-minutes. The budget is not met, and the miss stands in `signoff/pending`. A run of the same revision before the idle stretch of the supply cases ran without the 100 ps limit took 149.7 CPU-minutes and 24.7 minutes. The simulations of `signoff/outcal.toml` took about 137 of those minutes: `whole` 50 (38 runs of about 79 s: four corners, 30 mismatch draws, four corners at a 2.7 V driver supply), `edge` 22, `supply` 22, `model` 15, `trim` 11, `powerup` 9, `core` 4 and the short benches 1.5, each the sum of the runs' wall times with eight runs at a time. `powerup` and the two drift cases of `supply` at ff_cold are new in this revision, about 15 minutes together. The machine of this run is slower than that of the last recorded CI run, which took 101.7 CPU-minutes: the revision before this one took 67 s for `whole` at tt here, with nothing else running, against 51 s there with four runs at a time, and the new core takes the same 66 s here, so most of the rise comes from the machine and the new benches rather than from the larger core. The idle stretch of the supply step cases, between the edge 100 ns after the step and the one 950 ns after it, now runs under ngspice's own step limit, which moved the figures by 1.3 ps at most and cut those runs by about a third. Cuts of the locked rows (30 mismatch draws, the 2.7 V driver at four corners) were not made, and a looser truncation error in `core` moved its delays by up to 0.16 ns and was not taken.
+The CI run of this revision (`.ci/run` on a clean clone with an empty HOME and nothing else running, 8 cores, exit 0 with 72 tests passed, `signoff/dtcore.toml` ending SIGNOFF PASS and `signoff/outcal.toml` ending SIGNOFF OPEN on the one row in `signoff/pending`) took 148.6 CPU-minutes (user and system time of all its processes) and 25.6 minutes of wall time, against a budget of 120 CPU-minutes. The budget is not met as measured, and the miss stands in `signoff/pending`. The machine ran much slower than in the CI run of the previous revision, which took 145.5 CPU-minutes: the `core` testbench of `signoff/dtcore.toml`, the same deck on the same extracted core in both runs, took 75 to 79 s a corner against 51 to 54 s, a factor of about 1.47. Scaled by that factor, this run would have taken about 101 CPU-minutes on the machine of the previous one, and the cuts of this revision come to about 30 % of the CPU time. The simulations took about 142 of the 148.6 minutes, each bench the sum of its runs' wall times with eight runs at a time: `whole` 50 (38 runs of 70 to 91 s: four corners, 30 mismatch draws, four corners at a 2.7 V driver supply), `supply` 24, `edge` 24, `model` 16 (of which its own four whole-circuit runs 5.6), `trim` 11, `core` 9 (with the planted fault of the core), `powerup` 6 and the short benches 2. The cuts, and the settings that were tried and not taken because they moved the figures, are recorded in `doc/failures/ci-cpu-budget.md`.
 
-The wall time of each testbench run at the typical corner in the CI run of this revision, eight runs at a time with one ngspice thread each, is listed below. `whole`, `trim`, `supply` and `powerup` run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1 in a deck that holds the search block (`doc/failures/whole-coarse-step.md`).
+The wall time of each testbench run at the typical corner in this CI run, eight runs at a time with one ngspice thread each, is listed below. `whole`, `trim`, `supply` and `powerup` run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1 in a deck that holds the search block (`doc/failures/whole-coarse-step.md`).
 
 | Testbench | What it runs | Wall time |
 |---|---|---|
-| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.9 us | 333 s |
-| `powerup` | whole circuit twice: a trim from a settled bias, and one after the supplies and reference ramp up from zero, each released at 8 us (ss_cold and ff_cold, no tt run) | 265 to 284 s |
-| `supply` | whole circuit: trim at one end of the supply range, a quiet rise and fall, a step to the other end with edges up to 1 us after it (cases 1 and 2, 1.3 us), or two trims and PWM under ripple (case 3, 1.5 us) | 131 to 136 s (cases 1 and 2), 279 s (case 3) |
-| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.28 us | 239 s |
-| `whole` | reset, trim, one 50 ns PWM pulse, 0.28 us | 75 s |
-| `trim` | reset and trim of the whole circuit, 0.2 us | 64 s |
-| `core` | ramp delay at all 32 codes, 40 ns a code | 62 s |
+| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.76 us | 359 s |
+| `supply` | whole circuit: trim at one end of the supply range, a quiet rise and fall, a step to the other end with edges up to 1 us after it (cases 1 and 2, 1.29 us), or three trims and PWM under ripple (case 3, 1.47 us) | 138 to 144 s (cases 1 and 2), 300 s (case 3) |
+| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.25 us | 250 s |
+| `powerup` | whole circuit twice: a trim from a settled bias, and one after the supplies and reference ramp up from zero, each released at 8 us (ss_cold and ff_cold, no tt run) | 157 to 198 s |
+| `whole` | reset, trim, one 50 ns PWM pulse, 0.25 us | 82 s |
+| `core` | ramp delay at all 32 codes, 40 ns a code (`signoff/dtcore.toml`; `signoff/outcal.toml` runs it at ss_hot only) | 75 s |
+| `trim` | reset and trim of the whole circuit, 0.175 us | 68 to 71 s |
 | `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC | 133 s |
-| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 25 s |
+| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 21 s |
 | `startup` | supply ramp and dip with the driver supply up | 12 s |
-| `chain` | each output channel alone | 6 s |
+| `chain` | each output channel alone | 5 s |
 | `sarclk` | search clock against dec | 5 s |
 | `noise` | `.noise` of the comparator, divider, ramp node and ramp current, outside CI | about 45 s a corner |
 

@@ -96,7 +96,7 @@ The dead time after the trim, its spread and the model's agreement are listed be
 
 | Figure | Condition | Limit | Value | Source |
 |---|---|---|---|---|
-| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.07 to 10.18 ns | CI, `whole` |
+| Dead time at PWM rise | four corners, after trim | 8.5 to 11.5 ns | 10.08 to 10.18 ns | CI, `whole` |
 | Dead time at PWM fall | four corners, after trim | 8.5 to 11.5 ns | 10.07 to 10.19 ns | CI, `whole` |
 | Dead time at PWM rise and fall, centred trim, own rows | four corners | 9.7 to 10.3 ns | 10.07 to 10.19 ns | CI, `whole` |
 | Dead time at PWM rise and fall, stretch | four corners | 9.2 to 10.8 ns | met | CI, `whole` |
@@ -106,7 +106,7 @@ The dead time after the trim, its spread and the model's agreement are listed be
 | Both shifters flip on every edge, mismatch | ss_cold, 30 draws | every draw | every draw | CI, `whole` |
 | Trim yield, dead time 8 to 12 ns and no overlap | four corners, 2000 draws each | 99 % min | 100 % at every corner | model, `make model` and CI `model` |
 | Dead-time sigma over 2000 draws | four corners | | 0.060 to 0.094 ns | model, `make model` |
-| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.012 to 0.140 ns | CI, `model` |
+| Trimmed dead time, model against transistors, worse edge | four corners | 0.3 ns max | 0.017 to 0.140 ns | CI, `model` |
 | Dead time with a 48 % and 52 % clock | four corners | | 9.65 to 9.88 ns and 10.43 to 10.72 ns | model, `make sweep` |
 
 ### 5.2 Trim
@@ -120,11 +120,11 @@ The figures of the trim search and its range are listed below.
 | Trimmed code, reference 8 uA and 12 uA | four corners | 2 to 29 | 13 to 27 and 8 to 17 | CI, `trim` |
 | Trimmed code at the pairings that need the most and the fewest units | section 8.1 | 2 to 29 | 7 (fewest) to 26 (most) | `make crossings`, extracted core |
 | Trim cycles, reference 8 uA and 12 uA | four corners | 64 max | 8 | CI, `trim` |
-| Code for a 10 ns ramp delay | four corners | 2 to 29 | 9.87 to 18.63 | CI, `core` |
+| Code for a 10 ns ramp delay | four corners | 2 to 29 | 9.86 to 18.62 | CI, `core` at ss_hot; core at tt, ss_cold, ff_cold |
 | Ramp delay falls at every code step | four corners | every step | every step | CI, `core`; core |
-| Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 118.6 uA | CI, `whole` |
+| Core supply current while trimming, analog blocks and buffers | tt | 200 uA max | 118.9 uA | CI, `whole` |
 | Current of the search logic at 50 MHz, from its power | tt, typical library, activity 0.1 on every input | | 42.4 uA (50.9 uW at 1.2 V) | CI, `flow` |
-| Core supply current while trimming, sum of both | tt | 200 uA max | 161.0 uA | CI, `whole` and `flow` |
+| Core supply current while trimming, sum of both | tt | 200 uA max | 161.3 uA | CI, `whole` and `flow` |
 | `at_limit` after a trim with the bias reference 20 % off | four corners, 8 and 12 uA | low | low | CI, `trim` |
 | `at_limit` after a trim with no bias current | tt | high | high (code 31) | CI, `trim` |
 | Level of the bias reference pin after the trim | four corners, 8 and 12 uA | 0.3 V min | 0.352 V (ss_cold, 12 uA) to 0.747 V | CI, `trim` |
@@ -152,9 +152,9 @@ The start, ready and gating figures of the edge logic are listed below.
 |---|---|---|---|---|
 | Requests settle after PWM pulses of 8 to 16 ns | four corners | | yes | CI, `edge` |
 | Requests never high together | four corners | never | never | CI, `edge` |
-| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.024 to 0.056 ns | CI, `edge` |
-| Ready after the ramp reset | four corners | 0.5 ns min | 2.94 to 5.53 ns | CI, `edge` |
-| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.053 to 0.127 ns | CI, `edge` |
+| Start delay, clock against PWM | four corners | -0.2 to 0.2 ns | 0.024 to 0.059 ns | CI, `edge` |
+| Ready after the ramp reset | four corners | 0.5 ns min | 2.91 to 5.52 ns | CI, `edge` |
+| q delay minus decision capture | four corners | -0.2 to 0.2 ns | 0.039 to 0.126 ns | CI, `edge` |
 
 ### 5.5 Calibration logic
 
@@ -244,7 +244,7 @@ The `supply` testbench trims at one end of the core supply range and steps the s
 | 2 | tt | 1.08 V | 1.32 V | 9.98, 9.99 ns | 9.95, 9.95 ns | met |
 | 1 | ss_cold | 1.32 V | 1.08 V | 10.25, 10.22 ns | 10.59, 10.59 ns | unmet by 0.09 ns |
 | 2 | ss_cold | 1.08 V | 1.32 V | 10.32, 10.32 ns | 9.93, 9.93 ns | met |
-| 1 | ff_cold | 1.32 V | 1.08 V | 10.06, 10.08 ns | 10.12, 10.11 ns | met |
+| 1 | ff_cold | 1.32 V | 1.08 V | 10.07, 10.08 ns | 10.12, 10.11 ns | met |
 | 2 | ff_cold | 1.08 V | 1.32 V | 10.15, 10.14 ns | 10.07, 10.06 ns | met |
 
 The drift over the whole supply range is within 0.1 ns at tt and ff_cold. At ss_cold the dead time moves by about 0.37 ns against the supply, and the trim at 1.32 V run at 1.08 V misses the row, which stands in section 12.
@@ -272,7 +272,7 @@ The bias rails follow the core supply at every frequency (section 2), so a suppl
 | 2, 1.08 V to 1.32 V | tt | 9.95 to 10.05 ns | 0.06 ns | 16 |
 | 2, 1.08 V to 1.32 V | ss_cold | 9.93 to 10.32 ns | 0.39 ns | 21 |
 | 2, 1.08 V to 1.32 V | ff_cold | 10.06 to 10.17 ns | 0.08 ns | 10 |
-| 3, ripple at 5 MHz, then 1 MHz | tt | 10.10 to 10.17 ns | 0.06 ns | 15 under both ripples |
+| 3, ripple at 5 MHz, then 1 MHz | tt | 10.09 to 10.17 ns | 0.07 ns | 15 under both ripples |
 | 3, ripple at 5 MHz, then 1 MHz | ss_cold | 10.02 to 10.12 ns | 0.08 ns | 21 under both ripples |
 
 The step rows run at tt and ss_cold, and the drift rows at ff_cold as well.
