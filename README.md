@@ -105,22 +105,22 @@ The runs outside CI are recorded under `results/`, and every one of them ran on 
 
 The drift mend was sized on the `core` testbench at 1.08 and 1.32 V and checked with the `supply` drift cases, whose runs are named in `doc/failures/supply-drift.md` and `doc/failures/supply-share-filter-lag.md`. The power-up hold was found with the `powerup` bench at holds of 5 to 8 us (`doc/failures/powerup-bias-settling.md`).
 
-The CI run of this revision (`.ci/run` on a clean clone with an empty HOME and nothing else running, 8 cores, exit 0 with 72 tests passed, `signoff/dtcore.toml` ending SIGNOFF PASS and `signoff/outcal.toml` ending SIGNOFF OPEN on the one row in `signoff/pending`) took 148.6 CPU-minutes (user and system time of all its processes) and 25.6 minutes of wall time, against a budget of 120 CPU-minutes. The budget is not met as measured, and the miss stands in `signoff/pending`. The machine ran much slower than in the CI run of the previous revision, which took 145.5 CPU-minutes: the `core` testbench of `signoff/dtcore.toml`, the same deck on the same extracted core in both runs, took 75 to 79 s a corner against 51 to 54 s, a factor of about 1.47. Scaled by that factor, this run would have taken about 101 CPU-minutes on the machine of the previous one, and the cuts of this revision come to about 30 % of the CPU time. The simulations took about 142 of the 148.6 minutes, each bench the sum of its runs' wall times with eight runs at a time: `whole` 50 (38 runs of 70 to 91 s: four corners, 30 mismatch draws, four corners at a 2.7 V driver supply), `supply` 24, `edge` 24, `model` 16 (of which its own four whole-circuit runs 5.6), `trim` 11, `core` 9 (with the planted fault of the core), `powerup` 6 and the short benches 2. The cuts, and the settings that were tried and not taken because they moved the figures, are recorded in `doc/failures/ci-cpu-budget.md`.
+The CI run of this revision (`.ci/run` on a clean clone with an empty HOME and nothing else running, 8 cores, exit 0 with 76 tests passed, `signoff/dtcore.toml` ending SIGNOFF PASS and `signoff/outcal.toml` ending SIGNOFF OPEN on the one row in `signoff/pending`) took 155.5 CPU-minutes (user and system time of all its processes) and 27.0 minutes of wall time, against a budget of 120 CPU-minutes. The budget is not met as measured, and the miss stands in `signoff/pending`. The machine ran much slower than in the CI run of the previous revision, which took 145.5 CPU-minutes: the `core` testbench of `signoff/dtcore.toml`, the same deck on the same extracted core in both runs, took 67 to 90 s a corner against 51 to 54 s, a factor of about 1.5. Scaled by that factor, this run would have taken about 104 CPU-minutes on the machine of the previous one, and the cuts of this revision come to about 30 % of the CPU time. A run of the same benches an hour earlier on the same machine took 148.6 CPU-minutes and 25.6 minutes. The simulations took 149 of the 155.5 minutes, each bench the sum of its runs' wall times with eight runs at a time: `whole` 57 (38 runs of 72 to 106 s: four corners, 30 mismatch draws, four corners at a 2.7 V driver supply), `supply` 26, `edge` 23, `model` 17 (of which its own four whole-circuit runs 5.4), `trim` 10, `core` 9 (with the planted fault of the core), `powerup` 6 and the short benches 2. The cuts, and the settings that were tried and not taken because they moved the figures, are recorded in `doc/failures/ci-cpu-budget.md`.
 
 The wall time of each testbench run at the typical corner in this CI run, eight runs at a time with one ngspice thread each, is listed below. `whole`, `trim`, `supply` and `powerup` run at ngspice's default trtol of 7, which XSPICE otherwise cuts to 1 in a deck that holds the search block (`doc/failures/whole-coarse-step.md`).
 
 | Testbench | What it runs | Wall time |
 |---|---|---|
-| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.76 us | 359 s |
-| `supply` | whole circuit: trim at one end of the supply range, a quiet rise and fall, a step to the other end with edges up to 1 us after it (cases 1 and 2, 1.29 us), or three trims and PWM under ripple (case 3, 1.47 us) | 138 to 144 s (cases 1 and 2), 300 s (case 3) |
-| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.25 us | 250 s |
-| `powerup` | whole circuit twice: a trim from a settled bias, and one after the supplies and reference ramp up from zero, each released at 8 us (ss_cold and ff_cold, no tt run) | 157 to 198 s |
-| `whole` | reset, trim, one 50 ns PWM pulse, 0.25 us | 82 s |
-| `core` | ramp delay at all 32 codes, 40 ns a code (`signoff/dtcore.toml`; `signoff/outcal.toml` runs it at ss_hot only) | 75 s |
-| `trim` | reset and trim of the whole circuit, 0.175 us | 68 to 71 s |
-| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC | 133 s |
-| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 21 s |
-| `startup` | supply ramp and dip with the driver supply up | 12 s |
+| `edge` | edge logic on the core, trim phase and PWM pulse sweep, 1.76 us | 331 s |
+| `supply` | whole circuit: trim at one end of the supply range, a quiet rise and fall, a step to the other end with edges up to 1 us after it (cases 1 and 2, 1.29 us), or three trims and PWM under ripple (case 3, 1.47 us) | 128 to 140 s (cases 1 and 2), 325 s (case 3) |
+| `model` | `tclsh model/bench.tcl` at tt: block runs of the fit, 16 mismatch runs, the model with 2000 draws, one whole-circuit run of 0.25 us | 259 s |
+| `powerup` | whole circuit twice: a trim from a settled bias, and one after the supplies and reference ramp up from zero, each released at 8 us (ss_cold and ff_cold, no tt run) | 163 to 175 s |
+| `whole` | reset, trim, one 50 ns PWM pulse, 0.25 us | 86 s |
+| `trim` | reset and trim of the whole circuit, 0.175 us | 69 to 74 s |
+| `core` | ramp delay at all 32 codes, 40 ns a code (`signoff/dtcore.toml`; `signoff/outcal.toml` runs it at ss_hot only, 65 s) | 67 s |
+| `flow` | `flow/run.sh`, the OpenROAD flow on 2 threads, timing at three corners and the kit's DRC | 139 s |
+| `logic` | `tb/logic/run.sh`, both logic testbenches in Icarus | 25 s |
+| `startup` | supply ramp and dip with the driver supply up | 10 s |
 | `chain` | each output channel alone | 5 s |
 | `sarclk` | search clock against dec | 5 s |
 | `noise` | `.noise` of the comparator, divider, ramp node and ramp current, outside CI | about 45 s a corner |
