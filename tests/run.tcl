@@ -618,13 +618,19 @@ proc dead_times_case {path} {
     report dead_times.$name $problems
 }
 
-set dead_cases [lsort [glob -nocomplain [file join $root tests cases dead_times *.sp]]]
-foreach path $dead_cases {
-    dead_times_case $path
+# every deck of tests/cases/KIND through RUNNER, and a miss when there is none
+proc run_cases {kind runner} {
+    global root
+    set paths [lsort [glob -nocomplain [file join $root tests cases $kind *.sp]]]
+    foreach path $paths {
+        $runner $path
+    }
+    if {![llength $paths]} {
+        report $kind.cases [list "no case in tests/cases/$kind"]
+    }
 }
-if {![llength $dead_cases]} {
-    report dead_times.cases [list "no case in tests/cases/dead_times"]
-}
+
+run_cases dead_times dead_times_case
 
 # ----------------------------------------------------------------------------
 # Idle windows of the step limit
@@ -675,13 +681,7 @@ proc tran_idle_case {path} {
     report tran_idle.$name $problems
 }
 
-set idle_cases [lsort [glob -nocomplain [file join $root tests cases tran_idle *.sp]]]
-foreach path $idle_cases {
-    tran_idle_case $path
-}
-if {![llength $idle_cases]} {
-    report tran_idle.cases [list "no case in tests/cases/tran_idle"]
-}
+run_cases tran_idle tran_idle_case
 
 # ----------------------------------------------------------------------------
 # Simulated copy of the extraction
