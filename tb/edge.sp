@@ -71,7 +71,7 @@ Rcode0    code0_s  code0    500
 * widest pulse, of 16 ns, and each pulse is checked for it 1 ns before the
 * next. At ss_hot a fall that waits for ready comes later: 35 ns left the
 * low side off before pulse 16 there, while 40 ns settled every pulse and
-* kept the figures of 45 ns within 0.01 ns.
+* kept the figures of 45 ns within 0.025 ns at every corner.
 .func on(k)    {t0 + k*gap}
 .func width(k) {k < 17 ? 8n + 0.5n*k : (k < 38 ? wfine + 50p*(k - 17) : 60n)}
 .func off(k)   {on(k) + width(k)}

@@ -40,8 +40,8 @@ Vclk    clk_src 0   pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk    clk_src clk 200
 
 * reset asserted for the operating point and released at 0.5 ns, 4.5 ns
-* before the first rising clock edge, as at 20 ns before: the operating
-* point is the settled reset state, so waiting in it adds only run time
+* before the first rising clock edge. The operating point is the settled
+* reset state, so a later release, as at 20 ns before, adds only run time.
 Vrst    rst_src 0   pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 Rrst    rst_src rst 200
 
