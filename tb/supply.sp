@@ -56,16 +56,11 @@
 .csparam edges={case == 3 ? 9 : 6}
 .csparam quiet_end=240n
 .csparam settled={step_end + 900n}
-.csparam step_end={step_end}
-.csparam edge1={edge1}
 .csparam edge2={edge2}
 .csparam edge3={edge3}
-.csparam edge4={edge4}
 .csparam edge5={edge5}
 .csparam edge6={edge6}
 .csparam edge7={edge7}
-.csparam reset2={reset2}
-.csparam reset3={reset3}
 .csparam drift={case <= 2}
 .csparam tstop={tstop}
 
