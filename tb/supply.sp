@@ -127,7 +127,9 @@ save rst pwm hs ls xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0
 * after an edge to 10 ns before the next, where an edge is 250 ns or more
 * after the one before. Windows that began 25 ns after an edge and ended
 * 1 ns before the next, 50 to 80 ns later, moved the dead time of that
-* edge by up to 0.015 ns at ss_cold, and these long ones by 0.001 ns.
+* edge by up to 0.009 ns at ss_cold. With these long ones every edge stayed
+* within 0.011 ns of the previous CI run, as much as the earlier timeline
+* alone moved an edge with no window before it.
 let t_stop = tstop
 if drift
   let w1 = edge2 + 50n
